@@ -1,0 +1,286 @@
+=============
+Design review
+=============
+
+Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 PDK, drawn
+to abut sg13g2_stdcell. It contains a conventional SAFF (ovela_saff_1), the
+data-dependent DD-SAFF (ovela_ddsaff_1), the pulse-gated PGDD-FF
+(ovela_pgddff_1) with its shared pulse generator (ovela_pgen_1), and a 16-bit
+counter that shows where the new cells save power. The circuits follow
+"Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". This
+page tracks the failing cases raised against the plan ("Ovela architecture")
+by "Design review of the Ovela plan". For each case you can see what the
+design does about it and which test, bench or run shows that the fix holds.
+
+Today only ovela_saff_1 is built. Its layout is drawn by a Magic Tcl script,
+and ``signoff run signoff/ovela.toml`` checks its DRC, LVS, extraction and
+LEF. The project's own tests cover the drawing procedures. The Liberty views,
+the characteriser, the benches, the DD-SAFF, the PGDD-FF, the pulse generator
+and the counter are not built yet. Where the covering test comes with later
+work, the state column says so and names the row of the sign-off pending list
+that stands for it. A pending row is dropped when its item passes.
+
+Findings of the plan review
+===========================
+
+The findings are numbered as in the plan review. Severity is given as the
+review gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 24 8 22 14 20
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The paper's DD-SAFF evaluates late
+     - In the counter at 0x00FE, D8 equals Q8 at the edge, so bit 8 stays
+       armed while CLK is high. The carry from the low bits raises D8 in the
+       same high phase, bit 8 sets and the count reads 0x01FF.
+     - serious
+     - N1 and N2 are NOR gates with a CLK-gated PMOS in series in the
+       pull-up, so they can only fall while CLK is high. There is no
+       delay-chain window.
+     - Proving bench (capture errors and held crossings) and the counter's
+       count check, which reads the count after every edge from a start
+       below a carry.
+     - Not built yet. Open under
+       ``ovela:spec:ddsaff_capture_errors*``,
+       ``ovela:spec:ddsaff_held_crossings*``,
+       ``parts:cell:ovela_ddsaff_1``, ``parts:block:counter_dd`` and
+       ``parts:measure:counter_power``.
+   * - R2
+     - A delay-chain window uses up the energy saving
+     - A short CLKD window leaves the DD-SAFF below the 25% saving at
+       activity 1/10 and fails to capture at 0.8 V. A window long enough to
+       capture draws more energy than the SAFF.
+     - serious
+     - The clocked NOR gating of R1 replaces CLKD, so no chain toggles with
+       the clock.
+     - Activity bench and the saving rows, which count the clock driver's
+       charge.
+     - Not built yet. Open under ``ovela:spec:ddsaff_saving_a10*`` and
+       ``parts:cell:ovela_ddsaff_1``.
+   * - R3
+     - A slow CLK edge closes a short window before evaluation
+     - A window opens when CLK crosses VDD/2, but evaluation starts only when
+       the precharge PMOS turns off near 70% of VDD. With a slow CLK edge
+       inside the kit's slew index, S stays above VDD/2 and the cell does not
+       capture.
+     - serious
+     - There is no window (R1). Every flip-flop and the pulse generator state
+       max_transition on CLK.
+     - Capture bench at the largest stated CLK slew at every corner.
+     - Not built yet. Open under ``ovela:spec:ddsaff_capture_mismatch*``,
+       ``ovela:spec:pgddff_constraint_errors*`` and ``ovela:liberty``.
+   * - R4
+     - The pulse through a transmission gate loses height and width
+     - With eight loads and a slow CLK edge, P peaks well below VDD. With
+       45 fF of routed wire at ff -40 °C it stays above VDD/2 for less time
+       than the stack needs, and the clock tree charges the whole P net
+       through the gate, which no pin capacitance describes.
+     - serious
+     - P comes from a restoring output stage sized for a stated
+       max_capacitance (eight P pins plus 45 fF). CLK states max_transition
+       and min_pulse_width for both phases.
+     - Pulse bench at one load and at eight loads plus wire, each at the
+       sharpest and the largest CLK slew. A project check compares the routed
+       P net with max_capacitance.
+     - Not built yet. Open under ``parts:cell:ovela_pgen_1``,
+       ``ovela:spec:pulse_capture_errors_load1*``,
+       ``ovela:spec:pulse_capture_errors_load8*`` and
+       ``parts:block:counter_pgdd``.
+   * - R5
+     - STA cannot see the pulse hold race
+     - A SAFF on CLK feeds a PGDD-FF on P through logic shorter than the
+       pulse. With a plain positive-unate CLK to P arc, OpenSTA times the end
+       of the pulse from the falling edge of CLK and reports hold met while
+       the true slack is negative.
+     - serious
+     - P has two arcs from CLK rising, a positive-unate combinational_rise
+       and a negative-unate combinational_fall. P has no function and the
+       cell is dont_use in synthesis.
+     - A project OpenSTA test on two flip-flops that must fail on the short
+       path, and the counter's count check.
+     - Not built yet. Open under ``parts:cell:ovela_pgen_1``,
+       ``ovela:arcs``, ``parts:block:counter_pgdd`` and
+       ``parts:measure:counter_power``.
+   * - R6
+     - Cold 0.8 V corners are missing
+     - Below about 1 V the devices are slowest when cold. A design that
+       captures at ss 0.8 V 125 °C can fail at sf 0.8 V and -40 °C, and the
+       first corner list had no cold 0.8 V corner.
+     - serious
+     - ss_0p80V_m40C and sf_0p80V_m40C are locked corners. The keeper and
+       the pulse chain are sized there.
+     - Every capture, proving and pulse row.
+     - Both corners are in the locked specification. The rows are not built
+       yet and are open under ``ovela:spec:saff_capture_errors*``,
+       ``ovela:spec:ddsaff_capture_errors*``,
+       ``ovela:spec:pgddff_capture_errors*``,
+       ``ovela:spec:pulse_capture_errors_load1*``,
+       ``ovela:spec:pulse_capture_errors_load8*``,
+       ``ovela:spec:ddsaff_keeper_margin*`` and
+       ``ovela:spec:pgddff_pulse_margin*``.
+   * - R7
+     - Failed measurements and unbracketed searches pass silently
+     - A ``meas`` that never triggers prints "failed" while ngspice exits 0.
+       A bisection bracket chosen at 1.2 V misses the answer at 0.8 V and
+       converges to its edge. A correct DD-SAFF has no S crossing, so a
+       crossing measurement fails exactly when the cell is right.
+     - moderate
+     - The characteriser requires every measurement, stops on a non-zero
+       exit or an error line, and simulates both bracket ends before
+       bisecting. Counts come from a post script that prints 0 when nothing
+       happens, beside the lowest S and R reached.
+     - Characteriser tests for a measurement that cannot trigger, a bracket
+       that excludes the answer, a truncated log and a killed run.
+     - Not built yet. Open under ``ovela:liberty`` and
+       ``parts:view:liberty``.
+   * - R8
+     - 0 errors in 30 samples cannot show a low failure rate
+     - A cell that fails 2% of captures passes a 30-sample, zero-error row
+       more than half the time, and the thinnest margins lie at corners where
+       no samples run.
+     - moderate
+     - Continuous margins are bound at three sigma beside the error rows.
+       For the DD-SAFF this is the latch threshold less the level S settles
+       to against its keeper, and for the PGDD-FF the end of the pulse less
+       the flip of the NAND latch.
+     - Keeper and pulse margin rows of the capture bench.
+     - Not built yet. Open under ``ovela:spec:ddsaff_keeper_margin*`` and
+       ``ovela:spec:pgddff_pulse_margin*``.
+   * - R9
+     - Splits below bit 8 overload one pulse generator
+     - A split at bit 4 puts twelve PGDD-FFs on one ovela_pgen_1, beyond its
+       stated fan-out and every bench, so the split study runs on an
+       unchecked pulse.
+     - moderate
+     - One pulse generator drives each group of at most eight flip-flops.
+     - Counter split study.
+     - Not built yet. Open under ``parts:measure:counter_split_study`` and
+       ``parts:cell:ovela_pgen_1``.
+   * - R10
+     - CI time: characterisation and benches need several times their wall
+       budget
+     - On the kit's grids (7×7 delay, 4×4 constraints), characterising four
+       cells and the reference at four corners, and running the benches
+       inside ``signoff run``, takes several times the wall budget of their
+       stages on 8 workers and far longer on 2 cores.
+     - serious
+     - The budget is kept in CPU time (130 CPU-minutes). Tables are 5×5 and
+       3×3, rise and fall share a run where they can, and the kit reference
+       runs at the two typical corners in CI. Counts are fixed in the
+       sources and never chosen from the clock. The 2-core case stays a
+       stated risk.
+     - Stage CPU and wall times printed by the CI script.
+     - Budget figures come later, as each stage (characterisation, counter
+       flows, counter power, benches) is added. The characteriser and the
+       kit reference are open under ``ovela:liberty`` and
+       ``parts:reference:sg13g2_dfrbp_1``.
+   * - R11
+     - A pulse long enough for 0.8 V outlasts the counter's carry path at
+       1.2 V
+     - A chain long enough to capture at tt 0.8 V keeps P high at tt 1.2 V
+       for longer than the path from CLK through bit 0, the carry gates and
+       the XOR to D8. From 0x00FE bit 8 then sets early.
+     - serious
+     - The chain is sized at tt_0p80V_25C with eight loads and wire, behind
+       the restoring output of R4. The pgdd build repairs hold against the
+       end of P at the slow and fast corners and reports the cost. At 0.8 V
+       the counter's count check is the proof.
+     - Routed timing report of the pgdd build and the counter's count check.
+     - Not built yet. Open under ``parts:cell:ovela_pgen_1``,
+       ``parts:block:counter_pgdd`` and ``parts:measure:counter_power``.
+   * - R12
+     - The PGDD-FF's saving depends on leaving the clock charge out
+     - At activity 1/10 with eight PGDD-FFs on one generator, the saving
+       against the SAFF clears its floor when only VDD is counted but falls
+       below 25% once the charge of every clock input is counted.
+     - serious
+     - The activity bench drives every clock input from one fixed kit
+       buffer on its own measured supply and counts that charge. Both saving
+       floors are 25%.
+     - Activity bench and the saving rows.
+     - Not built yet. Open under ``ovela:spec:pgddff_saving_a10*`` and
+       ``ovela:spec:ddsaff_saving_a10*``.
+   * - R13
+     - The DD-SAFF does not fit its site goal with a delay-chain window
+     - At the kit's 0.85 site per transistor, a DD-SAFF with a two-inverter
+       chain fills its 35 sites with no margin, and a chain long enough for
+       0.8 V needs about 42.
+     - moderate
+     - There is no chain (R1), and every floor plan is counted in sites
+       before it is drawn. The pulse generator's chain must fit its 16
+       sites.
+     - Area goals.
+     - For ovela_saff_1 this is shown by its 22-site layout and the area of
+       39.917 µm² (22 sites of 0.48 µm by 3.78 µm) from
+       ``signoff run signoff/ovela.toml``. The other cells are not drawn
+       yet and are open under ``ovela:goals:ovela_ddsaff_1.area_um2``,
+       ``ovela:goals:ovela_pgddff_1.area_um2`` and
+       ``ovela:goals:ovela_pgen_1.area_um2``.
+   * - R14
+     - The counter's second power estimate leaves out the clock tree and
+       wires
+     - For the all-SAFF build, a sum of per-flip-flop energies with an ideal
+       clock leaves out the clock-pin charge and the clock wire of the routed
+       netlist, so it comes out well over 15% low.
+     - moderate
+     - The second estimate adds each extracted net's toggle count times its
+       capacitance and VDD squared (the clock twice a cycle, P once) and the
+       clock buffers to the flip-flop energies.
+     - Counter power agreement within 15%.
+     - Not built yet. Open under ``parts:measure:counter_power`` and
+       ``parts:block:counter_saff``.
+
+Cases from the second review
+============================
+
+A second review of the plan adds two cases. It rests on the plan and the
+specification alone, and neither case has been simulated. Both concern parts
+that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 44 30
+
+   * - Case
+     - Part
+     - Failing case and rule
+     - State
+   * - Case 1. DD-SAFF hold leaves out the edge where D equals Q
+     - ovela_ddsaff_1, its Liberty hold and the capture bench
+     - Q and D are both 0 while CLK rises at its largest slew, and D rises
+       just after CLK passes VDD/2. The series clock PMOS of N1 conducts
+       until CLK nears VDD - \|Vtp\| while the tail is already on, so N1
+       rises, S falls and Q becomes 1 where it should stay 0. The window
+       widens with clock slew. A capturing edge needs D only until the latch
+       flips, so the hold measured on it can be much shorter, and the 5%
+       clock-to-Q criterion cannot apply where Q must not move. The Liberty
+       hold would then be too short, and hold repair relies on it.
+
+       Rule: characterise the DD-SAFF's hold also with D equal to Q at the
+       edge and D moving afterwards, and require that Q does not change.
+       State the larger of the two holds at each slew, and run both cases in
+       the capture bench.
+     - Not built yet. Open under ``tests:ddsaff_hold_d_equals_q``.
+   * - Case 2. The counter's 0.8 V check never carries into the upper high bits
+     - Counter, pgdd build, and its count check at 0.8 V
+     - With the split at bit 8, hold is repaired only at the 1.08 V and
+       1.32 V corners, and at 0.8 V the power bench's count check is the
+       only proof. That run goes from 0x00F0 across 0x0100, so bit 8 is the
+       only high bit whose D ever differs from Q. If bit 12 has a carry path
+       shorter than the pulse at 0.8 V, its D rises on the step from 0x0FFE
+       to 0x0FFF while P is still high. Bit 12 sets early and the count
+       reads 0x1FFF, a state the run never reaches.
+
+       Rule: at 0.8 V, add short count checks that start at 2\ :sup:`k` - 2
+       for every high bit k and run through the carry into that bit. Keep
+       the existing run for power.
+     - Not built yet. Open under ``tests:counter_0p8v_high_bit_carries``.

@@ -1,0 +1,336 @@
+# Ovela drawing procedures
+
+namespace eval ovela {
+    variable site 0.48
+    variable height 3.78
+    variable rail 0.44
+    variable grid 0.005
+
+    # diffusion slots along a row: a contact or a gate every half pitch
+    variable pitch 0.255
+    variable left 0.27
+
+    # device rows: N diffusion grows up from its base, P diffusion down from its top
+    variable nbase 0.55
+    variable ptop 3.28
+    variable wellbase 1.75
+
+    # Metal1 tracks, bottom to top
+    variable tracks {0.52 1.34 1.68 2.02 2.36}
+
+    variable cell ""
+    variable width 0
+    variable pins {}
+    variable metal {}
+}
+
+# Name errors the way a build log shows them
+proc ovela::fail {message} {
+    variable cell
+    error "ovela: $cell: $message"
+}
+
+# Round a coordinate to the manufacturing grid
+proc ovela::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc ovela::um {value} {
+    return "[format %.3f [snap $value]]um"
+}
+
+# Paint one rectangle given in microns
+proc ovela::rect {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
+    if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+    if {$layer eq "m1"} {
+        variable metal
+        lappend metal [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+    }
+}
+
+# Slot and track positions
+proc ovela::x {slot} {
+    variable left
+    variable pitch
+    return [snap [expr {$left + $slot * $pitch}]]
+}
+
+proc ovela::y {track} {
+    variable tracks
+    if {$track < 0 || $track >= [llength $tracks]} { fail "no Metal1 track $track" }
+    return [lindex $tracks $track]
+}
+
+# Start a cell of a whole number of sites
+proc ovela::cell {name sites} {
+    variable site
+    variable height
+    variable rail
+    variable wellbase
+    variable cell $name
+    variable width
+    variable pins {}
+    variable metal {}
+
+    if {![string is integer -strict $sites] || $sites < 1} {
+        fail "width of $sites sites is not a whole number of sites"
+    }
+    set width [snap [expr {$sites * $site}]]
+
+    load $name
+    select top cell
+    erase *
+    box 0 0 [um $width] [um $height]
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+
+    # rails over their taps
+    set half [expr {$rail / 2}]
+    rect m1 0 -$half $width $half
+    rect m1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    rect psd 0 -0.15 $width 0.15
+    rect nsd 0 [expr {$height - 0.15}] $width [expr {$height + 0.15}]
+    rect nwell -0.24 $wellbase [expr {$width + 0.24}] [expr {$height + 0.39}]
+
+    # tap contacts at site centres, so neighbours and mirrors keep one pitch
+    for {set column 0} {$column < $sites} {incr column} {
+        set centre [expr {($column + 0.5) * $site}]
+        rect psc [expr {$centre - 0.08}] -0.08 [expr {$centre + 0.08}] 0.08
+        rect nsc [expr {$centre - 0.08}] [expr {$height - 0.08}] [expr {$centre + 0.08}] [expr {$height + 0.08}]
+    }
+    return $width
+}
+
+# One diffusion strip of a row, described from left to right.
+# Items are "c NET" for a contacted region, "d" for a plain shared region
+# and "g NET WIDTH" for a gate; the strip starts on slot first.
+proc ovela::strip {kind first items} {
+    variable nbase
+    variable ptop
+    variable pitch
+
+    if {$kind ni {n p}} { fail "strip kind $kind is neither n nor p" }
+    set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
+
+    # gate widths set the diffusion beside them
+    set slot $first
+    set placed {}
+    foreach item $items {
+        lappend placed [list $slot {*}$item]
+        incr slot
+    }
+    if {[lindex $placed 0 1] ne "c" || [lindex $placed end 1] ne "c"} {
+        fail "strip at slot $first must start and end with a contact"
+    }
+
+    # each gate keeps its own width, each region the widest beside it
+    set count [llength $placed]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $placed $index] slot what net wide
+        set centre [x $slot]
+        if {$what eq "g"} {
+            if {$wide < 0.15} { fail "gate $net at slot $slot is narrower than 0.15 um" }
+            if {$slot % 2 != 1} { fail "gate $net must sit on an odd slot, not $slot" }
+            set low [expr {$centre - 0.065}]
+            set high [expr {$centre + 0.065}]
+        } else {
+            if {$slot % 2 != 0} { fail "$what region must sit on an even slot, not $slot" }
+            set wide [regionwidth $placed $slot]
+            set low [expr {$centre - ($index == 0 ? 0.15 : $pitch - 0.065)}]
+            set high [expr {$centre + ($index == $count - 1 ? 0.15 : $pitch - 0.065)}]
+        }
+        if {$kind eq "n"} {
+            rect $diffusion $low $nbase $high [expr {$nbase + $wide}]
+        } else {
+            rect $diffusion $low [expr {$ptop - $wide}] $high $ptop
+        }
+    }
+
+    # gates and contacts over the diffusion
+    foreach entry $placed {
+        lassign $entry slot what net wide
+        set centre [x $slot]
+        if {$what eq "g"} {
+            set low [expr {$kind eq "n" ? $nbase : $ptop - $wide}]
+            set high [expr {$kind eq "n" ? $nbase + $wide : $ptop}]
+            rect poly [expr {$centre - 0.065}] [expr {$low - 0.18}] [expr {$centre + 0.065}] [expr {$high + 0.18}]
+        } elseif {$what eq "c"} {
+            contacts $kind $slot [rows $kind [regionwidth $placed $slot]]
+        }
+    }
+    return $placed
+}
+
+# Widest gate beside the region on slot, at least a contact's landing
+proc ovela::regionwidth {placed slot} {
+    set wide 0.30
+    foreach entry $placed {
+        lassign $entry other what net gate
+        if {$what eq "g" && abs($other - $slot) == 1} { set wide [expr {max($wide, $gate)}] }
+    }
+    return $wide
+}
+
+# Contact rows of a region: from the channel side outwards, one every 0.34 um
+proc ovela::rows {kind wide} {
+    variable nbase
+    variable ptop
+    set count [expr {int(($wide - 0.30) / 0.34 + 1e-6) + 1}]
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$kind eq "n"} {
+            lappend rows [snap [expr {$nbase + $wide - 0.15 - 0.34 * $index}]]
+        } else {
+            lappend rows [snap [expr {$ptop - $wide + 0.15 + 0.34 * $index}]]
+        }
+    }
+    return [lsort -real $rows]
+}
+
+# A column of diffusion contacts for a wide device, on slot at heights rows
+proc ovela::contacts {kind slot rows} {
+    set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set centre [x $slot]
+    set low [expr {[lindex $rows 0] - 0.13}]
+    set high [expr {[lindex $rows end] + 0.13}]
+    rect m1 [expr {$centre - 0.08}] $low [expr {$centre + 0.08}] $high
+    foreach row $rows {
+        rect $contact [expr {$centre - 0.08}] [expr {$row - 0.08}] [expr {$centre + 0.08}] [expr {$row + 0.08}]
+    }
+}
+
+# Poly contact centred at x y; its Metal1 is capped left and right, or above and below
+proc ovela::polycontact {x y {caps horizontal}} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    if {$caps eq "horizontal"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+    } elseif {$caps eq "vertical"} {
+        rect m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+    } else {
+        fail "poly contact caps must be horizontal or vertical, not $caps"
+    }
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# Via1 centred at x y; its Metal1 is capped above and below, or left and right
+proc ovela::via {x y {caps vertical}} {
+    if {$caps eq "vertical"} {
+        rect m1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    } elseif {$caps eq "horizontal"} {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    } else {
+        fail "via caps must be horizontal or vertical, not $caps"
+    }
+    rect m2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Manhattan path through points {x y x y ...} on layer, drawn width wide
+proc ovela::path {layer wide points} {
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        fail "path on $layer needs pairs of coordinates, got {$points}"
+    }
+    set half [expr {$wide / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        if {$x1 != $x2 && $y1 != $y2} { fail "path segment ($x1 $y1) to ($x2 $y2) on $layer is not Manhattan" }
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc ovela::wire {points} { path m1 0.16 $points }
+
+# Poly jumper with a contact at each end, carrying a net under crossing Metal1
+proc ovela::jumper {points} {
+    path poly 0.13 $points
+    polycontact [lindex $points 0] [lindex $points 1]
+    polycontact [lindex $points end-1] [lindex $points end]
+}
+
+# Label a pin on the whole of its Metal1 shape.
+# The box must lie on drawn Metal1 everywhere, so the LEF pin covers only metal.
+proc ovela::pin {name direction use x1 y1 x2 y2} {
+    variable pins
+    variable metal
+    if {$x2 <= $x1 || $y2 <= $y1} { fail "pin $name has an empty box" }
+    set open [list [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]]
+    foreach shape $metal {
+        set open [uncovered $open $shape]
+    }
+    if {[llength $open] > 0} {
+        set area 0.0
+        foreach piece $open {
+            lassign $piece a b c d
+            set area [expr {$area + ($c - $a) * ($d - $b)}]
+        }
+        fail "pin $name misses its Metal1: [format %.4f $area] um2 of the label lies off the metal"
+    }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c metal1
+    port make [expr {[llength $pins] + 1}]
+    port class $direction
+    port use $use
+    lappend pins $name
+}
+
+# Name an inner net at a point of its Metal1, so extraction and benches keep the name
+proc ovela::netlabel {name x y} {
+    set spot [list [snap $x] [snap $y] [snap $x] [snap $y]]
+    variable metal
+    set found 0
+    foreach shape $metal {
+        lassign $shape x1 y1 x2 y2
+        if {$x1 <= [snap $x] && [snap $x] <= $x2 && $y1 <= [snap $y] && [snap $y] <= $y2} { set found 1 }
+    }
+    if {!$found} { fail "label $name at ($x $y) is not on Metal1" }
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c metal1
+}
+
+# Pieces of the rectangles in pieces that shape does not cover
+proc ovela::uncovered {pieces shape} {
+    lassign $shape sx1 sy1 sx2 sy2
+    set left {}
+    foreach piece $pieces {
+        lassign $piece x1 y1 x2 y2
+        if {$sx2 <= $x1 || $sx1 >= $x2 || $sy2 <= $y1 || $sy1 >= $y2} {
+            lappend left $piece
+            continue
+        }
+        if {$sx1 > $x1} { lappend left [list $x1 $y1 $sx1 $y2] }
+        if {$sx2 < $x2} { lappend left [list $sx2 $y1 $x2 $y2] }
+        set mx1 [expr {max($x1, $sx1)}]
+        set mx2 [expr {min($x2, $sx2)}]
+        if {$sy1 > $y1} { lappend left [list $mx1 $y1 $mx2 $sy1] }
+        if {$sy2 < $y2} { lappend left [list $mx1 $sy2 $mx2 $y2] }
+    }
+    return $left
+}
+
+# Save the layout, its GDS and its LEF under the build folder
+proc ovela::finish {build} {
+    variable cell
+    foreach folder {mag gds lef} { file mkdir [file join $build $folder] }
+    select top cell
+    cellname filepath $cell [file normalize [file join $build mag]]
+    writeall force $cell
+    gds write [file join $build gds $cell.gds]
+
+    # keep poly out of the abstract, so pins and blockages are metal only
+    set lef [file join $build lef $cell.lef]
+    lef write $lef -nomaster
+    set handle [open $lef]
+    set text [read $handle]
+    close $handle
+    set handle [open $lef w]
+    puts -nonewline $handle "# $cell abstract, written by Magic from cells/$cell/$cell.tcl (make views)\n$text"
+    close $handle
+}

@@ -1,0 +1,3 @@
+# Cell script that draws a cell of another name
+
+cell name_other 1

@@ -1,0 +1,5 @@
+# Pin on exactly its Metal1
+
+cell pin_on_metal 1
+rect m1 0.10 1.00 0.26 2.00
+pin A input signal 0.10 1.00 0.26 2.00

@@ -1,0 +1,3 @@
+# Cell of a site and a half
+
+cell site_half 1.5

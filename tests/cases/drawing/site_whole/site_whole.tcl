@@ -1,0 +1,3 @@
+# Smallest legal cell
+
+cell site_whole 1

@@ -1,0 +1,3 @@
+# Cell of no sites
+
+cell site_zero 0
