@@ -117,9 +117,8 @@ proc ovela::strip {kind first items} {
 
     if {$kind ni {n p}} { fail "strip kind $kind is neither n nor p" }
     set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
 
-    # gate widths set the diffusion beside them
+    # number the items from the first slot
     set slot $first
     set placed {}
     foreach item $items {

@@ -18,6 +18,7 @@ set table {
     script_missing  1 {no cell script at %cases%/script_missing/script_missing.tcl}
     script_garbled  1 {%cases%/script_garbled/script_garbled.tcl: }
     name_mismatch   1 {the script drew no cell named name_mismatch}
+    jumper_cross    0 {ovela: jumper_cross drawn, 3 sites}
 }
 
 # Pins the LEF of a drawn case must carry on Metal1, in microns

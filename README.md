@@ -8,7 +8,7 @@ Every layout is drawn by a Tcl script that drives Magic with the kit's technolog
 
 | Cell | Pins | Function | State |
 |---|---|---|---|
-| ovela_saff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop: a precharged sense amplifier with an always-on bridge (MN6), a NAND SR latch and buffered outputs | drawn, 22 sites, DRC and LVS clean |
+| ovela_saff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop: a precharged sense amplifier with an always-on bridge (MN6), a NAND SR latch and buffered outputs | drawn, 22 sites, clean in DRC, LVS and abutment (`signoff run signoff/ovela.toml`) |
 | ovela_ddsaff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop whose sense amplifier stays idle while D equals Q | planned |
 | ovela_pgen_1 | CLK, P | One high pulse on P for every rising edge of CLK, shared by up to eight PGDD-FFs | planned |
 | ovela_pgddff_1 | D, P, Q, Q_N | D flip-flop that samples on the pulse from ovela_pgen_1 | planned |
