@@ -47,7 +47,7 @@ tests:
 	tclsh tests/drawing.tcl
 
 signoff:
-	signoff run signoff/ovela.toml 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \
+	@signoff run signoff/ovela.toml 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \
 	last=$$(tail -n 1 $(BUILD)/signoff.log); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; \
 	*) echo "ovela: sign-off did not end in PASS or OPEN: $$last"; exit 1 ;; esac

@@ -52,17 +52,11 @@ proc ovela::rect {layer x1 y1 x2 y2} {
     }
 }
 
-# Slot and track positions
+# Slot position along a row
 proc ovela::x {slot} {
     variable left
     variable pitch
     return [snap [expr {$left + $slot * $pitch}]]
-}
-
-proc ovela::y {track} {
-    variable tracks
-    if {$track < 0 || $track >= [llength $tracks]} { fail "no Metal1 track $track" }
-    return [lindex $tracks $track]
 }
 
 # Start a cell of a whole number of sites
