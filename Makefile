@@ -6,7 +6,6 @@ SHELL := /bin/bash
 CELLS := ovela_saff_1
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := build
 
@@ -24,11 +23,10 @@ views: $(GDS)
 layouts:
 	@$(STAGE) layouts $(MAKE) --no-print-directory views
 
-$(BUILD)/gds/%.gds: cells/$$*/$$*.tcl layout/ovela.tcl layout/draw.tcl layout/implant.py
+$(BUILD)/gds/%.gds: cells/$$*/$$*.tcl layout/ovela.tcl layout/draw.tcl
 	@test -r $(MAGICRC) || { echo "ovela: no Magic set-up for ihp-sg13g2 at $(MAGICRC)"; exit 1; }
 	OVELA_CELL=$* OVELA_BUILD=$(abspath $(BUILD)) $(MAGIC) layout/draw.tcl > $(BUILD)/$*.magic.log 2>&1 || { grep '^ovela: ' $(BUILD)/$*.magic.log; exit 1; }
 	@grep '^ovela: ' $(BUILD)/$*.magic.log
-	$(PYTHON) layout/implant.py $@
 
 $(GDS): | $(BUILD)
 $(BUILD):

@@ -15,6 +15,9 @@ namespace eval ovela {
     variable ptop 3.28
     variable wellbase 1.75
 
+    # pSD band of the row: clear of N+ Activ below and of the NWell tie above
+    variable psdband {1.86 3.60}
+
     # Metal1 tracks, bottom to top
     variable tracks {0.52 1.34 1.68 2.02 2.36}
 
@@ -311,10 +314,15 @@ proc ovela::uncovered {pieces shape} {
 # Save the layout, its GDS and its LEF under the build folder
 proc ovela::finish {build} {
     variable cell
+    variable width
+    variable psdband
     foreach folder {mag gds lef} { file mkdir [file join $build $folder] }
     select top cell
     cellname filepath $cell [file normalize [file join $build mag]]
     writeall force $cell
+    # full-width pSD band for abutment; Magic drops this hint when the .mag is read back, so it is set just before gds write
+    lassign $psdband low high
+    property MASKHINTS_PSD "[um 0] [um $low] [um $width] [um $high]"
     gds write [file join $build gds $cell.gds]
 
     # keep poly out of the abstract, so pins and blockages are metal only

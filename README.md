@@ -31,7 +31,7 @@ The cell holds 24 transistors, all sg13_lv_nmos and sg13_lv_pmos at 0.13 um leng
 
 ## Set-up
 
-You need the tools of the chip machine on your PATH (Magic, Netgen, KLayout with its Python module, ngspice, tclsh) and the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands do the rest:
+You need the tools of the chip machine on your PATH (Magic, Netgen, KLayout, ngspice, tclsh) and the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands do the rest:
 
 ```
 make         # draws every cell and writes build/gds, build/mag and build/lef
@@ -60,7 +60,7 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | `pin NAME DIRECTION USE X1 Y1 X2 Y2` | labels a pin on its Metal1 and refuses a box that leaves the metal |
 | `netlabel NAME X Y` | names an inner net, such as S and R, on its Metal1 |
 
-The GDS then gets the full-width pSD band of the row template from `layout/implant.py`, because Magic grows pSD only around the devices and would leave notches against a neighbour. The LEF is written by Magic from the same layout, without poly.
+`finish` also gives every cell the full-width pSD band of the row (1.86 um to 3.60 um), because Magic grows pSD only around the devices and would leave notches against a neighbour. The band is the cell property `MASKHINTS_PSD`, which the kit's GDS output rule adds to pSD; Magic loses the property when the `.mag` is read back, so `finish` sets it just before `gds write` and the band is in the GDS only. The LEF is written by Magic from the same layout, without poly.
 
 ## Layout of the repository
 
