@@ -4,24 +4,33 @@ SHELL := /bin/bash
 .SECONDEXPANSION:
 
 CELLS := ovela_saff_1
+CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p80V_25C
+REFERENCE := sg13g2_dfrbp_1
+REFERENCE_CI := tt_1p20V_25C tt_0p80V_25C
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := build
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY := $(CORNERS:%=$(BUILD)/lib/ovela_%.lib)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+CHAR := char/char.tcl char/pool.tcl char/decks.tcl char/cells.tcl char/liberty.tcl
 STAGE := scripts/stage
 
-.PHONY: all views layouts lef test tests signoff clean
+.PHONY: all views layouts lef liberty lib verilog characterisation reference test tests signoff clean
 .DELETE_ON_ERROR:
 
 all: views
 
-# Layouts, GDS and LEF from the cell scripts
-views: $(GDS)
+# Layouts, GDS and LEF from the cell scripts; Liberty and Verilog from the extracted netlists
+views: $(GDS) $(LIBERTY) $(VERILOG)
 
 layouts:
-	@$(STAGE) layouts $(MAKE) --no-print-directory views
+	@$(STAGE) layouts $(MAKE) --no-print-directory $(GDS) $(EXTRACTED)
 
 $(BUILD)/gds/%.gds: cells/$$*/$$*.tcl layout/ovela.tcl layout/draw.tcl
 	@test -r $(MAGICRC) || { echo "ovela: no Magic set-up for ihp-sg13g2 at $(MAGICRC)"; exit 1; }
@@ -33,16 +42,61 @@ $(BUILD):
 	mkdir -p $@
 
 # Copy the abstracts just written over the committed ones
-lef: views
+lef: $(GDS)
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+
+# Netlists with parasitics, as signoff simulates them
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cdl/%.cdl
+	signoff extract signoff/ovela.toml $* > $(BUILD)/$*.extract.log 2>&1 || { cat $(BUILD)/$*.extract.log; exit 1; }
+
+$(BUILD)/extracted/$(REFERENCE).spice: | $(BUILD)
+	signoff extract signoff/ovela.toml $(REFERENCE) > $(BUILD)/$(REFERENCE).extract.log 2>&1 || { cat $(BUILD)/$(REFERENCE).extract.log; exit 1; }
+
+# Liberty at every corner from one pool of ngspice workers
+$(LIBERTY) &: $(EXTRACTED) $(CHAR) signoff/ovela.limits.toml
+	tclsh char/char.tcl -corners "$(CORNERS)" -out $(BUILD)/lib -work $(BUILD)/char $(CELLS)
+
+liberty: $(LIBERTY)
+
+# Copy the Liberty just written over the committed files
+lib: $(LIBERTY)
+	cp $(LIBERTY) lib/
+
+# Specify blocks from the typical Liberty, into the committed models
+$(BUILD)/verilog/%.v: verilog/%.v $(BUILD)/lib/ovela_tt_1p20V_25C.lib char/specify.tcl char/liberty_read.tcl
+	@mkdir -p $(@D)
+	tclsh char/specify.tcl $(BUILD)/lib/ovela_tt_1p20V_25C.lib $< $@
+
+verilog: $(VERILOG)
+	cp $(VERILOG) verilog/
+
+# The kit flip-flop by the same characteriser, against the kit's own Liberty
+reference_corners = $(if $(filter reference,$(MAKECMDGOALS)),$(CORNERS),$(REFERENCE_CI))
+characterisation: $(LIBERTY) $(BUILD)/extracted/$(REFERENCE).spice
+	tclsh char/char.tcl -corners "$(reference_corners)" -prefix reference -out $(BUILD)/reference \
+		-work $(BUILD)/char -netlists $(BUILD)/extracted $(REFERENCE)
+	@for corner in $(reference_corners); do \
+		case $$corner in tt_1p20V_25C) kit=typ_1p20V_25C ;; ss_1p08V_125C) kit=slow_1p08V_125C ;; \
+			ff_1p32V_m40C) kit=fast_1p32V_m40C ;; *) continue ;; esac; \
+		echo "reference: $(REFERENCE) at $$corner against the kit's $$kit"; \
+		tclsh char/compare.tcl $(BUILD)/reference/reference_$$corner.lib $(KIT_LIB)_$$kit.lib $(REFERENCE) \
+			| tee $(BUILD)/reference/compare_$$corner.md || exit 1; \
+	done
+
+reference: characterisation
+	tclsh char/report.tcl doc/reference.md $(BUILD)/reference tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C
 
 # Own tests, then sign-off of every check
 test: layouts
+	@$(STAGE) characterisation $(MAKE) --no-print-directory characterisation $(VERILOG)
 	@$(STAGE) tests $(MAKE) --no-print-directory tests
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
 tests:
 	tclsh tests/drawing.tcl
+	tclsh tests/specify.tcl
+	tclsh tests/compare.tcl
+	tclsh tests/char.tcl
 
 signoff:
 	@signoff run signoff/ovela.toml 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \

@@ -6,7 +6,7 @@
 * input inverter
 MN7 DB D VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 MP7 DB D VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-* sense amplifier: precharge, cross-coupled pair, input pair, tail, always-on bridge
+* sense amplifier: precharge, cross-coupled pair, input pair, tail, always-on series bridge
 MP1 S CLK VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
 MP2 R CLK VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
 MP3 S R VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
@@ -16,7 +16,8 @@ MN4 R S Y VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 MN1 X D Z VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 MN2 Y DB Z VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 MN5 Z CLK VSS VSS sg13_lv_nmos m=1 w=1.10u l=130.00n ng=1
-MN6 X VDD Y VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
+MN6A X VDD M6 VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
+MN6B M6 VDD Y VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 * NAND SR latch: S low sets QI, R low sets QBI
 MP8 QI S VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
 MP9 QI QBI VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1

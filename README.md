@@ -2,13 +2,13 @@
 
 Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 process. The cells sit on the 0.48 um by 3.78 um CoreSite of sg13g2_stdcell, share its rails and wells, and abut its cells on either side. The circuits follow "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". A 16-bit synchronous counter, placed and routed with the kit's cells, will show where the data-dependent cells save power against an all-SAFF build and against sg13g2_dfrbp_1.
 
-Every layout is drawn by a Tcl script that drives Magic with the kit's technology file. Every cell is meant to ship with a CDL netlist, a LEF abstract, Verilog with a specify block, Liberty from the project's own ngspice runs on the extracted netlist, and a one-page datasheet.
+Every layout is drawn by a Tcl script that drives Magic with the kit's technology file. Every cell ships with a CDL netlist, a LEF abstract, Verilog with a specify block and Liberty from the project's own ngspice runs on the extracted netlist. The one-page datasheets are not written yet.
 
 ## Cells
 
 | Cell | Pins | Function | State |
 |---|---|---|---|
-| ovela_saff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop: a precharged sense amplifier with an always-on bridge (MN6), a NAND SR latch and buffered outputs | drawn, 22 sites, clean in DRC, LVS and abutment (`signoff run signoff/ovela.toml`) |
+| ovela_saff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop: a precharged sense amplifier with an always-on series bridge (MN6A, MN6B), a NAND SR latch and buffered outputs | drawn, 22 sites, clean in DRC, LVS and abutment; Liberty at four corners (`signoff run signoff/ovela.toml`) |
 | ovela_ddsaff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop whose sense amplifier stays idle while D equals Q | planned |
 | ovela_pgen_1 | CLK, P | One high pulse on P for every rising edge of CLK, shared by up to eight PGDD-FFs | planned |
 | ovela_pgddff_1 | D, P, Q, Q_N | D flip-flop that samples on the pulse from ovela_pgen_1 | planned |
@@ -27,18 +27,39 @@ Two rules for the cells still to come are fixed already. The DD-SAFF hold must b
 | Q_N | output | complement of Q, buffered |
 | VDD, VSS | supply | rails on Metal1 |
 
-The cell holds 24 transistors, all sg13_lv_nmos and sg13_lv_pmos at 0.13 um length. S and R are labelled in the layout, so a testbench can probe them in the extracted netlist as `xdut.s` and `xdut.r`. Inner wiring is Metal1 and poly, with five short Metal2 segments (X, the two precharge drains, R to the latch and QI to the Q_N buffer) that the LEF blocks.
+The cell holds 25 transistors, all sg13_lv_nmos and sg13_lv_pmos at 0.13 um length. The bridge between X and Y is two 0.55 um devices in series with their gates at VDD. A single 0.55 um bridge was as strong as the input pair, so the charge that a D edge couples onto X and Y could decide the sense amplifier, and the extracted cell captured 0 as 1 when D fell 1 to 2 ns before the clock edge at tt 1.2 V. S and R are labelled in the layout, so a testbench can probe them in the extracted netlist as `xdut.s` and `xdut.r`. Inner wiring is Metal1 and poly, with five short Metal2 segments (X, the two precharge drains, R to the latch and QI to the Q_N buffer) that the LEF blocks.
 
 ## Set-up
 
 You need the tools of the chip machine on your PATH (Magic, Netgen, KLayout, ngspice, tclsh) and the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands do the rest:
 
 ```
-make         # draws every cell and writes build/gds, build/mag and build/lef
-make test    # redraws, runs the project's own tests, then signoff on the whole library
+make         # draws every cell, extracts it, characterises it and writes build/gds, build/lef, build/lib and build/verilog
+make test    # redraws, characterises, runs the project's own tests, then signoff on the whole library
 ```
 
-`make lef` copies the abstracts just written over the committed ones in `lef/`. Do this after you change a cell script, because sign-off compares the two.
+`make lef`, `make lib` and `make verilog` copy the abstracts, the Liberty files and the Verilog models just written over the committed ones in `lef/`, `lib/` and `verilog/`. Do this after you change a cell or the characteriser, because sign-off compares the committed views with the ones just built.
+
+## Characterisation
+
+`char/char.tcl` characterises the cells on the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's corner models, and writes one Liberty file for each corner. Each simulation is one ngspice deck in its own folder under `build/char/`, and a pool of workers runs them, one ngspice thread each and as many workers as cores. A run stops, and writes no Liberty, when ngspice exits with an error, when a measurement does not come back, or when a log says "error", "aborted" or "timestep too small".
+
+| Corner | Process | VDD | Temperature | Liberty |
+|---|---|---|---|---|
+| tt_1p20V_25C | tt | 1.20 V | 25 C | lib/ovela_tt_1p20V_25C.lib |
+| ss_1p08V_125C | ss | 1.08 V | 125 C | lib/ovela_ss_1p08V_125C.lib |
+| ff_1p32V_m40C | ff | 1.32 V | -40 C | lib/ovela_ff_1p32V_m40C.lib |
+| tt_0p80V_25C | tt | 0.80 V | 25 C | lib/ovela_tt_0p80V_25C.lib |
+
+The tables follow the kit's conventions: delays at 50% of VDD, slews from 20% to 80%, a straight-ramp driver and a capacitor load on both outputs. Delay, slew and energy tables are 5 by 5 over the CLK slews 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, which are points of the kit's own grid. The largest slew and load are the stated max_transition on CLK and max_capacitance on Q and Q_N. Setup and hold are 3 by 3 over D and CLK slews of 0.0186, 0.51636 and 2.5074 ns, with a load of 0.0234 pF. Each is found by bisection, 7 steps after both ends of the bracket have been run: the upper end must capture and gives the nominal clock-to-Q, the lower end must fail, and a data time passes when Q settles within 10% of the right rail and its clock-to-Q is at most 5% over the nominal (the criterion of "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications", section 3).
+
+Internal energy is the supply energy of an event less leakage and less the energy that charges the load. A clock edge that switches Q and Q_N gives each output half of its energy. Clock edges that change no output and D edges with the clock held low or high are stated on the input pins. Leakage is stated for each of the eight CLK, D and stored-Q states, at an operating point that starts from the nodes a transient left in that state.
+
+`make liberty` characterises at all four corners, `make verilog` writes the specify blocks from the typical Liberty (`char/specify.tcl`; delays at a CLK slew of 0.174 ns and a load of 0.0234 pF, setup and hold at the largest value of each table), and `make lib verilog` copies both over the committed files. In the run of `make characterisation` on 2026-12-19 on 8 cores, ovela_saff_1 took 191 s of wall time at the four corners.
+
+### Reference
+
+The same characteriser runs on sg13g2_dfrbp_1, with RESET_B held high, so that every comparison with the kit flip-flop is made by one method. `make test` runs it at tt_1p20V_25C and tt_0p80V_25C and prints its errors against the kit's typical Liberty (`char/compare.tcl`). `make reference` runs all four corners, compares tt, ss and ff with the kit's Liberty and writes `doc/reference.md`. The kit ships no 0.8 V Liberty, so `build/reference/reference_tt_0p80V_25C.lib` is the reference at 0.8 V.
 
 ## Sign-off
 
@@ -67,9 +88,10 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | Folder | Contents |
 |---|---|
 | cells/CELL/ | the cell's Magic script |
-| layout/ | the shared drawing procedures and the GDS finishing step |
-| cdl/, lef/ | the committed schematic and abstract views |
+| layout/ | the shared drawing procedures |
+| cdl/, lef/, lib/, verilog/ | the committed schematic, abstract, Liberty and Verilog views |
+| char/ | the characteriser, the specify generator and the comparison with the kit |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, with their inputs under tests/cases/ |
-| doc/ | the design review |
+| doc/ | the design review and the reference report |
 | scripts/ | the stage timer used by `make test` |
