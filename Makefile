@@ -54,7 +54,7 @@ $(BUILD)/extracted/$(REFERENCE).spice: | $(BUILD)
 
 # Liberty at every corner from one pool of ngspice workers
 $(LIBERTY) &: $(EXTRACTED) $(CHAR) signoff/ovela.limits.toml
-	tclsh char/char.tcl -corners "$(CORNERS)" -out $(BUILD)/lib -work $(BUILD)/char $(CELLS)
+	@$(STAGE) liberty tclsh char/char.tcl -corners "$(CORNERS)" -out $(BUILD)/lib -work $(BUILD)/char $(CELLS)
 
 liberty: $(LIBERTY)
 
@@ -73,7 +73,7 @@ verilog: $(VERILOG)
 # The kit flip-flop by the same characteriser, against the kit's own Liberty
 reference_corners = $(if $(filter reference,$(MAKECMDGOALS)),$(CORNERS),$(REFERENCE_CI))
 characterisation: $(LIBERTY) $(BUILD)/extracted/$(REFERENCE).spice
-	tclsh char/char.tcl -corners "$(reference_corners)" -prefix reference -out $(BUILD)/reference \
+	@$(STAGE) reference tclsh char/char.tcl -corners "$(reference_corners)" -prefix reference -out $(BUILD)/reference \
 		-work $(BUILD)/char -netlists $(BUILD)/extracted $(REFERENCE)
 	@for corner in $(reference_corners); do \
 		case $$corner in tt_1p20V_25C) kit=typ_1p20V_25C ;; ss_1p08V_125C) kit=slow_1p08V_125C ;; \

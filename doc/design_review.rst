@@ -284,3 +284,39 @@ that are not built yet.
        for every high bit k and run through the carry into that bit. Keep
        the existing run for power.
      - Not built yet. Open under ``tests:counter_0p8v_high_bit_carries``.
+
+Characterisation findings
+-------------------------
+
+The first characterisation of the extracted ovela_saff_1 found three
+problems. Each is fixed in the design or in the characteriser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Finding
+     - What was seen
+     - Fix
+   * - The bridge between X and Y was too strong
+     - With MN6 at 0.55 um, as wide as the input pair, X and Y acted as one
+       node and the input pair lost most of its differential. The charge
+       that the D and DB edges couple onto X and Y then decided the race. At
+       tt 1.2 V the cell captured 0 as 1 when D fell 1 to 2 ns before the
+       clock edge.
+     - The bridge is two 0.55 um devices in series (MN6A, MN6B). The cell
+       stays 22 sites wide, because the two output buffers now share one
+       strip.
+   * - Long time steps along a slow clock edge decided the sense amplifier wrongly
+     - With a 2.5 ns CLK slew and time steps of up to 0.8 ns, ngspice let R
+       fall where D had been 1 for many cycles. With steps of 80 ps the same
+       deck captured correctly.
+     - The characteriser cuts every slow edge into straight pieces of half
+       the cell's clock-to-Q, each a breakpoint. Note that the margin of the
+       sense amplifier at the slowest clock edge is therefore small, and the
+       capture bench must run there.
+   * - Leakage read from a transient had not settled
+     - 100 ns after a state change the supply current still fell, and at tt
+       0.8 V one state read 953 pW against 110 pW at its operating point.
+     - Leakage is the supply current at an operating point of each state,
+       started from the nodes a transient left in it.
