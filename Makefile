@@ -10,6 +10,12 @@ REFERENCE_CI := tt_1p20V_25C tt_0p80V_25C
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOWS := saff kit bank
+
+# one thread a flow: the flows are small, and more threads cost CPU time without saving much
+FLOW_CORES := 1
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD := build
@@ -21,10 +27,10 @@ VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/char.tcl char/pool.tcl char/decks.tcl char/cells.tcl char/liberty.tcl
 STAGE := scripts/stage
 
-.PHONY: all views layouts lef liberty lib verilog characterisation reference test tests signoff clean
+.PHONY: all views layouts lef liberty lib verilog characterisation reference flows counter-report test tests signoff clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views flows
 
 # Layouts, GDS and LEF from the cell scripts; Liberty and Verilog from the extracted netlists
 views: $(GDS) $(LIBERTY) $(VERILOG)
@@ -86,9 +92,29 @@ characterisation: $(LIBERTY) $(BUILD)/extracted/$(REFERENCE).spice
 reference: characterisation
 	tclsh char/report.tcl doc/reference.md $(BUILD)/reference tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C
 
+# Counter builds, each placed and routed by OpenROAD-flow-scripts in its own folder
+FLOW_DONE := $(FLOWS:%=$(BUILD)/flow/%/done)
+$(BUILD)/flow/%/done: counter/%/config.mk counter/%/constraint.sdc counter/counter.v counter/ovela.mk lef/ovela_saff_1.lef \
+		$(CORNERS:%=lib/ovela_%.lib) $(GDS)
+	rm -rf $(BUILD)/flow/$*
+	mkdir -p $(BUILD)/flow/$*
+	@echo "flow: $* in $(BUILD)/flow/$*"
+	@$(MAKE) --no-print-directory -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath counter/$*/config.mk) \
+		WORK_HOME=$(abspath $(BUILD)/flow/$*) NUM_CORES=$(FLOW_CORES) finish > $(BUILD)/flow/$*.log 2>&1 || \
+		{ tail -n 30 $(BUILD)/flow/$*.log; echo "flow: $* failed, see $(BUILD)/flow/$*.log"; exit 1; }
+	@grep -h -E '^Total +[0-9]+ +[0-9]+ *$$' $(BUILD)/flow/$*.log | sed 's/^Total/flow: $* seconds and peak MB:/'
+	touch $@
+
+flows: $(FLOW_DONE)
+
+# Timing of every build at both corners, into the report under doc/
+counter-report: $(FLOW_DONE)
+	tclsh counter/report.tcl doc/counter_timing.md $(FLOWS)
+
 # Own tests, then sign-off of every check
 test: layouts
 	@$(STAGE) characterisation $(MAKE) --no-print-directory characterisation $(VERILOG)
+	@$(STAGE) flows $(MAKE) --no-print-directory -j3 flows
 	@$(STAGE) tests $(MAKE) --no-print-directory tests
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
@@ -97,6 +123,7 @@ tests:
 	tclsh tests/specify.tcl
 	tclsh tests/compare.tcl
 	tclsh tests/char.tcl
+	tclsh tests/counter.tcl
 
 signoff:
 	@signoff run signoff/ovela.toml 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \

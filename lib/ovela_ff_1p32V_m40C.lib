@@ -57,7 +57,7 @@ library (ovela_ff_1p32V_m40C) {
   }
   cell (ovela_saff_1) {
     area : 39.9168;
-    cell_leakage_power : 714.142;
+    cell_leakage_power : 714.141;
     leakage_power () {
       value : 919.426;
       when : "CLK&!D&!Q";
@@ -83,7 +83,7 @@ library (ovela_ff_1p32V_m40C) {
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 562.755;
+      value : 562.752;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
@@ -106,44 +106,44 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.1763, 0.22113, 0.29427, 0.4963, 0.7064", \
-            "0.205, 0.24986, 0.32322, 0.5254, 0.7355", \
-            "0.23459, 0.27866, 0.35172, 0.5534, 0.7636", \
-            "0.2495, 0.29276, 0.36542, 0.5667, 0.7763", \
-            "0.2484, 0.29026, 0.36252, 0.5637, 0.7732" \
+            "0.17647, 0.2213, 0.29445, 0.4965, 0.7066", \
+            "0.20527, 0.25013, 0.32342, 0.5257, 0.736", \
+            "0.23484, 0.27896, 0.35202, 0.5537, 0.7641", \
+            "0.2497, 0.29296, 0.36562, 0.5669, 0.7766", \
+            "0.2486, 0.29046, 0.36282, 0.5639, 0.7735" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01625, 0.06943, 0.17377, 0.4686, 0.7763", \
-            "0.01627, 0.06943, 0.1737, 0.4687, 0.7763", \
-            "0.01635, 0.0695, 0.1737, 0.4686, 0.7762", \
-            "0.0165, 0.0694, 0.1737, 0.4686, 0.776", \
-            "0.0168, 0.0695, 0.1738, 0.4685, 0.7759" \
+            "0.01625, 0.06942, 0.17376, 0.4688, 0.7763", \
+            "0.01626, 0.06943, 0.1737, 0.4687, 0.7763", \
+            "0.01633, 0.0694, 0.1738, 0.4687, 0.7761", \
+            "0.0164, 0.0694, 0.1737, 0.4686, 0.7761", \
+            "0.0168, 0.0695, 0.1737, 0.4685, 0.776" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.13136, 0.175028, 0.237116, 0.4062, 0.5822", \
-            "0.16059, 0.204428, 0.266616, 0.4358, 0.6116", \
-            "0.18902, 0.233328, 0.295316, 0.4641, 0.6398", \
-            "0.20312, 0.248728, 0.310416, 0.4789, 0.6544", \
-            "0.20162, 0.250228, 0.311716, 0.4801, 0.6554" \
+            "0.13133, 0.175028, 0.237116, 0.4061, 0.5822", \
+            "0.16074, 0.204628, 0.266816, 0.436, 0.6119", \
+            "0.18922, 0.233528, 0.295516, 0.4644, 0.6401", \
+            "0.20332, 0.248928, 0.310616, 0.4791, 0.6546", \
+            "0.20182, 0.250428, 0.311916, 0.4803, 0.6556" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01532, 0.058, 0.1384, 0.3724, 0.6167", \
-            "0.0155, 0.058, 0.1383, 0.3724, 0.617", \
-            "0.0166, 0.0584, 0.1384, 0.3718, 0.6166", \
-            "0.0184, 0.0592, 0.1386, 0.3714, 0.6155", \
-            "0.0219, 0.0609, 0.1387, 0.3717, 0.6156" \
+            "0.01533, 0.058, 0.1384, 0.3724, 0.6167", \
+            "0.01548, 0.0581, 0.1384, 0.3723, 0.6167", \
+            "0.0166, 0.0585, 0.1385, 0.3717, 0.6167", \
+            "0.0185, 0.0592, 0.1386, 0.3714, 0.6155", \
+            "0.0219, 0.061, 0.1386, 0.3716, 0.6156" \
           );
         }
       }
@@ -153,22 +153,22 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0133881, 0.0137575, 0.0139101, 0.0139963, 0.0140231", \
-            "0.0133887, 0.0137297, 0.0138875, 0.0139605, 0.013986", \
-            "0.0145293, 0.0148062, 0.014932, 0.0149846, 0.0149896", \
-            "0.0170365, 0.0172477, 0.0173669, 0.0174129, 0.0174147", \
-            "0.0228245, 0.0229291, 0.0230467, 0.0230986, 0.0231076" \
+            "0.0133811, 0.0137504, 0.0139028, 0.0139864, 0.0140185", \
+            "0.013379, 0.0137179, 0.0138664, 0.0139434, 0.0139801", \
+            "0.0145127, 0.0147904, 0.0149161, 0.0149661, 0.0149797", \
+            "0.0170175, 0.0172261, 0.0173465, 0.0173898, 0.0173955", \
+            "0.0228031, 0.0229055, 0.0230249, 0.0230736, 0.0230885" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0141419, 0.0145048, 0.0146703, 0.0147716, 0.0148049", \
-            "0.0141501, 0.0144891, 0.0146583, 0.0147484, 0.0147824", \
-            "0.0151806, 0.0154615, 0.0156017, 0.0156727, 0.0156908", \
-            "0.0176197, 0.0178294, 0.0179634, 0.0180264, 0.0180393", \
-            "0.0233709, 0.0234706, 0.0236015, 0.0236705, 0.0236912" \
+            "0.0141249, 0.0144882, 0.0146538, 0.0147531, 0.0147891", \
+            "0.0141331, 0.0144794, 0.0146418, 0.0147312, 0.0147659", \
+            "0.0151589, 0.0154399, 0.0155806, 0.0156516, 0.0156664", \
+            "0.0175943, 0.0178043, 0.0179377, 0.0180007, 0.0180135", \
+            "0.0233437, 0.0234434, 0.0235744, 0.0236434, 0.0236615" \
           );
         }
       }
@@ -185,44 +185,44 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.18406, 0.229428, 0.302716, 0.5046, 0.7145", \
-            "0.21335, 0.258728, 0.332116, 0.5342, 0.7446", \
-            "0.24212, 0.286828, 0.359916, 0.5616, 0.7718", \
-            "0.25732, 0.301028, 0.373716, 0.5751, 0.7847", \
-            "0.25832, 0.300628, 0.372916, 0.5741, 0.7836" \
+            "0.18403, 0.229428, 0.302616, 0.5046, 0.7145", \
+            "0.2135, 0.258928, 0.332316, 0.5344, 0.7446", \
+            "0.24232, 0.287028, 0.360116, 0.5619, 0.7721", \
+            "0.25752, 0.301228, 0.373916, 0.5753, 0.7849", \
+            "0.25852, 0.300728, 0.373116, 0.5743, 0.7838" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01606, 0.0691, 0.1731, 0.4679, 0.7757", \
-            "0.01605, 0.0691, 0.1731, 0.4679, 0.7756", \
-            "0.0161, 0.0691, 0.1732, 0.468, 0.7756", \
-            "0.0163, 0.069, 0.1731, 0.4678, 0.7757", \
-            "0.0165, 0.0691, 0.1731, 0.4677, 0.7753" \
+            "0.01605, 0.069, 0.1731, 0.4679, 0.7756", \
+            "0.01605, 0.069, 0.1731, 0.468, 0.7756", \
+            "0.0161, 0.0691, 0.1731, 0.4681, 0.7754", \
+            "0.0162, 0.0691, 0.173, 0.4678, 0.7757", \
+            "0.0165, 0.0691, 0.1731, 0.4678, 0.7752" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.12336, 0.16768, 0.22981, 0.3989, 0.5746", \
-            "0.15195, 0.19647, 0.25872, 0.4281, 0.6038", \
-            "0.18115, 0.22616, 0.28822, 0.457, 0.6328", \
-            "0.195, 0.24146, 0.30312, 0.4716, 0.6471", \
-            "0.1914, 0.24086, 0.30232, 0.4707, 0.6461" \
+            "0.12353, 0.16786, 0.22999, 0.3989, 0.5748", \
+            "0.15223, 0.19675, 0.25902, 0.4283, 0.6043", \
+            "0.18141, 0.22636, 0.28842, 0.4573, 0.6331", \
+            "0.1953, 0.24166, 0.30332, 0.4718, 0.6473", \
+            "0.1917, 0.24106, 0.30252, 0.4709, 0.6463" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01486, 0.05782, 0.1382, 0.372, 0.6163", \
-            "0.01507, 0.05785, 0.138, 0.372, 0.6164", \
-            "0.01612, 0.0583, 0.138, 0.3714, 0.6164", \
-            "0.018, 0.059, 0.138, 0.3711, 0.6151", \
-            "0.0213, 0.0608, 0.1382, 0.371, 0.6152" \
+            "0.01488, 0.05782, 0.13819, 0.3717, 0.6163", \
+            "0.01506, 0.05787, 0.1381, 0.3719, 0.6168", \
+            "0.01613, 0.0583, 0.1379, 0.3711, 0.6167", \
+            "0.018, 0.0591, 0.1381, 0.3711, 0.6151", \
+            "0.0212, 0.0608, 0.1382, 0.3711, 0.6151" \
           );
         }
       }
@@ -232,22 +232,22 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0141419, 0.0145048, 0.0146703, 0.0147716, 0.0148049", \
-            "0.0141501, 0.0144891, 0.0146583, 0.0147484, 0.0147824", \
-            "0.0151806, 0.0154615, 0.0156017, 0.0156727, 0.0156908", \
-            "0.0176197, 0.0178294, 0.0179634, 0.0180264, 0.0180393", \
-            "0.0233709, 0.0234706, 0.0236015, 0.0236705, 0.0236912" \
+            "0.0141249, 0.0144882, 0.0146538, 0.0147531, 0.0147891", \
+            "0.0141331, 0.0144794, 0.0146418, 0.0147312, 0.0147659", \
+            "0.0151589, 0.0154399, 0.0155806, 0.0156516, 0.0156664", \
+            "0.0175943, 0.0178043, 0.0179377, 0.0180007, 0.0180135", \
+            "0.0233437, 0.0234434, 0.0235744, 0.0236434, 0.0236615" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0133881, 0.0137575, 0.0139101, 0.0139963, 0.0140231", \
-            "0.0133887, 0.0137297, 0.0138875, 0.0139605, 0.013986", \
-            "0.0145293, 0.0148062, 0.014932, 0.0149846, 0.0149896", \
-            "0.0170365, 0.0172477, 0.0173669, 0.0174129, 0.0174147", \
-            "0.0228245, 0.0229291, 0.0230467, 0.0230986, 0.0231076" \
+            "0.0133811, 0.0137504, 0.0139028, 0.0139864, 0.0140185", \
+            "0.013379, 0.0137179, 0.0138664, 0.0139434, 0.0139801", \
+            "0.0145127, 0.0147904, 0.0149161, 0.0149661, 0.0149797", \
+            "0.0170175, 0.0172261, 0.0173465, 0.0173898, 0.0173955", \
+            "0.0228031, 0.0229055, 0.0230249, 0.0230736, 0.0230885" \
           );
         }
       }
@@ -255,22 +255,22 @@ library (ovela_ff_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00401116;
-      rise_capacitance : 0.004027;
-      fall_capacitance : 0.00399532;
+      capacitance : 0.00406781;
+      rise_capacitance : 0.00408389;
+      fall_capacitance : 0.00405173;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00883277, 0.00888357, 0.0111205, 0.0159651, 0.0270193" \
+            "0.00880087, 0.00885094, 0.0110783, 0.0159139, 0.026965" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00989388, 0.0100854, 0.0121306, 0.0145356, 0.0190162" \
+            "0.00997288, 0.0101576, 0.0121796, 0.0145661, 0.0190365" \
           );
         }
       }
@@ -279,13 +279,13 @@ library (ovela_ff_1p32V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00809638, 0.00813206, 0.0104441, 0.0153293, 0.0264275" \
+            "0.00808256, 0.00811235, 0.0104118, 0.0152894, 0.0263848" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00978158, 0.00995774, 0.0120914, 0.0147604, 0.0190858" \
+            "0.00985587, 0.0100211, 0.0121339, 0.0147823, 0.019097" \
           );
         }
       }
@@ -293,9 +293,9 @@ library (ovela_ff_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00319888;
-      rise_capacitance : 0.0031981;
-      fall_capacitance : 0.00319966;
+      capacitance : 0.00320156;
+      rise_capacitance : 0.00320077;
+      fall_capacitance : 0.00320234;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -346,13 +346,13 @@ library (ovela_ff_1p32V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000144304, 0.000705598, 0.00400393, 0.00881408, 0.0187121" \
+            "0.000139226, 0.000700311, 0.00399398, 0.00880849, 0.018704" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00492695, 0.00561216, 0.00894885, 0.013777, 0.0236712" \
+            "0.00493868, 0.00562278, 0.00895597, 0.0137852, 0.0236725" \
           );
         }
       }
@@ -361,13 +361,13 @@ library (ovela_ff_1p32V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000194577, 0.000338915, 0.00357638, 0.00835118, 0.0182316" \
+            "-0.000199801, 0.000338457, 0.00357007, 0.00834459, 0.0182178" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00548645, 0.00617853, 0.00948063, 0.0142817, 0.0241611" \
+            "0.00549583, 0.00618752, 0.00948809, 0.0142904, 0.0241691" \
           );
         }
       }

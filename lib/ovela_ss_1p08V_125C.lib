@@ -106,44 +106,44 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.43556, 0.54231, 0.72252, 1.2218, 1.7404", \
-            "0.49165, 0.59851, 0.77872, 1.2783, 1.7972", \
-            "0.59655, 0.70351, 0.88422, 1.3846, 1.9044", \
-            "0.68045, 0.78691, 0.96772, 1.4688, 1.9889", \
-            "0.78385, 0.88871, 1.06892, 1.5689, 2.088" \
+            "0.435943, 0.54266, 0.72282, 1.2223, 1.7408", \
+            "0.492233, 0.59906, 0.77932, 1.2791, 1.7978", \
+            "0.597233, 0.70426, 0.88492, 1.3854, 1.905", \
+            "0.681333, 0.78786, 0.96862, 1.4697, 1.9899", \
+            "0.784833, 0.88966, 1.06982, 1.5698, 2.09" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.03785, 0.1661, 0.419, 1.1306, 1.8725", \
-            "0.0379, 0.166, 0.419, 1.1307, 1.8724", \
-            "0.038, 0.1661, 0.4191, 1.1305, 1.8719", \
-            "0.038, 0.1662, 0.419, 1.1307, 1.8721", \
-            "0.0382, 0.1662, 0.4189, 1.1308, 1.872" \
+            "0.03786, 0.1661, 0.419, 1.1307, 1.8724", \
+            "0.0378, 0.1661, 0.4191, 1.1305, 1.8724", \
+            "0.0379, 0.1661, 0.419, 1.1305, 1.8722", \
+            "0.038, 0.1661, 0.419, 1.1307, 1.8721", \
+            "0.0382, 0.1662, 0.4189, 1.1306, 1.872" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.32297, 0.429558, 0.584876, 1.0091, 1.451", \
-            "0.38017, 0.486958, 0.642376, 1.0666, 1.508", \
-            "0.48687, 0.594458, 0.750376, 1.1756, 1.617", \
-            "0.57047, 0.679058, 0.835176, 1.2606, 1.703", \
-            "0.67217, 0.782958, 0.938576, 1.3636, 1.805" \
+            "0.32272, 0.429368, 0.584696, 1.0086, 1.45", \
+            "0.38012, 0.486968, 0.642396, 1.0665, 1.509", \
+            "0.48722, 0.594868, 0.750696, 1.1756, 1.618", \
+            "0.57112, 0.679768, 0.835896, 1.2616, 1.704", \
+            "0.67292, 0.783668, 0.939396, 1.3646, 1.806" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0366, 0.1408, 0.3357, 0.9002, 1.492", \
-            "0.0368, 0.1408, 0.3356, 0.9008, 1.491", \
-            "0.0375, 0.141, 0.3357, 0.9, 1.492", \
-            "0.0389, 0.1414, 0.3357, 0.9, 1.493", \
-            "0.0425, 0.1428, 0.3356, 0.9, 1.491" \
+            "0.0367, 0.1407, 0.3355, 0.9001, 1.492", \
+            "0.0368, 0.1408, 0.3356, 0.9, 1.493", \
+            "0.0375, 0.141, 0.3357, 0.901, 1.491", \
+            "0.0389, 0.1415, 0.3356, 0.9, 1.493", \
+            "0.0425, 0.1428, 0.3355, 0.899, 1.492" \
           );
         }
       }
@@ -153,22 +153,22 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00860191, 0.00889707, 0.00899892, 0.00906005, 0.0091007", \
-            "0.00856071, 0.0088636, 0.0089365, 0.00900632, 0.00904913", \
-            "0.0085691, 0.00884433, 0.00893813, 0.00899311, 0.00901162", \
-            "0.00867484, 0.00893242, 0.0090212, 0.00907034, 0.00908507", \
-            "0.00908112, 0.00931148, 0.00939248, 0.00943164, 0.00943503" \
+            "0.0085978, 0.0088927, 0.00901231, 0.00905357, 0.00908882", \
+            "0.00855552, 0.00884486, 0.00893309, 0.00900092, 0.00901781", \
+            "0.00856288, 0.00883779, 0.0089317, 0.00898716, 0.00903052", \
+            "0.0086669, 0.00892632, 0.00901283, 0.00906332, 0.00907967", \
+            "0.00907091, 0.00930176, 0.00938298, 0.00942192, 0.00942909" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00902828, 0.00932413, 0.00943527, 0.00951939, 0.00953786", \
-            "0.00899725, 0.00927534, 0.00940565, 0.00947703, 0.00950684", \
-            "0.00900328, 0.00928028, 0.00938607, 0.009452, 0.00948181", \
-            "0.00908865, 0.00935026, 0.00945228, 0.00951367, 0.00953754", \
-            "0.00945423, 0.00968982, 0.00978395, 0.00983681, 0.00985203" \
+            "0.00901958, 0.00931375, 0.00942474, 0.00949725, 0.0095276", \
+            "0.00898748, 0.00928732, 0.00937654, 0.00946731, 0.00950576", \
+            "0.00899258, 0.00926937, 0.00937565, 0.00944282, 0.00947047", \
+            "0.00907736, 0.00933957, 0.00944131, 0.00950179, 0.00952728", \
+            "0.00944105, 0.00967658, 0.00977055, 0.00982384, 0.00983907" \
           );
         }
       }
@@ -185,44 +185,44 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.45557, 0.563458, 0.743676, 1.2428, 1.763", \
-            "0.51297, 0.620958, 0.801176, 1.3006, 1.82", \
-            "0.62007, 0.728058, 0.908876, 1.4086, 1.929", \
-            "0.70457, 0.812158, 0.993176, 1.4936, 2.014", \
-            "0.80867, 0.914558, 1.09478, 1.5946, 2.114" \
+            "0.45542, 0.563268, 0.743496, 1.2427, 1.763", \
+            "0.51302, 0.620968, 0.801196, 1.3006, 1.819", \
+            "0.62042, 0.728468, 0.909296, 1.4096, 1.929", \
+            "0.70522, 0.812868, 0.993796, 1.4946, 2.015", \
+            "0.80942, 0.915268, 1.0956, 1.5956, 2.115" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0376, 0.165, 0.4175, 1.1289, 1.871", \
-            "0.0376, 0.1651, 0.4175, 1.1289, 1.872", \
-            "0.0375, 0.1651, 0.4174, 1.129, 1.872", \
+            "0.0375, 0.1651, 0.4175, 1.1292, 1.87", \
+            "0.0375, 0.1651, 0.4175, 1.129, 1.87", \
             "0.0376, 0.1651, 0.4175, 1.129, 1.871", \
-            "0.0378, 0.1651, 0.4175, 1.129, 1.87" \
+            "0.0376, 0.165, 0.4175, 1.129, 1.87", \
+            "0.0379, 0.1651, 0.4174, 1.129, 1.87" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.30244, 0.41081, 0.56622, 0.9906, 1.4326", \
-            "0.35829, 0.46681, 0.62242, 1.0471, 1.4893", \
-            "0.46275, 0.57211, 0.72812, 1.1535, 1.5959", \
-            "0.54585, 0.65611, 0.81232, 1.2379, 1.6802", \
-            "0.64685, 0.75941, 0.91502, 1.3401, 1.782" \
+            "0.302823, 0.41106, 0.56662, 0.991, 1.4327", \
+            "0.358863, 0.46736, 0.62302, 1.0475, 1.4897", \
+            "0.463533, 0.57286, 0.72892, 1.1542, 1.5973", \
+            "0.546633, 0.65696, 0.81322, 1.2389, 1.6807", \
+            "0.647733, 0.76026, 0.91602, 1.3411, 1.783" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.03562, 0.1402, 0.3345, 0.8994, 1.4919", \
-            "0.03574, 0.1403, 0.3344, 0.899, 1.4918", \
-            "0.0365, 0.1405, 0.3345, 0.8997, 1.4919", \
-            "0.0378, 0.141, 0.3344, 0.8997, 1.4914", \
-            "0.0416, 0.1422, 0.3346, 0.8984, 1.49" \
+            "0.03562, 0.1403, 0.3344, 0.8997, 1.4916", \
+            "0.03573, 0.1404, 0.3344, 0.8998, 1.4917", \
+            "0.0364, 0.1405, 0.3342, 0.8998, 1.4916", \
+            "0.0378, 0.141, 0.3342, 0.8997, 1.4907", \
+            "0.0416, 0.1422, 0.3346, 0.8984, 1.492" \
           );
         }
       }
@@ -232,22 +232,22 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00902828, 0.00932413, 0.00943527, 0.00951939, 0.00953786", \
-            "0.00899725, 0.00927534, 0.00940565, 0.00947703, 0.00950684", \
-            "0.00900328, 0.00928028, 0.00938607, 0.009452, 0.00948181", \
-            "0.00908865, 0.00935026, 0.00945228, 0.00951367, 0.00953754", \
-            "0.00945423, 0.00968982, 0.00978395, 0.00983681, 0.00985203" \
+            "0.00901958, 0.00931375, 0.00942474, 0.00949725, 0.0095276", \
+            "0.00898748, 0.00928732, 0.00937654, 0.00946731, 0.00950576", \
+            "0.00899258, 0.00926937, 0.00937565, 0.00944282, 0.00947047", \
+            "0.00907736, 0.00933957, 0.00944131, 0.00950179, 0.00952728", \
+            "0.00944105, 0.00967658, 0.00977055, 0.00982384, 0.00983907" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00860191, 0.00889707, 0.00899892, 0.00906005, 0.0091007", \
-            "0.00856071, 0.0088636, 0.0089365, 0.00900632, 0.00904913", \
-            "0.0085691, 0.00884433, 0.00893813, 0.00899311, 0.00901162", \
-            "0.00867484, 0.00893242, 0.0090212, 0.00907034, 0.00908507", \
-            "0.00908112, 0.00931148, 0.00939248, 0.00943164, 0.00943503" \
+            "0.0085978, 0.0088927, 0.00901231, 0.00905357, 0.00908882", \
+            "0.00855552, 0.00884486, 0.00893309, 0.00900092, 0.00901781", \
+            "0.00856288, 0.00883779, 0.0089317, 0.00898716, 0.00903052", \
+            "0.0086669, 0.00892632, 0.00901283, 0.00906332, 0.00907967", \
+            "0.00907091, 0.00930176, 0.00938298, 0.00942192, 0.00942909" \
           );
         }
       }
@@ -255,22 +255,22 @@ library (ovela_ss_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00367168;
-      rise_capacitance : 0.00368321;
-      fall_capacitance : 0.00366015;
+      capacitance : 0.00372763;
+      rise_capacitance : 0.00373991;
+      fall_capacitance : 0.00371535;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0055861, 0.00553372, 0.00559472, 0.00582531, 0.00663978" \
+            "0.00556596, 0.00551209, 0.00557245, 0.00580386, 0.00661252" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00666243, 0.00646886, 0.00651693, 0.0064484, 0.00600883" \
+            "0.00671456, 0.00651979, 0.00656438, 0.00649102, 0.00604829" \
           );
         }
       }
@@ -279,13 +279,13 @@ library (ovela_ss_1p08V_125C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00521287, 0.00514278, 0.00520533, 0.00545234, 0.0062948" \
+            "0.00520564, 0.00513231, 0.00519305, 0.00543743, 0.00627435" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.006486, 0.00627439, 0.00630814, 0.00626814, 0.00607824" \
+            "0.00653851, 0.00632415, 0.00635081, 0.0063056, 0.00611128" \
           );
         }
       }
@@ -293,9 +293,9 @@ library (ovela_ss_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00301989;
-      rise_capacitance : 0.00301465;
-      fall_capacitance : 0.00302514;
+      capacitance : 0.00301734;
+      rise_capacitance : 0.00302273;
+      fall_capacitance : 0.00301195;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -304,18 +304,18 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, -0.0467229, 0.0985729", \
-            "0.303699, 0.149214, 0.167303", \
-            "1.62645, 1.33843, 1.1437" \
+            "0, -0.0468271, 0.0986771", \
+            "0.304376, 0.149474, 0.167459", \
+            "1.57883, 1.33968, 1.14443" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0337604, -0.0467229, 0.0985729", \
-            "0.186892, 0.0596854, 0.167303", \
-            "0.443578, 0.334606, 0.408464" \
+            "0.0338646, -0.0468271, 0.0986771", \
+            "0.187308, 0.0597896, 0.11164", \
+            "0.444047, 0.334919, 0.408724" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.168802, 0.280338, 0.443578", \
-            "0.186892, 0.298427, 0.501909", \
-            "0.345005, 0.390374, 0.571849" \
+            "0.169323, 0.280963, 0.444047", \
+            "0.187308, 0.298948, 0.502378", \
+            "0.34537, 0.390739, 0.572214" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.185682, 0.32706, 0.492865", \
-            "0.467229, 0.567011, 0.72498", \
-            "1.77431, 1.78457, 1.79724" \
+            "0.186255, 0.32779, 0.493385", \
+            "0.468271, 0.568001, 0.725657", \
+            "1.77619, 1.78623, 1.79839" \
           );
         }
       }
@@ -346,13 +346,13 @@ library (ovela_ss_1p08V_125C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000304133, 0.000165876, 0.000453601, 0.000998019, 0.00221726" \
+            "0.000301929, 0.000157936, 0.000453763, 0.000996629, 0.00221679" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00330988, 0.00321436, 0.00348751, 0.00400161, 0.00518433" \
+            "0.0033373, 0.0032072, 0.0034965, 0.00400797, 0.00519316" \
           );
         }
       }
@@ -361,13 +361,13 @@ library (ovela_ss_1p08V_125C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "4.20942e-05, -5.75429e-05, 0.000224284, 0.00075614, 0.00196372" \
+            "3.91102e-05, -6.09171e-05, 0.000219886, 0.000753717, 0.00196175" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00361508, 0.00348679, 0.00377459, 0.00428866, 0.00545965" \
+            "0.00364071, 0.00349211, 0.00378103, 0.00429466, 0.00546503" \
           );
         }
       }

@@ -106,44 +106,44 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.9386, 1.12006, 1.42532, 2.2742, 3.156", \
-            "1.0325, 1.21366, 1.51882, 2.3668, 3.248", \
-            "1.2425, 1.42356, 1.72862, 2.5768, 3.461", \
-            "1.4811, 1.66236, 1.96772, 2.817, 3.699", \
-            "1.8731, 2.05416, 2.36032, 3.211, 4.095" \
+            "0.939417, 1.12087, 1.42604, 2.2747, 3.157", \
+            "1.03342, 1.21467, 1.51974, 2.368, 3.249", \
+            "1.24372, 1.42477, 1.72994, 2.579, 3.461", \
+            "1.48262, 1.66387, 1.96924, 2.819, 3.701", \
+            "1.87502, 2.05607, 2.36224, 3.214, 4.097" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.066, 0.2775, 0.6939, 1.8673, 3.089", \
-            "0.066, 0.2774, 0.6939, 1.8661, 3.088", \
-            "0.066, 0.2774, 0.6939, 1.866, 3.088", \
-            "0.066, 0.2775, 0.694, 1.867, 3.087", \
-            "0.066, 0.2775, 0.6938, 1.867, 3.088" \
+            "0.066, 0.2774, 0.6939, 1.8664, 3.088", \
+            "0.0659, 0.2775, 0.6939, 1.8662, 3.088", \
+            "0.066, 0.2775, 0.6939, 1.8668, 3.089", \
+            "0.066, 0.2774, 0.6939, 1.867, 3.088", \
+            "0.066, 0.2775, 0.6939, 1.867, 3.089" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.71312, 0.902708, 1.18668, 1.9566, 2.756", \
-            "0.81152, 1.00091, 1.28468, 2.0536, 2.856", \
-            "1.02532, 1.21451, 1.49818, 2.2666, 3.069", \
-            "1.26832, 1.45781, 1.74188, 2.5116, 3.313", \
-            "1.66762, 1.85921, 2.14458, 2.9146, 3.718" \
+            "0.71179, 0.901386, 1.18549, 1.9542, 2.756", \
+            "0.81049, 0.999786, 1.28369, 2.0532, 2.854", \
+            "1.02469, 1.21389, 1.49759, 2.2672, 3.068", \
+            "1.26819, 1.45769, 1.74189, 2.5122, 3.313", \
+            "1.66809, 1.85969, 2.14419, 2.9162, 3.717" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0636, 0.26, 0.6148, 1.64, 2.717", \
+            "0.0635, 0.26, 0.6144, 1.639, 2.716", \
             "0.0638, 0.26, 0.6148, 1.639, 2.716", \
-            "0.064, 0.2601, 0.6148, 1.639, 2.716", \
-            "0.0641, 0.2601, 0.6148, 1.639, 2.717", \
-            "0.0662, 0.2607, 0.614, 1.64, 2.716" \
+            "0.064, 0.2601, 0.6148, 1.639, 2.717", \
+            "0.0641, 0.2602, 0.6148, 1.639, 2.717", \
+            "0.0662, 0.2607, 0.615, 1.64, 2.717" \
           );
         }
       }
@@ -153,22 +153,22 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00465605, 0.00477557, 0.00489106, 0.00489759, 0.00491493", \
-            "0.00463731, 0.00479331, 0.00484224, 0.00486557, 0.00489331", \
-            "0.00462854, 0.00479298, 0.00484187, 0.00486592, 0.00487566", \
-            "0.00462451, 0.00478223, 0.00482996, 0.00485425, 0.00486439", \
-            "0.00462265, 0.00477569, 0.00482174, 0.00484411, 0.00486825" \
+            "0.00465065, 0.00476885, 0.00488478, 0.00490519, 0.00491253", \
+            "0.00463447, 0.00478919, 0.00483936, 0.00485957, 0.00489091", \
+            "0.00462566, 0.00478326, 0.00483807, 0.00486072, 0.00487286", \
+            "0.00462167, 0.00477915, 0.00482684, 0.00485105, 0.00486159", \
+            "0.00461961, 0.00477261, 0.00481846, 0.00484091, 0.00485105" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00486342, 0.00499843, 0.00509417, 0.00511685, 0.00514063", \
-            "0.00484728, 0.00503233, 0.00505299, 0.00512444, 0.00514422", \
-            "0.004841, 0.00500348, 0.00506118, 0.00509439, 0.00510857", \
-            "0.00483765, 0.00499649, 0.00505132, 0.00508432, 0.0050989", \
-            "0.00483432, 0.0049888, 0.00504183, 0.00507419, 0.00508837" \
+            "0.00485794, 0.00502819, 0.00508581, 0.00511445, 0.00514663", \
+            "0.00484153, 0.00500741, 0.00508355, 0.00508484, 0.00511542", \
+            "0.0048352, 0.00499856, 0.00505267, 0.00508919, 0.00510257", \
+            "0.00483181, 0.00499105, 0.00504564, 0.00507872, 0.0050933", \
+            "0.00482852, 0.00498296, 0.00503615, 0.00506819, 0.00508277" \
           );
         }
       }
@@ -185,44 +185,44 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.99192, 1.17501, 1.48028, 2.3286, 3.211", \
-            "1.09052, 1.27331, 1.57818, 2.4256, 3.309", \
-            "1.30452, 1.48701, 1.79178, 2.6386, 3.523", \
-            "1.54762, 1.73031, 2.03548, 2.8846, 3.767", \
-            "1.94832, 2.13101, 2.43658, 3.2876, 4.172" \
+            "0.99049, 1.17369, 1.47899, 2.3272, 3.21", \
+            "1.08939, 1.27219, 1.57729, 2.4252, 3.308", \
+            "1.30389, 1.48639, 1.79119, 2.6392, 3.522", \
+            "1.54749, 1.73029, 2.03539, 2.8842, 3.767", \
+            "1.94879, 2.13149, 2.43719, 3.2872, 4.172" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0653, 0.2754, 0.6909, 1.862, 3.085", \
-            "0.0653, 0.2754, 0.6909, 1.863, 3.082", \
-            "0.0653, 0.2755, 0.6909, 1.862, 3.084", \
-            "0.0653, 0.2754, 0.6909, 1.863, 3.085", \
-            "0.0653, 0.2755, 0.691, 1.864, 3.085" \
+            "0.0653, 0.2754, 0.6909, 1.862, 3.082", \
+            "0.0653, 0.2754, 0.6908, 1.863, 3.085", \
+            "0.0652, 0.2755, 0.6909, 1.863, 3.085", \
+            "0.0653, 0.2755, 0.6909, 1.862, 3.085", \
+            "0.0653, 0.2755, 0.691, 1.862, 3.085" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.6597, 0.85216, 1.13662, 1.9053, 2.706", \
-            "0.7533, 0.94566, 1.23002, 2, 2.798", \
-            "0.963, 1.15526, 1.43972, 2.21, 3.011", \
-            "1.2014, 1.39416, 1.67882, 2.45, 3.249", \
-            "1.5919, 1.78656, 2.07212, 2.844, 3.648" \
+            "0.660417, 0.85297, 1.13734, 1.907, 2.707", \
+            "0.754217, 0.94657, 1.23094, 2.0008, 2.799", \
+            "0.964217, 1.15657, 1.44094, 2.2108, 3.011", \
+            "1.20292, 1.39567, 1.68034, 2.451, 3.25", \
+            "1.59382, 1.78847, 2.07394, 2.845, 3.647" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0614, 0.259, 0.6126, 1.638, 2.715", \
-            "0.0616, 0.2591, 0.6126, 1.6379, 2.715", \
-            "0.0617, 0.2592, 0.6126, 1.6378, 2.715", \
+            "0.0614, 0.2591, 0.6125, 1.6369, 2.714", \
+            "0.0616, 0.2591, 0.6125, 1.638, 2.715", \
+            "0.0617, 0.2591, 0.6126, 1.6374, 2.714", \
             "0.062, 0.2592, 0.6126, 1.638, 2.715", \
-            "0.0641, 0.2598, 0.6126, 1.638, 2.716" \
+            "0.0641, 0.2599, 0.6127, 1.637, 2.715" \
           );
         }
       }
@@ -232,22 +232,22 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00486342, 0.00499843, 0.00509417, 0.00511685, 0.00514063", \
-            "0.00484728, 0.00503233, 0.00505299, 0.00512444, 0.00514422", \
-            "0.004841, 0.00500348, 0.00506118, 0.00509439, 0.00510857", \
-            "0.00483765, 0.00499649, 0.00505132, 0.00508432, 0.0050989", \
-            "0.00483432, 0.0049888, 0.00504183, 0.00507419, 0.00508837" \
+            "0.00485794, 0.00502819, 0.00508581, 0.00511445, 0.00514663", \
+            "0.00484153, 0.00500741, 0.00508355, 0.00508484, 0.00511542", \
+            "0.0048352, 0.00499856, 0.00505267, 0.00508919, 0.00510257", \
+            "0.00483181, 0.00499105, 0.00504564, 0.00507872, 0.0050933", \
+            "0.00482852, 0.00498296, 0.00503615, 0.00506819, 0.00508277" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00465605, 0.00477557, 0.00489106, 0.00489759, 0.00491493", \
-            "0.00463731, 0.00479331, 0.00484224, 0.00486557, 0.00489331", \
-            "0.00462854, 0.00479298, 0.00484187, 0.00486592, 0.00487566", \
-            "0.00462451, 0.00478223, 0.00482996, 0.00485425, 0.00486439", \
-            "0.00462265, 0.00477569, 0.00482174, 0.00484411, 0.00486825" \
+            "0.00465065, 0.00476885, 0.00488478, 0.00490519, 0.00491253", \
+            "0.00463447, 0.00478919, 0.00483936, 0.00485957, 0.00489091", \
+            "0.00462566, 0.00478326, 0.00483807, 0.00486072, 0.00487286", \
+            "0.00462167, 0.00477915, 0.00482684, 0.00485105, 0.00486159", \
+            "0.00461961, 0.00477261, 0.00481846, 0.00484091, 0.00485105" \
           );
         }
       }
@@ -255,22 +255,22 @@ library (ovela_tt_0p80V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00362506;
-      rise_capacitance : 0.00363019;
-      fall_capacitance : 0.00361992;
+      capacitance : 0.0036754;
+      rise_capacitance : 0.00368682;
+      fall_capacitance : 0.00366398;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00288687, 0.00285851, 0.00285718, 0.00286833, 0.00289073" \
+            "0.0028746, 0.00284528, 0.002846, 0.00285675, 0.00287917" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00344561, 0.00337991, 0.00329297, 0.00323791, 0.00298466" \
+            "0.00349743, 0.00340323, 0.00331964, 0.00326317, 0.00300317" \
           );
         }
       }
@@ -279,13 +279,13 @@ library (ovela_tt_0p80V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00273156, 0.00269777, 0.0026943, 0.00270343, 0.00272413" \
+            "0.00271775, 0.00269258, 0.00268824, 0.00269752, 0.0027187" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00331139, 0.00322069, 0.0031355, 0.0030735, 0.00282365" \
+            "0.00333837, 0.00324274, 0.00315956, 0.00309619, 0.00283967" \
           );
         }
       }
@@ -293,9 +293,9 @@ library (ovela_tt_0p80V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00304661;
-      rise_capacitance : 0.00303751;
-      fall_capacitance : 0.00305571;
+      capacitance : 0.00304903;
+      rise_capacitance : 0.00303892;
+      fall_capacitance : 0.00305914;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -304,18 +304,18 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, -0.167237, -0.406406", \
-            "0.292666, 0, -0.371078", \
-            "1.62562, 1.26167, 0.600844" \
+            "0, -0.166904, -0.473557", \
+            "0.292082, 0, -0.370661", \
+            "1.62362, 1.26025, 0.600344" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0353281, -0.167237, -0.474141", \
-            "0.292666, 0, -0.519509", \
-            "0.880547, 0.593725, 0" \
+            "0.0352448, -0.166904, -0.473557", \
+            "0.292082, 0, -0.518926", \
+            "0.879464, 0.593058, 0" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.388609, 0.627141, 1.21922", \
-            "0.376284, 0.579487, 1.11323", \
-            "0.474141, 0.742156, 1.20169" \
+            "0.387693, 0.625891, 1.21772", \
+            "0.375534, 0.578487, 1.11198", \
+            "0.473557, 0.741323, 1.20069" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.423937, 0.66895, 1.28695", \
-            "0.752569, 1.0141, 1.63274", \
-            "2.03203, 2.30068, 2.80394" \
+            "0.422937, 0.667617, 1.28537", \
+            "0.751069, 1.01235, 1.70504", \
+            "2.02953, 2.2981, 2.8016" \
           );
         }
       }
@@ -346,13 +346,13 @@ library (ovela_tt_0p80V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000250776, 8.76287e-05, 4.63292e-05, 4.39108e-05, 7.13284e-05" \
+            "0.00025045, 8.62556e-05, 4.45831e-05, 4.45577e-05, 6.92596e-05" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00190386, 0.00179454, 0.00175451, 0.00175504, 0.00177769" \
+            "0.00191063, 0.00179876, 0.00175792, 0.00175887, 0.00178161" \
           );
         }
       }
@@ -361,13 +361,13 @@ library (ovela_tt_0p80V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "5.83836e-05, -4.47935e-05, -7.55456e-05, -7.48396e-05, -4.76359e-05" \
+            "5.01672e-05, -3.98563e-05, -7.71004e-05, -7.68256e-05, -4.9879e-05" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00203141, 0.00192253, 0.00189296, 0.00189459, 0.00191649" \
+            "0.00202844, 0.00192556, 0.00189631, 0.00189692, 0.00191914" \
           );
         }
       }

@@ -106,44 +106,44 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.266337, 0.33433, 0.44916, 0.7673, 1.0988", \
-            "0.310367, 0.37848, 0.49346, 0.812, 1.1437", \
-            "0.375267, 0.44308, 0.55816, 0.8773, 1.2089", \
-            "0.419467, 0.48648, 0.60126, 0.9197, 1.251", \
-            "0.465167, 0.53028, 0.64436, 0.9619, 1.2927" \
+            "0.266587, 0.33457, 0.44936, 0.7678, 1.0991", \
+            "0.310737, 0.37888, 0.49376, 0.8125, 1.144", \
+            "0.375767, 0.44358, 0.55866, 0.8777, 1.2093", \
+            "0.419967, 0.48698, 0.60176, 0.9202, 1.2515", \
+            "0.465667, 0.53068, 0.64486, 0.9624, 1.2931" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02384, 0.10691, 0.2705, 0.7309, 1.2107", \
-            "0.02383, 0.1069, 0.2705, 0.7309, 1.2108", \
-            "0.0238, 0.107, 0.2706, 0.731, 1.2108", \
-            "0.024, 0.107, 0.2705, 0.7309, 1.2107", \
-            "0.0243, 0.107, 0.2705, 0.7307, 1.2102" \
+            "0.02384, 0.10691, 0.2705, 0.731, 1.2107", \
+            "0.02385, 0.107, 0.2705, 0.731, 1.2108", \
+            "0.0238, 0.107, 0.2705, 0.731, 1.2107", \
+            "0.024, 0.1069, 0.2705, 0.7309, 1.2107", \
+            "0.0243, 0.107, 0.2705, 0.7306, 1.2102" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.19782, 0.263484, 0.356548, 0.6101, 0.8737", \
-            "0.24266, 0.308484, 0.401748, 0.6554, 0.9192", \
-            "0.30796, 0.374484, 0.467848, 0.7219, 0.986", \
-            "0.35096, 0.418384, 0.511448, 0.765, 1.029", \
-            "0.39506, 0.465384, 0.557848, 0.8107, 1.074" \
+            "0.1977, 0.263384, 0.356448, 0.6099, 0.8735", \
+            "0.24276, 0.308584, 0.401848, 0.6555, 0.9193", \
+            "0.30826, 0.374884, 0.468248, 0.7223, 0.986", \
+            "0.35136, 0.418784, 0.511848, 0.7654, 1.029", \
+            "0.39546, 0.465684, 0.558248, 0.8111, 1.074" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02282, 0.0856, 0.2026, 0.5433, 0.9002", \
-            "0.0229, 0.0857, 0.2027, 0.5433, 0.9002", \
-            "0.0238, 0.0861, 0.2024, 0.5432, 0.8996", \
-            "0.0253, 0.0865, 0.2026, 0.5423, 0.9", \
-            "0.0295, 0.0882, 0.2027, 0.5425, 0.898" \
+            "0.0228, 0.0856, 0.2024, 0.5426, 0.9002", \
+            "0.0229, 0.0857, 0.2025, 0.5433, 0.9002", \
+            "0.0238, 0.086, 0.2024, 0.5432, 0.8992", \
+            "0.0253, 0.0865, 0.2025, 0.5422, 0.899", \
+            "0.0296, 0.0883, 0.2026, 0.5425, 0.899" \
           );
         }
       }
@@ -153,22 +153,22 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0107664, 0.0111382, 0.011262, 0.0113261, 0.0113541", \
-            "0.0107101, 0.0110709, 0.011188, 0.011254, 0.0112821", \
-            "0.0108484, 0.0111725, 0.0112899, 0.0113421, 0.0113665", \
-            "0.0113454, 0.011641, 0.0117452, 0.0117919, 0.0118049", \
-            "0.0128596, 0.0131045, 0.0132052, 0.0132416, 0.0132487" \
+            "0.0107613, 0.0111236, 0.0112514, 0.0113195, 0.0113481", \
+            "0.0107025, 0.0110586, 0.0111813, 0.0112474, 0.0112749", \
+            "0.0108403, 0.0111644, 0.0112816, 0.0113331, 0.0113593", \
+            "0.0113355, 0.0116276, 0.0117334, 0.0117805, 0.0117929", \
+            "0.0128468, 0.0130871, 0.0131899, 0.0132254, 0.0132331" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0113328, 0.0116959, 0.0118326, 0.0119147, 0.0119481", \
-            "0.0112934, 0.0116425, 0.0117823, 0.0118624, 0.0118947", \
-            "0.0114007, 0.0117295, 0.0118588, 0.0119313, 0.0119581", \
-            "0.0118489, 0.0121463, 0.0122665, 0.0123288, 0.0123479", \
-            "0.0133014, 0.0135472, 0.0136629, 0.013715, 0.0137287" \
+            "0.0113193, 0.0116822, 0.0118193, 0.0119015, 0.0119349", \
+            "0.0112802, 0.0116419, 0.0117689, 0.0118492, 0.0118815", \
+            "0.011391, 0.011715, 0.0118447, 0.0119175, 0.0119443", \
+            "0.0118314, 0.0121297, 0.01225, 0.0123126, 0.0123323", \
+            "0.0132812, 0.0135275, 0.0136425, 0.0136964, 0.0137077" \
           );
         }
       }
@@ -185,44 +185,44 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.27851, 0.347184, 0.462148, 0.7802, 1.1116", \
-            "0.32346, 0.392184, 0.507348, 0.8256, 1.1572", \
-            "0.38926, 0.457684, 0.572848, 0.892, 1.224", \
-            "0.43306, 0.500784, 0.615648, 0.9341, 1.266", \
-            "0.48006, 0.545784, 0.659948, 0.9775, 1.308" \
+            "0.27838, 0.347084, 0.462048, 0.7804, 1.1114", \
+            "0.32356, 0.392284, 0.507448, 0.8257, 1.1573", \
+            "0.38956, 0.458084, 0.573248, 0.8923, 1.223", \
+            "0.43346, 0.501184, 0.616048, 0.9345, 1.266", \
+            "0.48046, 0.546084, 0.660248, 0.9779, 1.309" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02358, 0.1063, 0.2695, 0.73, 1.2096", \
-            "0.0236, 0.1063, 0.2696, 0.7299, 1.2097", \
-            "0.0236, 0.1063, 0.2695, 0.73, 1.21", \
-            "0.0237, 0.1063, 0.2696, 0.7299, 1.21", \
-            "0.024, 0.1063, 0.2695, 0.7296, 1.209" \
+            "0.02359, 0.1063, 0.2695, 0.7299, 1.2096", \
+            "0.0236, 0.1063, 0.2695, 0.7299, 1.2096", \
+            "0.0236, 0.1062, 0.2696, 0.73, 1.21", \
+            "0.0237, 0.1063, 0.2696, 0.7299, 1.209", \
+            "0.024, 0.1063, 0.2696, 0.7297, 1.21" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.185307, 0.25206, 0.34516, 0.5985, 0.8625", \
-            "0.229187, 0.29618, 0.38936, 0.643, 0.9073", \
-            "0.293567, 0.36118, 0.45466, 0.7089, 0.9733", \
-            "0.336867, 0.40548, 0.49856, 0.7522, 1.016", \
-            "0.379667, 0.45128, 0.54376, 0.7966, 1.0599" \
+            "0.185547, 0.2523, 0.34536, 0.5991, 0.8628", \
+            "0.229567, 0.29648, 0.38976, 0.6437, 0.9076", \
+            "0.294067, 0.36168, 0.45516, 0.7094, 0.9735", \
+            "0.337367, 0.40588, 0.49906, 0.7527, 1.0165", \
+            "0.380067, 0.45168, 0.54416, 0.797, 1.0603" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02219, 0.0854, 0.2019, 0.5427, 0.8996", \
-            "0.02227, 0.0854, 0.2019, 0.5427, 0.8993", \
-            "0.0233, 0.0857, 0.2017, 0.5422, 0.8991", \
-            "0.0248, 0.0863, 0.2017, 0.5417, 0.8988", \
-            "0.0289, 0.088, 0.2018, 0.5417, 0.8978" \
+            "0.02219, 0.0854, 0.2019, 0.5424, 0.8994", \
+            "0.02227, 0.0854, 0.2019, 0.5425, 0.8995", \
+            "0.0233, 0.0857, 0.2018, 0.5424, 0.8995", \
+            "0.0248, 0.0862, 0.2017, 0.5416, 0.8988", \
+            "0.0288, 0.088, 0.2019, 0.5418, 0.8978" \
           );
         }
       }
@@ -232,22 +232,22 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0113328, 0.0116959, 0.0118326, 0.0119147, 0.0119481", \
-            "0.0112934, 0.0116425, 0.0117823, 0.0118624, 0.0118947", \
-            "0.0114007, 0.0117295, 0.0118588, 0.0119313, 0.0119581", \
-            "0.0118489, 0.0121463, 0.0122665, 0.0123288, 0.0123479", \
-            "0.0133014, 0.0135472, 0.0136629, 0.013715, 0.0137287" \
+            "0.0113193, 0.0116822, 0.0118193, 0.0119015, 0.0119349", \
+            "0.0112802, 0.0116419, 0.0117689, 0.0118492, 0.0118815", \
+            "0.011391, 0.011715, 0.0118447, 0.0119175, 0.0119443", \
+            "0.0118314, 0.0121297, 0.01225, 0.0123126, 0.0123323", \
+            "0.0132812, 0.0135275, 0.0136425, 0.0136964, 0.0137077" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0107664, 0.0111382, 0.011262, 0.0113261, 0.0113541", \
-            "0.0107101, 0.0110709, 0.011188, 0.011254, 0.0112821", \
-            "0.0108484, 0.0111725, 0.0112899, 0.0113421, 0.0113665", \
-            "0.0113454, 0.011641, 0.0117452, 0.0117919, 0.0118049", \
-            "0.0128596, 0.0131045, 0.0132052, 0.0132416, 0.0132487" \
+            "0.0107613, 0.0111236, 0.0112514, 0.0113195, 0.0113481", \
+            "0.0107025, 0.0110586, 0.0111813, 0.0112474, 0.0112749", \
+            "0.0108403, 0.0111644, 0.0112816, 0.0113331, 0.0113593", \
+            "0.0113355, 0.0116276, 0.0117334, 0.0117805, 0.0117929", \
+            "0.0128468, 0.0130871, 0.0131899, 0.0132254, 0.0132331" \
           );
         }
       }
@@ -255,22 +255,22 @@ library (ovela_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00383227;
-      rise_capacitance : 0.00384653;
-      fall_capacitance : 0.00381801;
+      capacitance : 0.00388758;
+      rise_capacitance : 0.00390223;
+      fall_capacitance : 0.00387294;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00705029, 0.00698614, 0.00730756, 0.00831248, 0.0112801" \
+            "0.00702548, 0.00696088, 0.00727627, 0.00827419, 0.0112346" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0081351, 0.00794407, 0.00825879, 0.0083931, 0.0089514" \
+            "0.00820114, 0.00800381, 0.00830835, 0.00842561, 0.00897251" \
           );
         }
       }
@@ -279,13 +279,13 @@ library (ovela_tt_1p20V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00652763, 0.00644413, 0.00678739, 0.00782678, 0.0108251" \
+            "0.00651516, 0.00642721, 0.00676879, 0.00780252, 0.0107946" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00796743, 0.00775572, 0.00807038, 0.00844901, 0.009056" \
+            "0.00803005, 0.0078119, 0.00811377, 0.008476, 0.00906968" \
           );
         }
       }
@@ -293,9 +293,9 @@ library (ovela_tt_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00310272;
-      rise_capacitance : 0.00310092;
-      fall_capacitance : 0.00310453;
+      capacitance : 0.00310553;
+      rise_capacitance : 0.00310495;
+      fall_capacitance : 0.0031061;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -304,7 +304,7 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, 0, 0.171729", \
+            "0, -0.0170073, 0.171729", \
             "0.289124, 0.187908, 0.296481", \
             "1.58849, 1.33417, 1.28076" \
           );
@@ -313,7 +313,7 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0210521, 0, 0.171729", \
+            "0.0210521, -0.0170073, 0.171729", \
             "0.136058, 0.0704656, 0.197654", \
             "0.343458, 0.247068, 0.376693" \
           );
@@ -328,7 +328,7 @@ library (ovela_tt_1p20V_25C) {
           values ( \
             "0.0947344, 0.18708, 0.214661", \
             "0.119051, 0.187908, 0.296481", \
-            "0.343458, 0.296481, 0.376693" \
+            "0.300526, 0.296481, 0.376693" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -346,13 +346,13 @@ library (ovela_tt_1p20V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000245366, 0.000218898, 0.00113117, 0.00261693, 0.005818" \
+            "0.000239289, 0.00021335, 0.00112606, 0.00261466, 0.00581317" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00406659, 0.00409416, 0.00502435, 0.00650742, 0.00970051" \
+            "0.0040752, 0.00410193, 0.00503156, 0.00651476, 0.0097067" \
           );
         }
       }
@@ -361,13 +361,13 @@ library (ovela_tt_1p20V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-3.8048e-05, -6.49806e-05, 0.00082468, 0.00229023, 0.00546826" \
+            "-4.24607e-05, -7.50528e-05, 0.000820202, 0.00228675, 0.00546381" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00446434, 0.00451676, 0.0054272, 0.00689561, 0.0100632" \
+            "0.00447617, 0.00452402, 0.0054343, 0.00690266, 0.0100703" \
           );
         }
       }

@@ -28,14 +28,8 @@ file mkdir $scratch
 set passed 0
 set failed 0
 set listed 0
-
-# Cases listed as known misses in signoff/pending, as tests:NAME rows
-set known {}
-set channel [open [file join $root signoff pending]]
-foreach line [split [read $channel] \n] {
-    if {[regexp {^tests:(\S+)} $line -> name]} { lappend known $name }
-}
-close $channel
+source [file join $root tests known.tcl]
+set known [listed_misses $root]
 
 # Stop a case with the reason it missed
 proc miss {reason} {
@@ -43,30 +37,14 @@ proc miss {reason} {
 }
 
 # Run one case: it holds unless it calls miss or raises an error
-# A listed miss that fails does not fail the run; one that passes does, so its row goes
+# Run one case: it holds unless it calls miss or raises an error
 proc case {name parameters body args} {
-    global passed failed listed known
     if {[catch {apply [list $parameters $body] {*}$args} problem options] == 0} {
-        incr passed
-        if {$name in $known} {
-            incr failed
-            puts [format "%-28s PASS, but listed in signoff/pending: remove the row tests:%s" $name $name]
-        } else {
-            puts [format "%-28s PASS" $name]
-        }
+        settle $name 1 ""
     } else {
-        if {[dict get $options -errorcode] ne {TEST MISS}} {
-            set problem "runner error: $problem"
-        }
-        if {$name in $known} {
-            incr listed
-            puts [format "%-28s FAIL (listed miss) %s" $name $problem]
-        } else {
-            incr failed
-            puts [format "%-28s FAIL %s" $name $problem]
-        }
+        if {[dict get $options -errorcode] ne {TEST MISS}} { set problem "runner error: $problem" }
+        settle $name 0 $problem
     }
-    flush stdout
 }
 
 proc write {file text} {

@@ -29,7 +29,7 @@ module ovela_saff_1 (Q, Q_N, CLK, D);
     // Cell ovela_saff_1 of library ovela_tt_1p20V_25C, delays at CLK slew 0.174 ns and load 0.0234 pF
     // verilator lint_off SPECIFYIGN
     specify
-        (posedge CLK => (Q : D)) = (0.378, 0.308);
+        (posedge CLK => (Q : D)) = (0.379, 0.309);
         (posedge CLK => (Q_N : D)) = (0.392, 0.296);
         $setuphold (posedge CLK, posedge D, 1.588, 0.377, notifier);
         $setuphold (posedge CLK, negedge D, 0.377, 1.760, notifier);

@@ -62,7 +62,8 @@ polycontact [x 11] $t4
 # CLK: precharge and tail share columns 7 and 9
 rect poly [x 7] [expr {$t3 - 0.15}] [x 9] [expr {$t3 + 0.15}]
 polycontact [x 8] $t3
-rect m1 [expr {[x 7] - 0.08}] [expr {$t3 - 0.08}] [expr {[x 9] + 0.08}] [expr {$t3 + 0.08}]
+# the pad reaches down so that a router's via fits clear of DB above
+rect m1 [expr {[x 7] - 0.08}] [expr {$t3 - 0.26}] [expr {[x 9] + 0.08}] [expr {$t3 + 0.08}]
 
 # Z: tail node over the tail's own ground contact
 wire [list [x 6] $nc [x 6] $t1 [x 10] $t1 [x 10] $nc]
@@ -152,7 +153,7 @@ rect m1 [expr {[x 38] - 0.08}] $bottom [expr {[x 38] + 0.08}] $top
 # pins, in the order of the schematic
 pin Q output signal [expr {[x 34] - 0.08}] $bottom [expr {[x 34] + 0.08}] $top
 pin Q_N output signal [expr {[x 38] - 0.08}] $bottom [expr {[x 38] + 0.08}] $top
-pin CLK input clock [expr {[x 7] - 0.08}] [expr {$t3 - 0.08}] [expr {[x 9] + 0.08}] [expr {$t3 + 0.08}]
+pin CLK input clock [expr {[x 7] - 0.08}] [expr {$t3 - 0.26}] [expr {[x 9] + 0.08}] [expr {$t3 + 0.08}]
 pin D input signal [expr {[x 0] - 0.13}] [expr {$t1 - 0.08}] [expr {[x 0] + 0.13}] [expr {$t3 + 0.08}]
 pin VDD inout power 0 [expr {$height - $rail / 2}] $width [expr {$height + $rail / 2}]
 pin VSS inout ground 0 [expr {-$rail / 2}] $width [expr {$rail / 2}]

@@ -1,6 +1,6 @@
 # Ovela
 
-Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 process. The cells sit on the 0.48 um by 3.78 um CoreSite of sg13g2_stdcell, share its rails and wells, and abut its cells on either side. The circuits follow "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". A 16-bit synchronous counter, placed and routed with the kit's cells, will show where the data-dependent cells save power against an all-SAFF build and against sg13g2_dfrbp_1.
+Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 process. The cells sit on the 0.48 um by 3.78 um CoreSite of sg13g2_stdcell, share its rails and wells, and abut its cells on either side. The circuits follow "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". A 16-bit synchronous counter, placed and routed with the kit's cells, is built with ovela_saff_1 and with sg13g2_dfrbp_1. With the data-dependent cells it will show where they save power against an all-SAFF build and against the kit flip-flop.
 
 Every layout is drawn by a Tcl script that drives Magic with the kit's technology file. Every cell ships with a CDL netlist, a LEF abstract, Verilog with a specify block and Liberty from the project's own ngspice runs on the extracted netlist. The one-page datasheets are not written yet.
 
@@ -31,11 +31,11 @@ The cell holds 25 transistors, all sg13_lv_nmos and sg13_lv_pmos at 0.13 um leng
 
 ## Set-up
 
-You need the tools of the chip machine on your PATH (Magic, Netgen, KLayout, ngspice, tclsh) and the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands do the rest:
+You need the tools of the chip machine on your PATH (Magic, Netgen, KLayout, ngspice, tclsh, Icarus Verilog, Verilator, OpenROAD and OpenSTA), OpenROAD-flow-scripts under `FLOW_HOME` and the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`). Two commands do the rest:
 
 ```
-make         # draws every cell, extracts it, characterises it and writes build/gds, build/lef, build/lib and build/verilog
-make test    # redraws, characterises, runs the project's own tests, then signoff on the whole library
+make         # draws, extracts and characterises every cell, then places and routes the counter builds
+make test    # the same, then the project's own tests and signoff on the whole library
 ```
 
 `make lef`, `make lib` and `make verilog` copy the abstracts, the Liberty files and the Verilog models just written over the committed ones in `lef/`, `lib/` and `verilog/`. Do this after you change a cell or the characteriser, because sign-off compares the committed views with the ones just built.
@@ -55,11 +55,41 @@ The tables follow the kit's conventions: delays at 50% of VDD, slews from 20% to
 
 Internal energy is the supply energy of an event less leakage and less the energy that charges the load. A clock edge that switches Q and Q_N gives each output half of its energy. Clock edges that change no output and D edges with the clock held low or high are stated on the input pins. Leakage is stated for each of the eight CLK, D and stored-Q states, at an operating point that starts from the nodes a transient left in that state.
 
-`make liberty` characterises at all four corners, `make verilog` writes the specify blocks from the typical Liberty (`char/specify.tcl`; delays at a CLK slew of 0.174 ns and a load of 0.0234 pF, setup and hold at the largest value of each table), and `make lib verilog` copies both over the committed files. In the run of `make characterisation` on 2026-12-19 on 8 cores, ovela_saff_1 took 191 s of wall time at the four corners.
+`make liberty` characterises at all four corners and `make lib` copies the result over the committed files. `make verilog` writes the specify blocks from the typical Liberty with `char/specify.tcl` (delays at a CLK slew of 0.174 ns and a load of 0.0234 pF, setup and hold at the largest value of each table) and copies the models over `verilog/`. In the CI run of commit d3baf04 on 8 cores, ovela_saff_1 took 180 s of wall time and 864 s of CPU time at the four corners, and the reference 141 s and 618 s at its two corners.
 
 ### Reference
 
 The same characteriser runs on sg13g2_dfrbp_1, with RESET_B held high, so that every comparison with the kit flip-flop is made by one method. `make test` runs it at tt_1p20V_25C and tt_0p80V_25C and prints its errors against the kit's typical Liberty (`char/compare.tcl`). `make reference` runs all four corners, compares tt, ss and ff with the kit's Liberty and writes `doc/reference.md`. The kit ships no 0.8 V Liberty, so `build/reference/reference_tt_0p80V_25C.lib` is the reference at 0.8 V.
+
+## The counter
+
+`counter/counter.v` is a 16-bit synchronous up-counter with a synchronous clear and a count enable. Its incrementer is left to Yosys, which maps it onto kit cells, and its sixteen flip-flops are instantiated by name. The parameters `LOW` and `HIGH` name the flip-flop of the bits below and from `SPLIT` up (`"saff"` for ovela_saff_1, `"kit"` for sg13g2_dfrbp_1 with RESET_B tied high); any other name stops elaboration.
+
+| Build | Top module | Low bits | High bits | Folder |
+|---|---|---|---|---|
+| saff | counter_saff | ovela_saff_1 | ovela_saff_1 | counter/saff/ |
+| kit | counter_kit | sg13g2_dfrbp_1 | sg13g2_dfrbp_1 | counter/kit/ |
+| bank | counter_bank | both builds, each on its own clock (clk_saff, clk_kit) | | counter/bank/ |
+
+`make flows` places and routes the three with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`), side by side, each in its own folder under `build/flow/`. The clock period is 5 ns, met at the slow corner. The bank is the routed block of `signoff/ovela.toml`, so sign-off runs DRC and LVS on its GDS and checks that it uses ovela_saff_1 as now drawn. `tests/counter.tcl` simulates each routed netlist in Icarus Verilog with the kit's models and `verilog/ovela_saff_1.v`. The bench clears the counter, holds it with the enable low, counts from 0 through the carries into bits 4, 8 and 12 and on through the wrap at 0xFFFF, clears it again while it counts, and checks the count after every edge. The same test times every build with `counter/timing.tcl` in OpenSTA at the slow and the fast corner. `make counter-report` writes the slacks to `doc/counter_timing.md`.
+
+### Using Ovela in an OpenROAD-flow-scripts design
+
+Add the library's LEF, Liberty and GDS to the design's `config.mk`. On the ihp-sg13g2 platform each corner takes its own Liberty, and `ADDITIONAL_LIBS` lets synthesis treat the cells as black boxes. The counter's saff and bank builds include `counter/ovela.mk`, which holds:
+
+```
+export ADDITIONAL_LEFS += $(OVELA_ROOT)/lef/ovela_saff_1.lef
+export ADDITIONAL_LIBS += $(OVELA_ROOT)/lib/ovela_tt_1p20V_25C.lib
+export ADDITIONAL_TYP_LIBS += $(OVELA_ROOT)/lib/ovela_tt_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(OVELA_ROOT)/lib/ovela_ss_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(OVELA_ROOT)/lib/ovela_ff_1p32V_m40C.lib
+export ADDITIONAL_GDS += $(OVELA_ROOT)/build/gds/ovela_saff_1.gds
+export DONT_USE_CELLS += ovela_saff_1
+```
+
+Each build's own `config.mk` adds `export CORNERS = slow fast`, so the flow times the slow and the fast corner.
+
+Instantiate the flip-flops by name in your RTL. `DONT_USE_CELLS` keeps Yosys and the resizer from using them anywhere else. The GDS is built by `make` (`build/gds/`); it is not committed.
 
 ## Sign-off
 
@@ -91,7 +121,8 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | layout/ | the shared drawing procedures |
 | cdl/, lef/, lib/, verilog/ | the committed schematic, abstract, Liberty and Verilog views |
 | char/ | the characteriser, the specify generator and the comparison with the kit |
+| counter/ | the counter RTL, one flow configuration for each build, the testbench and the timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, with their inputs under tests/cases/ |
-| doc/ | the design review and the reference report |
+| doc/ | the design review, the reference report and the counter timing |
 | scripts/ | the stage timer used by `make test` |

@@ -4,7 +4,7 @@
 
 The kit flip-flop sg13g2_dfrbp_1 is characterised by the same characteriser as the Ovela cells, on the netlist that `signoff extract` writes for it, with RESET_B held high. Its tables are compared here with the kit's own Liberty at each corner the kit ships. Delays, slews, capacitances, energies and leakage are compared as relative errors, (ours - kit) / kit. Setup and hold can be near zero, so their errors are absolute, in ps. Only grid points that both files hold are compared.
 
-These tables come from `make reference` on 2026-12-19 at commit 216c380 with uncommitted changes, with `tclsh char/compare.tcl` on each corner.
+These tables come from `make reference` on 2026-12-19 at commit d3baf04, with `tclsh char/compare.tcl` on each corner.
 
 ## tt_1p20V_25C against sg13g2_stdcell_typ_1p20V_25C.lib
 
