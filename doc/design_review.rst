@@ -289,7 +289,12 @@ Characterisation findings
 -------------------------
 
 The first characterisation of the extracted ovela_saff_1 found three
-problems. Each is fixed in the design or in the characteriser.
+problems. Each is fixed in the design or in the characteriser. The
+figures below come from the decks that ``char/char.tcl`` wrote and from
+copies of them run again with other simulator settings. The bridge was
+seen on the layout of commit 216c380, the other two on the layout with
+the series bridge that commit 257c637 holds. The decks are build output
+and are not committed.
 
 .. list-table::
    :header-rows: 1
@@ -311,10 +316,12 @@ problems. Each is fixed in the design or in the characteriser.
      - With a 2.5 ns CLK slew and time steps of up to 0.8 ns, ngspice let R
        fall where D had been 1 for many cycles. With steps of 80 ps the same
        deck captured correctly.
-     - The characteriser cuts every slow edge into straight pieces of half
-       the cell's clock-to-Q, each a breakpoint. Note that the margin of the
-       sense amplifier at the slowest clock edge is therefore small, and the
-       capture bench must run there.
+     - The characteriser cuts every slow edge into straight pieces, each a
+       breakpoint, no longer than half of the probe's clock-to-Q plus
+       output edge in the setup and hold decks and a quarter of it in the
+       delay decks. Note that the margin of the sense amplifier at the
+       slowest clock edge is therefore small, and the capture bench must
+       run there.
    * - Leakage read from a transient had not settled
      - 100 ns after a state change the supply current still fell, and at tt
        0.8 V one state read 953 pW against 110 pW at its operating point.

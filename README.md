@@ -27,7 +27,7 @@ Two rules for the cells still to come are fixed already. The DD-SAFF hold must b
 | Q_N | output | complement of Q, buffered |
 | VDD, VSS | supply | rails on Metal1 |
 
-The cell holds 25 transistors, all sg13_lv_nmos and sg13_lv_pmos at 0.13 um length. The bridge between X and Y is two 0.55 um devices in series with their gates at VDD. A single 0.55 um bridge was as strong as the input pair, so the charge that a D edge couples onto X and Y could decide the sense amplifier, and the extracted cell captured 0 as 1 when D fell 1 to 2 ns before the clock edge at tt 1.2 V. S and R are labelled in the layout, so a testbench can probe them in the extracted netlist as `xdut.s` and `xdut.r`. Inner wiring is Metal1 and poly, with five short Metal2 segments (X, the two precharge drains, R to the latch and QI to the Q_N buffer) that the LEF blocks.
+The cell holds 25 transistors, all sg13_lv_nmos and sg13_lv_pmos at 0.13 um length. The bridge between X and Y is two 0.55 um devices in series with their gates at VDD. A single 0.55 um bridge was as strong as the input pair, so the charge that a D edge couples onto X and Y could decide the sense amplifier, and the extracted cell captured 0 as 1 when D fell 1 to 2 ns before the clock edge at tt 1.2 V (a constraint deck of `char/char.tcl` on the layout of commit 216c380; the finding and its fix are in the design review). S and R are labelled in the layout, so a testbench can probe them in the extracted netlist as `xdut.s` and `xdut.r`. Inner wiring is Metal1 and poly, with five short Metal2 segments (X, the two precharge drains, R to the latch and QI to the Q_N buffer) that the LEF blocks.
 
 ## Set-up
 
@@ -71,7 +71,7 @@ The same characteriser runs on sg13g2_dfrbp_1, with RESET_B held high, so that e
 | kit | counter_kit | sg13g2_dfrbp_1 | sg13g2_dfrbp_1 | counter/kit/ |
 | bank | counter_bank | both builds, each on its own clock (clk_saff, clk_kit) | | counter/bank/ |
 
-`make flows` places and routes the three with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`), side by side, each in its own folder under `build/flow/`. The clock period is 5 ns, met at the slow corner. The bank is the routed block of `signoff/ovela.toml`, so sign-off runs DRC and LVS on its GDS and checks that it uses ovela_saff_1 as now drawn. `tests/counter.tcl` simulates each routed netlist in Icarus Verilog with the kit's models and `verilog/ovela_saff_1.v`. The bench clears the counter, holds it with the enable low, counts from 0 through the carries into bits 4, 8 and 12 and on through the wrap at 0xFFFF, clears it again while it counts, and checks the count after every edge. The same test times every build with `counter/timing.tcl` in OpenSTA at the slow and the fast corner. `make counter-report` writes the slacks to `doc/counter_timing.md`.
+`make flows` places and routes the three with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`), side by side, each in its own folder under `build/flow/`. The clock period is 5 ns, met at the slow and the fast corner in the run that `doc/counter_timing.md` names. The bank is the routed block of `signoff/ovela.toml`, so sign-off runs DRC and LVS on its GDS and checks that it uses ovela_saff_1 as now drawn. `tests/counter.tcl` simulates each routed netlist in Icarus Verilog with the kit's models and `verilog/ovela_saff_1.v`. The bench clears the counter, holds it with the enable low, counts from 0 through the carries into bits 4, 8 and 12 and on through the wrap at 0xFFFF, clears it again while it counts, and checks the count after every edge. The same test times every build with `counter/timing.tcl` in OpenSTA at the slow and the fast corner. `make counter-report` writes the slacks to `doc/counter_timing.md`.
 
 ### Using Ovela in an OpenROAD-flow-scripts design
 
