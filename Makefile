@@ -6,7 +6,12 @@ SHELL := /bin/bash
 CELLS := ovela_saff_1
 CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p80V_25C
 REFERENCE := sg13g2_dfrbp_1
-REFERENCE_CI := tt_1p20V_25C tt_0p80V_25C
+# make test characterises the reference at the typical corner only; make reference at all four
+REFERENCE_CI := tt_1p20V_25C
+# ngspice workers of the characteriser: on the 8-core CI machine eight at once
+# took up to a sixth more CPU time than four for the same decks, and CI's budget
+# counts CPU time
+CHAR_JOBS ?= 4
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
@@ -24,10 +29,10 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/ovela_%.lib)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
-CHAR := char/char.tcl char/pool.tcl char/decks.tcl char/cells.tcl char/liberty.tcl
+CHAR := char/char.tcl char/pool.tcl char/decks.tcl char/cells.tcl char/liberty.tcl char/constraint.tcl
 STAGE := scripts/stage
 
-.PHONY: all views layouts lef liberty lib verilog characterisation reference flows counter-report test tests signoff clean
+.PHONY: all views layouts lef liberty lib verilog characterisation reference constraint-report flows counter-report test tests signoff clean
 .DELETE_ON_ERROR:
 
 all: views flows
@@ -60,7 +65,7 @@ $(BUILD)/extracted/$(REFERENCE).spice: | $(BUILD)
 
 # Liberty at every corner from one pool of ngspice workers
 $(LIBERTY) &: $(EXTRACTED) $(CHAR) signoff/ovela.limits.toml
-	@$(STAGE) liberty tclsh char/char.tcl -corners "$(CORNERS)" -out $(BUILD)/lib -work $(BUILD)/char $(CELLS)
+	@$(STAGE) liberty tclsh char/char.tcl -corners "$(CORNERS)" -out $(BUILD)/lib -work $(BUILD)/char -jobs $(CHAR_JOBS) $(CELLS)
 
 liberty: $(LIBERTY)
 
@@ -80,7 +85,7 @@ verilog: $(VERILOG)
 reference_corners = $(if $(filter reference,$(MAKECMDGOALS)),$(CORNERS),$(REFERENCE_CI))
 characterisation: $(LIBERTY) $(BUILD)/extracted/$(REFERENCE).spice
 	@$(STAGE) reference tclsh char/char.tcl -corners "$(reference_corners)" -prefix reference -out $(BUILD)/reference \
-		-work $(BUILD)/char -netlists $(BUILD)/extracted $(REFERENCE)
+		-work $(BUILD)/char -netlists $(BUILD)/extracted -jobs $(CHAR_JOBS) $(REFERENCE)
 	@for corner in $(reference_corners); do \
 		case $$corner in tt_1p20V_25C) kit=typ_1p20V_25C ;; ss_1p08V_125C) kit=slow_1p08V_125C ;; \
 			ff_1p32V_m40C) kit=fast_1p32V_m40C ;; *) continue ;; esac; \
@@ -91,6 +96,27 @@ characterisation: $(LIBERTY) $(BUILD)/extracted/$(REFERENCE).spice
 
 reference: characterisation
 	tclsh char/report.tcl doc/reference.md $(BUILD)/reference tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C
+
+# Setup and hold of this characterisation against the Liberty of an earlier commit,
+# at the typical corners, into doc/constraint_search.md:
+#   make constraint-report BEFORE=COMMIT BEFORE_RUN="..." AFTER_RUN="..."
+# AFTER_RUN names the run that left $(BUILD)/lib and $(BUILD)/char
+AGREEMENT_CORNERS := tt_1p20V_25C tt_0p80V_25C
+constraint-report:
+	@test -n "$(BEFORE)" -a -n "$(BEFORE_RUN)" -a -n "$(AFTER_RUN)" || { echo "ovela: give BEFORE, BEFORE_RUN and AFTER_RUN"; exit 1; }
+	@mkdir -p $(BUILD)/agreement
+	@{ echo "# Setup and hold: the search against seven-step bisection"; echo; \
+	  echo "Written by \`make constraint-report\` with \`char/agreement.tcl\`; do not edit."; echo; \
+	  echo "Before: $(BEFORE_RUN) (lib/ at commit $(BEFORE))."; echo; \
+	  echo "After: $(AFTER_RUN)."; echo; \
+	  echo "A point agrees when the two values lie within 3 ps of each other, or within the resolution of the search where that is coarser. The resolution is the bracket width over 2^7, the same for both runs. Runs counts the runs of one search, its two bracket ends included; the bisection took 9 at every point."; \
+	  for corner in $(AGREEMENT_CORNERS); do \
+	    git show $(BEFORE):lib/ovela_$$corner.lib > $(BUILD)/agreement/before_$$corner.lib || exit 1; \
+	    echo; echo "## ovela_saff_1 at $$corner"; echo; \
+	    tclsh char/agreement.tcl ovela_saff_1 $(BUILD)/agreement/before_$$corner.lib $(BUILD)/lib/ovela_$$corner.lib \
+	      $(BUILD)/char/$$corner/ovela_saff_1/constraint/searches.txt || exit 1; \
+	  done; } > $(BUILD)/agreement/constraint_search.md
+	cp $(BUILD)/agreement/constraint_search.md doc/constraint_search.md
 
 # Counter builds, each placed and routed by OpenROAD-flow-scripts in its own folder
 FLOW_DONE := $(FLOWS:%=$(BUILD)/flow/%/done)

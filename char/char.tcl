@@ -2,13 +2,14 @@
 # Ovela characteriser
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {pool decks cells liberty} {
+foreach part {pool decks cells liberty constraint} {
     source [file join $root char $part.tcl]
 }
 
 namespace eval char {
     variable results {}
     variable corners {}
+    variable progress {}
 }
 
 proc char::usage {} {
@@ -266,7 +267,7 @@ proc char::leakage_back {corner cell values} {
     foreach state [leakage_states] {
         lassign $state clock data q
         check_level $vdd [dict get $values state${k}_q] $q "Q in leakage state $k"
-        pool::submit [folder $corner $cell leakage_$k] [state_deck $context $state $values $k] \
+        run $corner $cell [folder $corner $cell leakage_$k] [state_deck $context $state $values $k] \
             {state_current state_q} [list char::leakage_result $corner $cell $state]
         incr k
     }
@@ -323,157 +324,6 @@ proc char::data_result {corner cell index gap values} {
     }
 }
 
-# Constraint run: four searches side by side, each its own clock edge
-#   setup_rise at E1, setup_fall at E3, hold_fall at E5, hold_rise at E7; the
-#   other edges restore Q, so every test edge is followed by a forced transition
-proc char::constraint_deck {context data clock half step tests} {
-    set vdd [dict get $context corner vdd]
-    set edges {}
-    for {set k 0} {$k < 9} {incr k} {
-        lappend edges [list [expr {(2 * $k + 1) * $half}] $clock] [list [expr {(2 * $k + 2) * $half}] $clock]
-    }
-    set e [lmap k {0 1 2 3 4 5 6 7 8} { expr {(2 * $k + 1) * $half} }]
-    set d [list \
-        [list [expr {[lindex $e 1] - [dict get $tests setup_rise]}] $data] \
-        [list [expr {[lindex $e 3] - [dict get $tests setup_fall]}] $data] \
-        [list [expr {[lindex $e 5] - $half / 2}] $data] \
-        [list [expr {[lindex $e 5] + [dict get $tests hold_fall]}] $data] \
-        [list [expr {[lindex $e 6] - $half / 2}] $data] \
-        [list [expr {[lindex $e 7] - $half / 2}] $data] \
-        [list [expr {[lindex $e 7] + [dict get $tests hold_rise]}] $data] \
-        [list [expr {[lindex $e 8] - $half / 2}] $data]]
-    set stop [expr {[lindex $e 8] + $half}]
-    set load [deck::si [expr {$cells::constraint_load * 1e-12}] ""]
-
-    set lines [head $context "setup and hold, D slew $data ns, CLK slew $clock ns" $deck::coarse]
-    set lead [expr {40 * $step}]
-    set piece [expr {20 * $step}]
-    lappend lines [deck::ramp clk clk $vdd 0 $edges $lead $piece] [deck::ramp d d $vdd 0 $d $lead $piece]
-    lappend lines "cq q 0 $load" "cqn q_n 0 $load"
-    set ramp [expr {$clock / $deck::span}]
-    set mid [expr {0.5 * $vdd}]
-    foreach {name k edge} {setup_rise 1 rise setup_fall 3 fall hold_fall 5 rise hold_rise 7 fall} {
-        set time [lindex $e $k]
-        lappend lines [deck::when ${name}_q q $mid $edge [expr {$time - $ramp / 2}]]
-        lappend lines [deck::level ${name}_level q [expr {[lindex $e [expr {$k + 1}]] - $ramp / 2 - 0.01 * $half}]]
-    }
-    lappend lines [deck::tran $stop $step [expr {100 * $step}]] ".end"
-    return [join $lines \n]\n
-}
-
-# Which way each constraint test should leave Q
-set char::constraint_tests {setup_rise 1 setup_fall 0 hold_fall 1 hold_rise 0}
-
-proc char::constraint_names {} {
-    set names {}
-    foreach {name level} $char::constraint_tests { lappend names ${name}_q ${name}_level }
-    return $names
-}
-
-# Clock-to-Q of each test and whether Q settled where it should
-proc char::constraint_outcome {corner half values} {
-    set vdd [dict get [dict get $char::corners $corner] vdd]
-    set outcome {}
-    set k 1
-    foreach {name level} $char::constraint_tests {
-        set edge [expr {(2 * $k + 1) * $half}]
-        set delay [expr {[dict get $values ${name}_q] * 1e9 - $edge}]
-        set value [dict get $values ${name}_level]
-        set settled [expr {abs($value - ($level ? $vdd : 0.0)) <= 0.1 * $vdd}]
-        dict set outcome $name [list $delay $settled]
-        incr k 2
-    }
-    return $outcome
-}
-
-# Bisection of the four constraints at one table point
-proc char::search {corner cell i j} {
-    variable searches
-    set data [lindex $cells::data_slews $i]
-    set clock [lindex $cells::clock_slews $j]
-    set unit [get [list probe $corner $cell unit]]
-    set reach [expr {($data + $clock) / $deck::span / 2 + 2 * $unit}]
-    set half [expr {2 * ($reach + $data / $deck::span) + $clock / $deck::span + 2 * $unit}]
-    set step [expr {$unit / 40}]
-    set key [list $corner $cell $i $j]
-    dict set searches $key [dict create low [expr {-$reach}] high $reach half $half step $step \
-        data $data clock $clock count 0 nominal {} ends {}]
-    foreach end {low high} {
-        set tests {}
-        foreach {name level} $char::constraint_tests { dict set tests $name [dict get $searches $key $end] }
-        submit_constraint $key $end $tests
-    }
-}
-
-proc char::submit_constraint {key name tests} {
-    variable searches
-    lassign $key corner cell i j
-    set search [dict get $searches $key]
-    set context [context $corner $cell]
-    set deck [constraint_deck $context [dict get $search data] [dict get $search clock] \
-        [dict get $search half] [dict get $search step] $tests]
-    pool::submit [folder $corner $cell constraint_${i}_$j/$name] $deck [constraint_names] \
-        [list char::constraint_back $key $name $tests]
-}
-
-proc char::constraint_back {key name tests values} {
-    variable searches
-    lassign $key corner cell i j
-    set half [dict get $searches $key half]
-    set outcome [constraint_outcome $corner $half $values]
-
-    # both bracket ends first: the upper one sets the nominal clock-to-Q and must pass
-    if {$name in {low high}} {
-        dict set searches $key ends $name $outcome
-        if {[dict size [dict get $searches $key ends]] < 2} return
-        set high [dict get $searches $key ends high]
-        set low [dict get $searches $key ends low]
-        foreach {test level} $char::constraint_tests {
-            lassign [dict get $high $test] delay settled
-            if {!$settled} {
-                error "$test bracket end [format %.4f [dict get $searches $key high]] ns does not capture"
-            }
-            dict set searches $key nominal $test $delay
-            dict set searches $key bounds $test [list [dict get $searches $key low] [dict get $searches $key high]]
-            if {[passes [dict get $low $test] $delay]} {
-                error "$test bracket end [format %.4f [dict get $searches $key low]] ns does not fail"
-            }
-        }
-    } else {
-        foreach {test level} $char::constraint_tests {
-            lassign [dict get $searches $key bounds $test] lower upper
-            set middle [dict get $tests $test]
-            if {[passes [dict get $outcome $test] [dict get $searches $key nominal $test]]} {
-                set upper $middle
-            } else {
-                set lower $middle
-            }
-            dict set searches $key bounds $test [list $lower $upper]
-        }
-    }
-
-    set count [dict get $searches $key count]
-    if {$count >= $cells::steps} {
-        foreach {test level} $char::constraint_tests {
-            put [list $corner $cell constraint $test $i $j] [lindex [dict get $searches $key bounds $test] 1]
-        }
-        return
-    }
-    dict set searches $key count [incr count]
-    set next {}
-    foreach {test level} $char::constraint_tests {
-        lassign [dict get $searches $key bounds $test] lower upper
-        dict set next $test [expr {($lower + $upper) / 2}]
-    }
-    submit_constraint $key [format step%02d $count] $next
-}
-
-# A test passes when Q settles right within the allowed push-out
-proc char::passes {outcome nominal} {
-    lassign $outcome delay settled
-    return [expr {$settled && $delay <= $cells::pushout * $nominal}]
-}
-
 # Two probes size the periods: a sharp clock with a light load, the slowest with the heaviest
 proc char::probe {corner cell} {
     set context [context $corner $cell]
@@ -499,12 +349,15 @@ proc char::probe_back {corner cell name clock load half values} {
     if {$name eq "fast"} { put [list probe $corner $cell unit] $worst }
 }
 
-# Every run of one cell at one corner, once the probes are back
+# Every run of one cell at one corner, once the probes are back; the
+#   constraint searches go first, because each of their decks waits for the last
 proc char::runs {corner cell} {
     set context [context $corner $cell]
     set unit [get [list probe $corner $cell unit]]
     set slow [get [list probe $corner $cell slow]]
     set step [expr {$unit / 40}]
+
+    constraints $corner $cell
 
     set heaviest [lindex $cells::loads end]
     foreach clock $cells::slews {
@@ -513,26 +366,66 @@ proc char::runs {corner cell} {
             set j [lsearch -exact $cells::loads $load]
             set estimate [expr {$unit + ($slow - $unit) * $load / $heaviest}]
             set half [expr {$clock / $deck::span + 3 * $estimate}]
-            pool::submit [folder $corner $cell delay_${i}_$j] [delay_deck $context $clock $load $half $step] \
+            run $corner $cell [folder $corner $cell delay_${i}_$j] [delay_deck $context $clock $load $half $step] \
                 [delay_names] [list char::delay_result $corner $cell $clock $load $half [list $i $j]]
         }
     }
 
-    pool::submit [folder $corner $cell leakage] [leakage_deck $context 100.0] \
+    run $corner $cell [folder $corner $cell leakage] [leakage_deck $context 100.0] \
         [leakage_names $context] [list char::leakage_back $corner $cell]
 
     set gap [expr {[lindex $cells::slews end] / $deck::span + 10 * $unit}]
     foreach slew $cells::slews {
         set i [lsearch -exact $cells::slews $slew]
-        pool::submit [folder $corner $cell data_$i] [data_deck $context $slew $gap $step] \
+        run $corner $cell [folder $corner $cell data_$i] [data_deck $context $slew $gap $step] \
             [data_names] [list char::data_result $corner $cell $i $gap]
     }
+}
 
-    for {set i 0} {$i < [llength $cells::data_slews]} {incr i} {
-        for {set j 0} {$j < [llength $cells::clock_slews]} {incr j} {
-            search $corner $cell $i $j
+# Queue one deck of a cell at a corner, counted for the progress lines
+proc char::run {corner cell folder deck expect callback} {
+    variable progress
+    set key "$corner $cell"
+    if {![dict exists $progress $key]} { dict set progress $key [dict create planned 0 done 0 shown 0] }
+    dict set progress $key planned [expr {[dict get $progress $key planned] + 1}]
+    pool::submit $folder $deck $expect [list char::ran $corner $cell $callback]
+}
+
+# A deck came back: take its figures, which may queue more, then count it.
+#   A line goes out whenever another tenth of the decks known so far is done
+#   since the last line, and one when the last deck of a cell at a corner is in.
+#   The setup and hold searches add their decks one at a time, so the count of
+#   decks known grows while they run.
+proc char::ran {corner cell callback values} {
+    variable progress
+    uplevel #0 [linsert $callback end $values]
+    set key "$corner $cell"
+    set done [expr {[dict get $progress $key done] + 1}]
+    dict set progress $key done $done
+    set planned [dict get $progress $key planned]
+    if {$done == $planned} {
+        say "char: $corner $cell: all $planned decks done"
+    } elseif {10 * ($done - [dict get $progress $key shown]) >= $planned} {
+        dict set progress $key shown $done
+        say "char: $corner $cell: $done of $planned decks done, [open_searches $corner $cell] setup and hold searches open"
+    }
+}
+
+proc char::open_searches {corner cell} {
+    variable searches
+    set count 0
+    if {[dict exists $searches $corner $cell]} {
+        dict for {key search} [dict get $searches $corner $cell] {
+            if {[dict get $search mode] ne "done"} { incr count }
         }
     }
+    return $count
+}
+
+# One progress line on the terminal, at once
+proc char::say {line} {
+    puts $line
+    flush stdout
 }
 
 proc char::main {arguments} {
@@ -579,12 +472,12 @@ proc char::main {arguments} {
 
     pool::start $jobs
     set started [clock milliseconds]
-    puts "char: probes for [join $names ", "] at [join [dict keys $corners] ", "]"
+    say "char: probes for [join $names ", "] at [join [dict keys $corners] ", "]"
     foreach corner [dict keys $corners] {
         foreach cell $names { probe $corner $cell }
     }
     pool::wait
-    puts "char: tables, constraints, leakage and input energy"
+    say "char: tables, constraints, leakage and input energy"
     foreach corner [dict keys $corners] {
         foreach cell $names { runs $corner $cell }
     }
@@ -600,9 +493,9 @@ proc char::main {arguments} {
         set temporary $file.part
         pool::write $temporary [liberty::library $library [dict get $corners $corner] $cellgroups]
         file rename -force $temporary $file
-        puts "char: wrote $file"
+        say "char: wrote $file"
     }
-    puts "char: [llength $names] cells at [dict size $corners] corners in [expr {([clock milliseconds] - $started) / 1000}] s"
+    say "char: [llength $names] cells at [dict size $corners] corners in [expr {([clock milliseconds] - $started) / 1000}] s"
 }
 
 if {[info script] eq $::argv0} {

@@ -10,44 +10,68 @@ namespace eval deck {
     variable settled "method=gear abstol=1e-15"
 }
 
-# Number in seconds or farads for a deck
-proc deck::si {value unit} {
-    return [format %.6g$unit $value]
+# Number in seconds or farads for a deck, to six significant digits unless told
+proc deck::si {value unit {digits 6}} {
+    return [format %.${digits}g$unit $value]
 }
 
 # Straight-ramp source: level at zero, then {time slew} edges by their 50% points, in ns.
 #   A flat point shortly before each edge is a breakpoint, so ngspice comes into
 #   every edge with short steps however long its steps were in between, and a
 #   slow edge is cut into pieces, because long steps along a slow clock edge
-#   decided the sense amplifier wrongly.
-proc deck::ramp {name node vdd start edges {lead 0.0} {piece 0.0}} {
+#   decided the sense amplifier wrongly. An edge given as {time slew quiet}
+#   with quiet 1 gets neither: a sharp edge far from any measurement. An edge
+#   given as {time slew 0 from to} is cut only between from and to. Times
+#   have six significant digits unless told.
+proc deck::ramp {name node vdd start edges {lead 0.0} {piece 0.0} {digits 6}} {
     variable span
     set level [expr {$start ? $vdd : 0.0}]
     set points [list 0 $level]
     set last 0.0
     foreach edge $edges {
-        lassign $edge middle slew
+        lassign $edge middle slew quiet from to
         set full [expr {$slew / $span}]
+        set quiet [expr {$quiet eq "" ? 0 : $quiet}]
         set begin [expr {$middle - $full / 2}]
         set end [expr {$middle + $full / 2}]
         if {$begin <= $last} {
             error "edges of $name overlap at [format %.4f $middle] ns"
         }
-        if {$lead > 0 && $begin - $lead > $last} {
-            lappend points [si [expr {($begin - $lead) * 1e-9}] ""] $level
+        if {!$quiet && $lead > 0 && $begin - $lead > $last} {
+            lappend points [si [expr {($begin - $lead) * 1e-9}] "" $digits] $level
         }
-        lappend points [si [expr {$begin * 1e-9}] ""] $level
+        lappend points [si [expr {$begin * 1e-9}] "" $digits] $level
         set target [expr {$level > 0 ? 0.0 : $vdd}]
 
-        # cut a slow ramp into short straight pieces, each a breakpoint
-        set pieces [expr {$piece > 0 ? max(1, int(ceil($full / $piece))) : 1}]
-        for {set k 1} {$k < $pieces} {incr k} {
-            set share [expr {double($k) / $pieces}]
-            lappend points [si [expr {($begin + $share * $full) * 1e-9}] ""] \
-                [format %.6g [expr {$level + $share * ($target - $level)}]]
+        # cut a slow ramp into short straight pieces, each a breakpoint, or
+        # only the part of it between from and to where those are given
+        if {$piece > 0 && !$quiet && $from eq ""} {
+            set pieces [expr {max(1, int(ceil($full / $piece)))}]
+            for {set k 1} {$k < $pieces} {incr k} {
+                set share [expr {double($k) / $pieces}]
+                lappend points [si [expr {($begin + $share * $full) * 1e-9}] "" $digits] \
+                    [format %.6g [expr {$level + $share * ($target - $level)}]]
+            }
+        } elseif {$piece > 0 && !$quiet} {
+            set first [expr {max($begin, $from)}]
+            set stop [expr {min($end, $to)}]
+            set cuts {}
+            if {$stop > $first} {
+                if {$first > $begin} { lappend cuts $first }
+                set pieces [expr {max(1, int(ceil(($stop - $first) / $piece)))}]
+                for {set k 1} {$k < $pieces} {incr k} {
+                    lappend cuts [expr {$first + double($k) / $pieces * ($stop - $first)}]
+                }
+                if {$stop < $end} { lappend cuts $stop }
+            }
+            foreach cut $cuts {
+                set share [expr {($cut - $begin) / $full}]
+                lappend points [si [expr {$cut * 1e-9}] "" $digits] \
+                    [format %.6g [expr {$level + $share * ($target - $level)}]]
+            }
         }
         set level $target
-        lappend points [si [expr {$end * 1e-9}] ""] $level
+        lappend points [si [expr {$end * 1e-9}] "" $digits] $level
         set last $end
     }
     return "v$name $node 0 pwl([join $points " "])"

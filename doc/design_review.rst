@@ -316,12 +316,15 @@ and are not committed.
      - With a 2.5 ns CLK slew and time steps of up to 0.8 ns, ngspice let R
        fall where D had been 1 for many cycles. With steps of 80 ps the same
        deck captured correctly.
-     - The characteriser cuts every slow edge into straight pieces, each a
-       breakpoint, no longer than half of the probe's clock-to-Q plus
-       output edge in the setup and hold decks and a quarter of it in the
-       delay decks. Note that the margin of the sense amplifier at the
-       slowest clock edge is therefore small, and the capture bench must
-       run there.
+     - The characteriser cuts every slow edge near a measured clock edge
+       into straight pieces, each a breakpoint, no longer than half of the
+       probe's clock-to-Q plus output edge in the setup and hold decks and
+       a quarter of it in the delay decks. D edges need it too: with the
+       test D edges of the setup and hold search left whole, a hold test of
+       the extracted cell at tt_0p80V_25C (D slew 0.51636 ns, sharp clock)
+       read 2% less push-out than with them cut. Note that the margin of the
+       sense amplifier at the slowest clock edge is small, and the capture
+       bench must run there.
    * - Leakage read from a transient had not settled
      - 100 ns after a state change the supply current still fell, and at tt
        0.8 V one state read 953 pW against 110 pW at its operating point.

@@ -304,18 +304,18 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, 0.0272854, 0.237406", \
-            "0.30014, 0.221364, 0.368392", \
-            "1.54314, 1.28937, 1.51145" \
+            "0, 0.0216314, 0.207303", \
+            "0.300034, 0.217373, 0.368392", \
+            "1.50757, 1.26467, 1.56704" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.00716146, 0.0272854, 0.237406", \
-            "0.095499, 0.0804958, 0.276294", \
-            "0.276974, 0.230245, 0.431844" \
+            "0.0119108, 0.0312772, 0.24318", \
+            "0.102501, 0.0888612, 0.277415", \
+            "0.276974, 0.255582, 0.395632" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0572917, 0.109142, 0.118703", \
-            "0.0818562, 0.120744, 0.184196", \
-            "0.316542, 0.230245, 0.215922" \
+            "0.0572917, 0.109142, 0.112748", \
+            "0.0845715, 0.124091, 0.14344", \
+            "0.309007, 0.241755, 0.237006" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0859375, 0.136427, 0.158271", \
-            "0.368353, 0.362231, 0.368392", \
-            "1.58271, 1.42752, 1.58343" \
+            "0.0861563, 0.13806, 0.152699", \
+            "0.359619, 0.370681, 0.368392", \
+            "1.54642, 1.42825, 1.55162" \
           );
         }
       }

@@ -304,18 +304,18 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, -0.0468271, 0.0986771", \
-            "0.304376, 0.149474, 0.167459", \
-            "1.57883, 1.33968, 1.14443" \
+            "0, -0.0598953, 0.117828", \
+            "0.298463, 0.128355, 0.18701", \
+            "1.57883, 1.32722, 1.18903" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0338646, -0.0468271, 0.0986771", \
-            "0.187308, 0.0597896, 0.11164", \
-            "0.444047, 0.334919, 0.408724" \
+            "0.0309628, -0.0609234, 0.120798", \
+            "0.185351, 0.0624556, 0.112428", \
+            "0.450699, 0.31631, 0.401608" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.169323, 0.280963, 0.444047", \
-            "0.187308, 0.298948, 0.502378", \
-            "0.34537, 0.390739, 0.572214" \
+            "0.169323, 0.2927, 0.444047", \
+            "0.189781, 0.288819, 0.502378", \
+            "0.378838, 0.390516, 0.556478" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.186255, 0.32779, 0.493385", \
-            "0.468271, 0.568001, 0.725657", \
-            "1.77619, 1.78623, 1.79839" \
+            "0.197578, 0.338792, 0.529619", \
+            "0.448695, 0.566602, 0.713279", \
+            "1.78607, 1.73041, 1.84146" \
           );
         }
       }

@@ -304,18 +304,18 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, -0.166904, -0.473557", \
+            "0, -0.166657, -0.486469", \
             "0.292082, 0, -0.370661", \
-            "1.62362, 1.26025, 0.600344" \
+            "1.5684, 1.26025, 0.594294" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0352448, -0.166904, -0.473557", \
-            "0.292082, 0, -0.518926", \
-            "0.879464, 0.593058, 0" \
+            "0.0352448, -0.166904, -0.489201", \
+            "0.267311, 0, -0.518926", \
+            "0.885754, 0.590938, 0" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.387693, 0.625891, 1.21772", \
-            "0.375534, 0.578487, 1.11198", \
-            "0.473557, 0.741323, 1.20069" \
+            "0.392211, 0.619173, 1.26535", \
+            "0.387463, 0.550238, 1.11198", \
+            "0.509927, 0.722452, 1.17478" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.422937, 0.667617, 1.28537", \
-            "0.751069, 1.01235, 1.70504", \
-            "2.02953, 2.2981, 2.8016" \
+            "0.449548, 0.667617, 1.30046", \
+            "0.746655, 1.01973, 1.67841", \
+            "2.02953, 2.2981, 2.76435" \
           );
         }
       }

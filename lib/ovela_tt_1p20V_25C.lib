@@ -305,17 +305,17 @@ library (ovela_tt_1p20V_25C) {
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
             "0, -0.0170073, 0.171729", \
-            "0.289124, 0.187908, 0.296481", \
-            "1.58849, 1.33417, 1.28076" \
+            "0.289124, 0.192261, 0.261946", \
+            "1.5992, 1.33637, 1.28076" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0210521, -0.0170073, 0.171729", \
-            "0.136058, 0.0704656, 0.197654", \
-            "0.343458, 0.247068, 0.376693" \
+            "0.0208821, -0.0170073, 0.171729", \
+            "0.136279, 0.0788956, 0.230204", \
+            "0.343458, 0.263045, 0.347969" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0947344, 0.18708, 0.214661", \
-            "0.119051, 0.187908, 0.296481", \
-            "0.300526, 0.296481, 0.376693" \
+            "0.0947344, 0.188937, 0.201556", \
+            "0.111172, 0.187908, 0.314685", \
+            "0.306466, 0.315332, 0.353729" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.115786, 0.221095, 0.300526", \
-            "0.408175, 0.446282, 0.494135", \
-            "1.76022, 1.58123, 1.58211" \
+            "0.123312, 0.217343, 0.309001", \
+            "0.403798, 0.447393, 0.50326", \
+            "1.70742, 1.58123, 1.55998" \
           );
         }
       }

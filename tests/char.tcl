@@ -68,6 +68,7 @@ proc fresh {} {
     set char::work [file join $scratch work]
     set char::results {}
     set char::searches {}
+    set char::progress {}
     set pool::simulator ngspice
     write [file join $char::netlists $cell.spice] "* placeholder for stand-in simulators\n"
 }
@@ -98,16 +99,15 @@ proc refused {outcome pattern} {
     if {$answer ne ""} { miss "the callback ran" }
 }
 
-# Run char.tcl: exit status, stdout and stderr
-proc characterise {name args} {
-    global root scratch
-    set folder [file join $scratch $name]
+# Run a script of char/ with its output in a folder: exit status, stdout and stderr
+proc script {folder name args} {
+    global root
     file mkdir $folder
     set code 0
-    set command [list [info nameofexecutable] [file join $root char char.tcl] {*}$args]
+    set command [list [info nameofexecutable] [file join $root char $name] {*}$args]
     if {[catch {exec {*}$command < /dev/null > $folder/stdout.log 2> $folder/stderr.log} problem options]} {
         lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} { miss "char.tcl did not run: $problem" }
+        if {$kind ne "CHILDSTATUS"} { miss "$name did not run: $problem" }
     }
     set streams {}
     foreach stream {stdout stderr} {
@@ -116,6 +116,11 @@ proc characterise {name args} {
         close $channel
     }
     return [list $code {*}$streams]
+}
+
+proc characterise {name args} {
+    global scratch
+    return [script [file join $scratch $name] char.tcl {*}$args]
 }
 
 # Insist on exit status 1, one "char: " line of a pattern and no Liberty in a folder
@@ -129,29 +134,57 @@ proc stopped {outcome pattern out} {
     if {[llength $left]} { miss "left [join $left ", "]" }
 }
 
-# Measurement values of a constraint run; each test is given as {delay_ns settled}
-proc constraint_values {half tests} {
-    set values {}
-    set k 1
-    foreach {name level} $char::constraint_tests {
-        lassign [dict get $tests $name] delay settled
-        set edge [expr {(2 * $k + 1) * $half}]
-        set rail [expr {$level == $settled ? [vdd] : 0.0}]
-        dict set values ${name}_q [expr {($edge + $delay) * 1e-9}]
-        dict set values ${name}_level $rail
-        incr k 2
-    }
-    return $values
+# Progress lines go to a list instead of the terminal
+proc char::say {line} { lappend ::said $line }
+
+# A search at the first table point, as the bracket deck would leave it
+proc search_at {low high} {
+    set search [char::search_new 0.0186 0.0186 0.15]
+    dict set search low $low
+    dict set search high $high
+    dict set search resolution [expr {($high - $low) / 2 ** $cells::steps}]
+    return $search
 }
 
-# A search at the first table point with its bracket ends set
-proc bracket {low high half} {
-    global corner cell
+# Run every setup and hold search of the cell through a stand-in simulator:
+#   exit status of the wait and its message
+proc standin {name response} {
+    global cases corner cell scratch
     fresh
-    set key [list $corner $cell 0 0]
-    dict set char::searches $key [dict create low $low high $high half $half step 0.001 \
-        data 0.0186 clock 0.0186 count 0 nominal {} ends {}]
-    return $key
+    set ::said {}
+    char::put [list probe $corner $cell unit] 0.15
+    set counter [file join $scratch standin $name.count]
+    file mkdir [file dirname $counter]
+    file delete $counter
+    set ::env(OVELA_STANDIN) [dict replace $response counter $counter]
+    set pool::simulator [file join $cases pushout.tcl]
+    try {
+        pool::start 4
+        char::constraints $corner $cell
+        set status [catch pool::wait message]
+    } finally {
+        set pool::simulator ngspice
+        unset ::env(OVELA_STANDIN)
+    }
+    return [list $status $message]
+}
+
+# The stand-in's response: crossings well inside every bracket, each test its own
+set response {nominal 0.3 amplitude 0.6 decay 0.02
+    edges {setup_rise 0.0231 setup_fall -0.0957 hold_fall 0.0713 hold_rise -0.0322}}
+
+# Where the stand-in's clock-to-Q meets the criterion, the nominal being its clock-to-Q at the upper end
+proc crossing {response test high} {
+    set shape exponential
+    dict with response {}
+    set edge [dict get $edges $test]
+    set x [expr {($high - $edge) / $decay}]
+    set upper [expr {1 + ($shape eq "power" ? $amplitude / (1 + $x) ** 2 : $amplitude * exp(-$x))}]
+    set target [expr {($cells::pushout * $upper - 1) / $amplitude}]
+    if {$shape eq "power"} {
+        return [expr {$edge + $decay * (sqrt(1 / $target) - 1)}]
+    }
+    return [expr {$edge - $decay * log($target)}]
 }
 
 # Read back a stored log, with the text a pattern matches replaced
@@ -238,42 +271,135 @@ case pdk_root_default {} {
     stopped $outcome "char: no extracted netlist $empty/$cell.spice" [file join $scratch unset lib]
 }
 
-case bracket_low_passes {} {
-    set key [bracket -0.2 0.2 2.0]
-    set low {setup_rise {0.6 1} setup_fall {0.15 0} hold_fall {0.15 0} hold_rise {0.15 1}}
-    set high {setup_rise {0.15 1} setup_fall {0.15 1} hold_fall {0.15 1} hold_rise {0.15 1}}
-    char::constraint_back $key low {} [constraint_values 2.0 $low]
-    if {![catch {char::constraint_back $key high {} [constraint_values 2.0 $high]} message]} {
-        miss "no error"
-    }
-    if {$message ne "hold_rise bracket end -0.2000 ns does not fail"} { miss "error \"$message\"" }
+# The bracket rule, each end checked in both orders of failing
+
+foreach {name low high message} {
+    bracket_low_passes  {0.15 1} {0.15 1} "hold_rise here: bracket end -0.2000 ns does not fail"
+    bracket_low_late    {0.158 1} {0.15 1} ""
+    bracket_high_misses {0.15 0} {0.15 0} "hold_rise here: bracket end 0.2000 ns does not capture"
+    bracket_both_wrong  {0.15 1} {0.15 0} "hold_rise here: bracket end 0.2000 ns does not capture"
+} {
+    case $name {low high message} {
+        set status [catch {char::search_ends [search_at -0.2 0.2] hold_rise here $low $high} said]
+        if {$message eq "" && $status} { miss "refused: $said" }
+        if {$message ne "" && !$status} { miss "accepted" }
+        if {$message ne "" && $said ne $message} { miss "said \"$said\"" }
+    } $low $high $message
 }
 
-case bracket_high_misses {} {
-    set key [bracket -0.2 0.2 2.0]
-    set low {setup_rise {0.15 0} setup_fall {0.15 0} hold_fall {0.15 0} hold_rise {0.15 0}}
-    set high {setup_rise {0.15 1} setup_fall {0.15 0} hold_fall {0.15 1} hold_rise {0.15 1}}
-    char::constraint_back $key high {} [constraint_values 2.0 $high]
-    if {![catch {char::constraint_back $key low {} [constraint_values 2.0 $low]} message]} {
-        miss "no error"
+# The search through the stand-in: every table point and test lands on the
+# pass side of its crossing, within its resolution, for a push-out that falls
+# exponentially (which the interpolation takes as its model) and for one that
+# falls as a power of the data time. The crossing is computed in floating point,
+# so a landing on it may lie a rounding error below.
+foreach {name shape} {search_lands exponential search_lands_power power} {
+  case $name {name shape} {
+    global response corner cell
+    lassign [standin $name [dict replace $response shape $shape]] status message
+    if {$status} { miss "stopped: $message" }
+    set misses {}
+    foreach test {setup_rise setup_fall hold_fall hold_rise} {
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                set search [dict get $char::searches $corner $cell [list $i $j $test]]
+                set wanted [crossing [dict replace $response shape $shape] $test [dict get $search high]]
+                set value [char::get [list $corner $cell constraint $test $i $j]]
+                set resolution [dict get $search resolution]
+                if {$value < $wanted - 1e-12 || $value - $wanted > $resolution} {
+                    lappend misses [format "%s (%d,%d) at %.15g ns for a crossing at %.15g ns, resolution %.5f ns" \
+                        $test $i $j $value $wanted $resolution]
+                }
+            }
+        }
     }
-    if {$message ne "setup_fall bracket end 0.2000 ns does not capture"} { miss "error \"$message\"" }
+    if {[llength $misses]} { miss [join $misses "; "] }
+  } $name $shape
 }
 
-# The stand-in lets every test settle at once, so the lower bracket end passes
-case search_low_end_passes {} {
-    global cases corner cell
-    fresh
-    char::put [list probe $corner $cell unit] 0.15
-    set pool::simulator [file join $cases settles.tcl]
-    pool::start 2
-    char::search $corner $cell 0 0
-    set status [catch pool::wait message]
-    set pool::simulator ngspice
+# Fewer runs than seven bisection steps after the bracket ends, over all searches
+case search_runs_fewer {} {
+    global response corner cell
+    lassign [standin search_runs_fewer $response] status message
+    if {$status} { miss "stopped: $message" }
+    set steps 0
+    dict for {key search} [dict get $char::searches $corner $cell] { incr steps [dict get $search steps] }
+    if {$steps >= 7 * 36} { miss "$steps steps for 36 searches" }
+}
+
+# Crossings just past each end of the bracket, and no capture anywhere, stop the run.
+# The reach of the sharpest table point is 0.331 ns with the stand-in's 0.15 ns unit.
+foreach {name edges pattern} {
+    search_beyond_upper {setup_rise 0.3420 setup_fall -0.0957 hold_fall 0.0713 hold_rise -0.0322}
+        "setup_rise at D slew 0.0186 ns, CLK slew 0.0186 ns: bracket end 0.3310 ns does not capture"
+    search_beyond_lower {setup_rise 0.0231 setup_fall -0.0957 hold_fall 0.0713 hold_rise -0.3900}
+        "hold_rise at D slew 0.0186 ns, CLK slew 0.0186 ns: bracket end -0.3310 ns does not fail, in the slot it shares with setup_fall"
+    search_never_captures {setup_rise 9.0 setup_fall 9.0 hold_fall 9.0 hold_rise 9.0}
+        "* bracket end * ns does not capture"
+} {
+    case $name {name edges pattern} {
+        global response corner cell
+        set reach [expr {0.0186 / 0.6 + 0.3}]
+        if {abs($reach - 0.331) > 1e-9} { miss "reach is $reach ns" }
+        lassign [standin $name [dict replace $response edges $edges]] status message
+        if {!$status} { miss "the search finished" }
+        if {![string match "char: */constraint/step0?: $pattern" $message]} { miss "message \"$message\"" }
+        if {[dict exists $char::results $corner $cell constraint]} { miss "a constraint was stored" }
+    } $name $edges $pattern
+}
+
+# The lower end of hold_rise passes by a hair: its crossing lies 1% of the decay
+# length below the lower end
+case search_just_below_lower {} {
+    global response
+    set reach 0.331
+    set edge [expr {-$reach - 0.0002 - 0.02 * log(0.6 / 0.05)}]
+    set shifted $response
+    dict set shifted edges hold_rise $edge
+    if {[crossing $shifted hold_rise $reach] >= -$reach} { miss "the crossing is not below the lower end" }
+    lassign [standin search_just_below_lower $shifted] status message
     if {!$status} { miss "the search finished" }
-    set pattern "char: */constraint_0_0/*: setup_rise bracket end -* ns does not fail"
-    if {![string match $pattern $message]} { miss "message \"$message\", expected \"$pattern\"" }
+    if {![string match "*hold_rise at D slew 0.0186 ns, CLK slew 0.0186 ns: bracket end -0.3310 ns does not fail, in the slot it shares with setup_fall" $message]} {
+        miss "message \"$message\""
+    }
+}
+
+case search_garbled {} {
+    global response corner cell
+    lassign [standin search_garbled [dict replace $response garble 3]] status message
+    if {!$status} { miss "the search finished" }
+    if {![string match "char: */constraint/step02: measurement * is nan" $message]} { miss "message \"$message\"" }
     if {[dict exists $char::results $corner $cell constraint]} { miss "a constraint was stored" }
+}
+
+# A line at least every tenth of the decks, and one at the end
+case progress_tenths {} {
+    global cases corner cell scratch
+    fresh
+    set ::said {}
+    set pool::simulator [file join $cases complete.sh]
+    try {
+        pool::start 2
+        for {set k 0} {$k < 25} {incr k} {
+            char::run $corner $cell [file join $scratch progress $k] "* stand-in\n" {clock_to_q q_level} {apply {{values} {}}}
+        }
+        set status [catch pool::wait message]
+    } finally {
+        set pool::simulator ngspice
+    }
+    if {$status} { miss "stopped: $message" }
+    set last 0
+    foreach line $::said {
+        if {[regexp {: (\d+) of 25 decks done, 0 setup and hold searches open$} $line -> done]} {
+            if {$done - $last > 3} { miss "a gap from $last to $done decks" }
+            set last $done
+        } elseif {$line eq "char: $corner $cell: all 25 decks done"} {
+            if {25 - $last > 3} { miss "a gap from $last to 25 decks" }
+            set last 25
+        } else {
+            miss "line \"$line\""
+        }
+    }
+    if {$last != 25} { miss "no closing line: $::said" }
 }
 
 # Limits
@@ -304,15 +430,16 @@ foreach {name share level message} {
 
 foreach {name share settled} {outcome_settle_9.9 0.099 1 outcome_settle_10.1 0.101 0} {
     case $name {share settled} {
-        global corner
         fresh
-        set half 2.0
-        set values [constraint_values $half {setup_rise {0.15 1} setup_fall {0.15 1} hold_fall {0.15 1} hold_rise {0.15 1}}]
-        foreach {test level} $char::constraint_tests {
-            dict set values ${test}_level [expr {$level ? (1 - $share) * [vdd] : $share * [vdd]}]
-        }
-        dict for {test outcome} [char::constraint_outcome $corner $half $values] {
-            if {[lindex $outcome 1] != $settled} { miss "$test settled is [lindex $outcome 1]" }
+        foreach test {setup_rise setup_fall hold_fall hold_rise} {
+            set slot [char::slot t 0.0186 0.0186 [list [list x $test 0.1]] 1]
+            set before [dict get $slot before]
+            set after [dict get $slot after]
+            set values [dict create t_before [expr {$before ? (1 - $share) * [vdd] : $share * [vdd]}] t_delay 3e-10 \
+                t_level [expr {$after ? (1 - $share) * [vdd] : $share * [vdd]}]]
+            lassign [char::trial_outcome [vdd] $slot $values] ready delay got
+            if {$got != $settled || $ready != $settled} { miss "$test ready $ready settled $got" }
+            if {abs($delay - 0.3) > 1e-9} { miss "$test clock-to-Q $delay ns" }
         }
     } $share $settled
 }
@@ -389,55 +516,218 @@ foreach {name figures} {
     } $figures
 }
 
-# Each test passes from its threshold up; a miss is either late (1.3 times) or at the wrong rail
-foreach {name thresholds} {
-    bisection_passes_first {setup_rise {-0.071 late} setup_fall {-0.213 wrong} hold_fall {-0.002 late} hold_rise {-0.150 wrong}}
-    bisection_fails_first  {setup_rise {0.071 wrong} setup_fall {0.213 late} hold_fall {0.002 wrong} hold_rise {0.150 late}}
+# The estimate takes the nearest run on each side of the criterion, whatever
+# order the runs came in, and leaves out runs below the floor or unsettled
+foreach {name points wanted} {
+    estimate_sides_first {{0.10 0.33 1} {0.05 0.40 1} {0.20 0.309 1} {0.30 0.30 1} {-0.1 0.9 0}}
+        {0.10 0.33 0.20 0.309}
+    estimate_sides_last  {{-0.1 0.9 0} {0.30 0.30 1} {0.20 0.309 1} {0.05 0.40 1} {0.10 0.33 1}}
+        {0.10 0.33 0.20 0.309}
+    estimate_early_pair  {{0.25 0.306 1} {0.20 0.312 1} {0.40 0.3003 1}}
+        {0.20 0.312 0.25 0.306}
+    estimate_late_pair   {{0.05 0.50 1} {0.08 0.36 1} {0.02 0.60 0}}
+        {0.05 0.50 0.08 0.36}
 } {
-    case $name {thresholds} {
-        global corner cell
-        fresh
-        char::put [list probe $corner $cell unit] 0.15
-        set ::queue {}
-        rename char::submit_constraint char::submit_pool
-        proc char::submit_constraint {key name tests} { lappend ::queue [list $key $name $tests] }
-        set tried {}
-        try {
-            char::search $corner $cell 0 0
-            while {[llength $::queue]} {
-                set ::queue [lassign $::queue job]
-                lassign $job key name tests
-                set search [dict get $char::searches $key]
-                set outcomes {}
-                dict for {test value} $tests {
-                    lassign [dict get $thresholds $test] threshold kind
-                    set pass [expr {$value >= $threshold}]
-                    dict lappend tried $test [list $value $pass]
-                    set delay [expr {$pass || $kind eq "wrong" ? 0.15 : 0.195}]
-                    dict set outcomes $test [list $delay [expr {$pass || $kind eq "late"}]]
-                }
-                char::constraint_back $key $name $tests [constraint_values [dict get $search half] $outcomes]
-            }
-        } finally {
-            rename char::submit_constraint {}
-            rename char::submit_pool char::submit_constraint
+    case $name {points wanted} {
+        set nominal 0.3
+        lassign $wanted t1 d1 t2 d2
+        set y1 [expr {log($d1 / $nominal - 1)}]
+        set y2 [expr {log($d2 / $nominal - 1)}]
+        set expected [expr {$t1 + (log(0.05) - $y1) * ($t2 - $t1) / ($y2 - $y1)}]
+        set got [char::estimate $points $nominal 0.01]
+        if {$got eq "" || abs($got - $expected) > 1e-9} { miss "estimate $got, expected $expected" }
+    } $points $wanted
+}
+
+# One run to go by: the decay length of three resolutions; none: no estimate
+foreach {name points wanted} {
+    estimate_single_early {{0.30 0.30 1} {0.20 0.306 1}} {0.20 0.306}
+    estimate_single_late  {{0.30 0.30 1} {0.10 0.36 1}}  {0.10 0.36}
+    estimate_none         {{0.30 0.30 1} {0.10 0.36 0} {0.20 0.3030 1}} {}
+} {
+    case $name {points wanted} {
+        set got [char::estimate $points 0.3 0.01]
+        if {$wanted eq ""} {
+            if {$got ne ""} { miss "estimate $got from no usable run" }
+            return
         }
-        set search [dict get $char::searches [list $corner $cell 0 0]]
-        set resolution [expr {([dict get $search high] - [dict get $search low]) / 2 ** $cells::steps}]
-        dict for {test outcome} $thresholds {
-            set threshold [lindex $outcome 0]
-            set smallest ""
-            foreach try [dict get $tried $test] {
-                lassign $try value pass
-                if {$pass && ($smallest eq "" || $value < $smallest)} { set smallest $value }
-            }
-            set result [char::get [list $corner $cell constraint $test 0 0]]
-            if {$result != $smallest} { miss "$test is $result ns, the smallest passing value tried is $smallest ns" }
-            if {$result < $threshold || $result - $threshold > $resolution} {
-                miss "$test is $result ns for a threshold of $threshold ns"
+        lassign $wanted t d
+        set expected [expr {$t + 3 * 0.01 * (log($d / 0.3 - 1) - log(0.05))}]
+        if {$got eq "" || abs($got - $expected) > 1e-9} { miss "estimate $got, expected $expected" }
+    } $points $wanted
+}
+
+# The last step: a bracket within twice the resolution is closed by one run
+# wherever the estimate lies; a wider one keeps a resolution from each end
+foreach {name lower upper guess wanted} {
+    next_close_low   0.100 0.115 0.101 0.105
+    next_close_high  0.100 0.115 0.114 0.110
+    next_wide_low    0.100 0.200 0.101 0.110
+    next_wide_high   0.100 0.200 0.199 0.190
+    next_outside     0.100 0.200 0.250 0.150
+} {
+    case $name {lower upper guess wanted} {
+        set search [dict create lower $lower upper $upper resolution 0.01 stale 0 nominal 0.3 \
+            points [list [list [expr {$guess - 3 * 0.01 * (log(0.02) - log(0.05))}] 0.306 1]]]
+        lassign [char::next_value $search] value mode
+        if {abs($value - $wanted) > 1e-9} { miss "next value $value ($mode), expected $wanted" }
+    } $lower $upper $guess $wanted
+}
+
+case next_done {} {
+    set search [dict create lower 0.100 upper 0.110 resolution 0.01 stale 0 nominal 0.3 points {}]
+    lassign [char::next_value $search] value mode
+    if {$value ne "" || $mode ne "done"} { miss "next value \"$value\" ($mode)" }
+}
+
+case next_stale_bisects {} {
+    set search [dict create lower 0.100 upper 0.200 resolution 0.01 stale 3 nominal 0.3 \
+        points {{0.15 0.306 1}}]
+    lassign [char::next_value $search] value mode
+    if {abs($value - 0.15) > 1e-9 || $mode ne "bisect"} { miss "next value $value ($mode)" }
+}
+
+# The deck puts each test D edge value ns before (setup) or after (hold) its clock edge
+case deck_edges {} {
+    global corner cell
+    fresh
+    set context [char::context $corner $cell]
+    set slots [list \
+        [char::slot a 0.51636 0.0186 [list [list x setup_rise 0.120]] 1] \
+        [char::slot b 0.0186 2.5074 [list [list x hold_fall 0.070]] 0] \
+        [char::slot c 0.0186 0.51636 [list [list x setup_fall -0.050] [list x hold_rise 0.300]] 0]]
+    set deck [char::trial_deck $context 0.3 0.0075 $slots]
+    set edges {}
+    foreach {line name edge} [regexp -all -inline -line {^\* trial (\S+): .* clock edge at (\S+) ns$} $deck] {
+        dict set edges $name $edge
+    }
+    regexp -line {^vd d 0 pwl\((.*)\)$} $deck -> points
+    set middles {}
+    set last [lindex $points 1]
+    foreach {time level} $points {
+        if {$level != $last && ($level == 0.0 || $level == [vdd])} { lappend middles [list $time $level] }
+        set last $level
+    }
+    # D ramps read back at their 50% points from their ends and slews
+    set found {}
+    foreach {name offset slew} {a -0.120 0.51636 b 0.070 0.0186 c 0.050 0.0186 c 0.300 0.0186} {
+        set wanted [expr {([dict get $edges $name] + $offset + $slew / 0.6 / 2) * 1e-9}]
+        set hit 0
+        foreach middle $middles {
+            if {abs([lindex $middle 0] - $wanted) < 1e-14} { set hit 1 }
+        }
+        if {!$hit} { lappend found "$name $offset" }
+    }
+    if {[llength $found]} { miss "no D edge ending where [join $found ", "] puts it" }
+    if {![regexp -line {^\.meas tran a_q when v\(q_rise\)=0\.6 rise=1 } $deck]} { miss "a's crossing is not a rise of Q" }
+    if {![regexp -line {^\.meas tran c_q when v\(q_fall\)=0\.6 fall=1 } $deck]} { miss "c's crossing is not a fall of Q" }
+}
+
+# Slots without a restore follow a capture of the level they start from
+case chain_restores {} {
+    set slots [list \
+        [char::slot p 0.0186 0.0186 [list [list x setup_rise 0.1]] 0 unknown] \
+        [char::slot q 0.0186 0.0186 [list [list x setup_fall 0.1]] 0 capture] \
+        [char::slot r 0.0186 0.0186 [list [list x hold_fall 0.1]] 0 capture]]
+    set order [char::chain $slots]
+    set q ""
+    foreach slot $order {
+        if {![dict get $slot restore] && $q ne [dict get $slot before]} {
+            miss "[dict get $slot name] has no restore after [join [lmap s $order { dict get $s name }] ,]"
+        }
+        switch [dict get $slot expect] {
+            capture { set q [dict get $slot after] }
+            stay { set q [dict get $slot before] }
+            default { set q "" }
+        }
+    }
+}
+
+# The agreement table of two runs
+
+# A Liberty of one cell with only its setup and hold tables, each {test values}
+proc constraint_liberty {file tables} {
+    set index {index_1 ("0.0186, 0.51636, 2.5074");\n        index_2 ("0.0186, 0.51636, 2.5074");}
+    set text "library (check) \{\n  time_unit : \"1ns\";\n  cell (ovela_saff_1) \{\n    pin (D) \{\n      direction : input;\n"
+    foreach {type rise fall} {setup_rising setup_rise setup_fall hold_rising hold_rise hold_fall} {
+        append text "      timing () \{\n        related_pin : \"CLK\";\n        timing_type : $type;\n"
+        foreach {kind test} [list rise_constraint $rise fall_constraint $fall] {
+            if {![dict exists $tables $test]} continue
+            set values [dict get $tables $test]
+            set rows [join [lmap k {0 3 6} { format {"%s"} [join [lrange $values $k [expr {$k + 2}]] ", "] }] ", "]
+            append text "        $kind (constraint_3x3) \{\n        [subst $index]\n        values ($rows);\n        \}\n"
+        }
+        append text "      \}\n"
+    }
+    append text "    \}\n  \}\n\}\n"
+    write $file $text
+}
+
+# Search records with one resolution for every point, in ns
+proc search_record {file resolution} {
+    set lines {}
+    foreach test {setup_rise setup_fall hold_fall hold_rise} {
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lappend lines [list [list $i $j $test] nominal 0.3 resolution $resolution value 0.1 steps 4 points {}]
             }
         }
-    } $thresholds
+    }
+    write $file [join $lines \n]\n
+}
+
+# Run the agreement script: exit status, stdout, stderr
+proc agreement {name before after record} {
+    global scratch
+    return [script [file join $scratch agreement $name] agreement.tcl ovela_saff_1 $before $after $record]
+}
+
+# One value moved by a difference in ps; the bound is the resolution or 3 ps
+foreach {name resolution difference within} {
+    agree_resolution_inside  0.010  9.9 yes
+    agree_resolution_outside 0.010 10.1 no
+    agree_resolution_below   0.010 -10.1 no
+    agree_floor_inside       0.001  2.9 yes
+    agree_floor_outside      0.001 -3.1 no
+} {
+    case $name {name resolution difference within} {
+        global scratch
+        set folder [file join $scratch agreement $name]
+        set base {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+        set tables {}
+        foreach test {setup_rise setup_fall hold_rise hold_fall} { dict set tables $test $base }
+        constraint_liberty $folder/before.lib $tables
+        dict set tables hold_fall [lreplace $base 4 4 [expr {0.5 + $difference / 1000.0}]]
+        constraint_liberty $folder/after.lib $tables
+        search_record $folder/searches.txt $resolution
+        lassign [agreement $name $folder/before.lib $folder/after.lib $folder/searches.txt] code out err
+        if {$code != 0} { miss "exit $code: $err" }
+        set row [lsearch -inline -regexp [split $out \n] {^\| hold_fall \| 0.51636 \| 0.51636 \|}]
+        if {[lindex [split $row |] 8] ne " $within "} { miss "row \"$row\"" }
+        set wanted [expr {$within eq "yes" ? 36 : 35}]
+        if {![string match "*$wanted of 36 points agree." $out]} { miss "summary [lindex [split $out \n] end]" }
+    } $name $resolution $difference $within
+}
+
+foreach {name damage pattern} {
+    agree_missing_after   {file delete $folder/after.lib} "agreement: *no file*after.lib"
+    agree_missing_record  {file delete $folder/searches.txt} "agreement: no search record *searches.txt"
+    agree_garbled_record  {write $folder/searches.txt "{0 0 setup_rise} nominal 0.3 resolution x steps 4\n"} "agreement: *searches.txt line 1: resolution x, steps 4"
+    agree_missing_table   {constraint_liberty $folder/after.lib {setup_rise {1 2 3 4 5 6 7 8 9}}} "agreement: *after.lib: setup_rising has 0 fall_constraint tables"
+} {
+    case $name {name damage pattern} {
+        global scratch
+        set folder [file join $scratch agreement $name]
+        set tables {}
+        foreach test {setup_rise setup_fall hold_rise hold_fall} { dict set tables $test {1 2 3 4 5 6 7 8 9} }
+        constraint_liberty $folder/before.lib $tables
+        constraint_liberty $folder/after.lib $tables
+        search_record $folder/searches.txt 0.01
+        eval $damage
+        lassign [agreement $name $folder/before.lib $folder/after.lib $folder/searches.txt] code out err
+        if {$code != 1} { miss "exit $code" }
+        if {![string match $pattern $err]} { miss "stderr \"$err\"" }
+    } $name $damage $pattern
 }
 
 # Second simulations

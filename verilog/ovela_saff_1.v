@@ -31,8 +31,8 @@ module ovela_saff_1 (Q, Q_N, CLK, D);
     specify
         (posedge CLK => (Q : D)) = (0.379, 0.309);
         (posedge CLK => (Q_N : D)) = (0.392, 0.296);
-        $setuphold (posedge CLK, posedge D, 1.588, 0.377, notifier);
-        $setuphold (posedge CLK, negedge D, 0.377, 1.760, notifier);
+        $setuphold (posedge CLK, posedge D, 1.599, 0.354, notifier);
+        $setuphold (posedge CLK, negedge D, 0.348, 1.707, notifier);
     endspecify
     // verilator lint_on SPECIFYIGN
     // End of generated part

@@ -51,15 +51,28 @@ make test    # the same, then the project's own tests and signoff on the whole l
 | ff_1p32V_m40C | ff | 1.32 V | -40 C | lib/ovela_ff_1p32V_m40C.lib |
 | tt_0p80V_25C | tt | 0.80 V | 25 C | lib/ovela_tt_0p80V_25C.lib |
 
-The tables follow the kit's conventions: delays at 50% of VDD, slews from 20% to 80%, a straight-ramp driver and a capacitor load on both outputs. Delay, slew and energy tables are 5 by 5 over the CLK slews 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, which are points of the kit's own grid. The largest slew and load are the stated max_transition on CLK and max_capacitance on Q and Q_N. Setup and hold are 3 by 3 over D and CLK slews of 0.0186, 0.51636 and 2.5074 ns, with a load of 0.0234 pF. Each is found by bisection, 7 steps after both ends of the bracket have been run: the upper end must capture and gives the nominal clock-to-Q, the lower end must fail, and a data time passes when Q settles within 10% of the right rail and its clock-to-Q is at most 5% over the nominal (the criterion of "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications", section 3).
+The tables follow the kit's conventions: delays at 50% of VDD, slews from 20% to 80%, a straight-ramp driver and a capacitor load on both outputs. Delay, slew and energy tables are 5 by 5 over the CLK slews 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, which are points of the kit's own grid. The largest slew and load are the stated max_transition on CLK and max_capacitance on Q and Q_N. Setup and hold are 3 by 3 over D and CLK slews of 0.0186, 0.51636 and 2.5074 ns, with a load of 0.0234 pF. A data time passes when Q settles within 10% of the right rail and its clock-to-Q is at most 5% over the nominal (the criterion of "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications", section 3). The search is described below.
 
 Internal energy is the supply energy of an event less leakage and less the energy that charges the load. A clock edge that switches Q and Q_N gives each output half of its energy. Clock edges that change no output and D edges with the clock held low or high are stated on the input pins. Leakage is stated for each of the eight CLK, D and stored-Q states, at an operating point that starts from the nodes a transient left in that state.
 
-`make liberty` characterises at all four corners and `make lib` copies the result over the committed files. `make verilog` writes the specify blocks from the typical Liberty with `char/specify.tcl` (delays at a CLK slew of 0.174 ns and a load of 0.0234 pF, setup and hold at the largest value of each table) and copies the models over `verilog/`. In the CI run of commit d3baf04 on 8 cores, ovela_saff_1 took 180 s of wall time and 864 s of CPU time at the four corners, and the reference 141 s and 618 s at its two corners.
+`make liberty` characterises at all four corners and `make lib` copies the result over the committed files. `make verilog` writes the specify blocks from the typical Liberty with `char/specify.tcl` (delays at a CLK slew of 0.174 ns and a load of 0.0234 pF, setup and hold at the largest value of each table) and copies the models over `verilog/`.
+
+While it runs, the characteriser prints for each cell and corner how many of the decks known so far are done, each time another tenth of them is, with the number of setup and hold searches still open, and a line when the last deck of a cell at a corner is in. The searches add their decks one at a time, so the number of decks known grows while they run. A line names each Liberty file as it is written.
+
+### Setup and hold search
+
+`char/constraint.tcl` runs one search for each of the 36 setup and hold values of a cell at a corner (four tests at nine table points).
+
+- Bracket. Both ends run first: -reach and +reach, where reach is half the sum of the D and CLK edge times (slew over 0.6) plus twice the probe's clock-to-Q with its output edge. The upper end must capture and gives the nominal clock-to-Q, and the lower end must fail, or the run stops and writes no Liberty. The setup and the hold test that leave Q at the same level share one run for their lower ends: within reach of the clock edge each test's D edge lies where it would lie alone, the other test's D edge lies on the far side of the clock edge, and Q must stay where it was. Each upper end has its own run, laid out as the test's trials are, because it sets the nominal.
+- Resolution. The search narrows the bracket until it is no wider than the bracket over 2^7, the resolution that seven bisection steps gave, and states its upper end, the smallest data time that passed.
+- Steps. A step bisects until some run has captured with a push-out between 1.5% and 300% of the nominal. It then interpolates the logarithm of the push-out against the data time to 5%: between the nearest runs on each side of 5%, else from the two nearest on one side, else from one run with a decay length of three resolutions. A step is kept at least a resolution inside the bracket, and once the bracket is within two resolutions, one step closes it. An estimate outside the bracket, or three interpolated steps in a row that did not halve it, return to bisection.
+- Decks. The searches of one cell at one corner run in step: a deck holds one trial of each open search, one after another on one clock. A trial's slot first restores Q with a sharp clock pulse, unless the trial before it was an interpolated step, which is expected to capture and leave Q where this one starts. Then come the test clock edge at the table's CLK slew and the test D edge at the table's D slew. The clock stays low before the test edge as long as half a period of the bisection decks did, and a hold test's D reaches the level to capture half of that before the edge, because the sense amplifier's inner nodes remember recent edges (the comment in `trial_deck` gives what was seen). Each slot reads Q before its test edge, and a slot that did not start from its level runs again after a restore pulse. The test clock and D edges are cut into breakpoint pieces, as in the other decks; the restore pulses and the edges that only set a level are not. Each clock-to-Q is read on a copy of Q that a guard ramp after the last slot takes across the middle, so a test whose Q never crossed reads a time far too late to pass instead of a failed measurement.
+
+The CI run named in `doc/constraint_search.md` gives the number of runs of each search, its two bracket ends included, against the nine of the bisection before; the same file compares every setup and hold at tt_1p20V_25C and tt_0p80V_25C with the values of the bisection.
 
 ### Reference
 
-The same characteriser runs on sg13g2_dfrbp_1, with RESET_B held high, so that every comparison with the kit flip-flop is made by one method. `make test` runs it at tt_1p20V_25C and tt_0p80V_25C and prints its errors against the kit's typical Liberty (`char/compare.tcl`). `make reference` runs all four corners, compares tt, ss and ff with the kit's Liberty and writes `doc/reference.md`. The kit ships no 0.8 V Liberty, so `build/reference/reference_tt_0p80V_25C.lib` is the reference at 0.8 V.
+The same characteriser runs on sg13g2_dfrbp_1, with RESET_B held high, so that every comparison with the kit flip-flop is made by one method. `make test` runs it at tt_1p20V_25C only and prints its errors against the kit's typical Liberty (`char/compare.tcl`). `make reference` runs all four corners, compares tt, ss and ff with the kit's Liberty and writes `doc/reference.md`. The kit ships no 0.8 V Liberty, so `make reference` leaves `build/reference/reference_tt_0p80V_25C.lib` as the reference at 0.8 V; CI no longer runs that corner, to keep the reference inside its share of the CI budget.
 
 ## The counter
 
