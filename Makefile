@@ -9,8 +9,8 @@ REFERENCE := sg13g2_dfrbp_1
 # make test characterises the reference at the typical corner only; make reference at all four
 REFERENCE_CI := tt_1p20V_25C
 # ngspice workers of the characteriser: on the 8-core CI machine eight at once
-# took up to a sixth more CPU time than four for the same decks, and CI's budget
-# counts CPU time
+# took 11% and 20% more CPU time than four for the same decks, in two pairs of
+# runs, and CI's budget counts CPU time
 CHAR_JOBS ?= 4
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -107,7 +107,7 @@ constraint-report:
 	@mkdir -p $(BUILD)/agreement
 	@{ echo "# Setup and hold: the search against seven-step bisection"; echo; \
 	  echo "Written by \`make constraint-report\` with \`char/agreement.tcl\`; do not edit."; echo; \
-	  echo "Before: $(BEFORE_RUN) (lib/ at commit $(BEFORE))."; echo; \
+	  echo "Before: $(BEFORE_RUN); its Liberty is lib/ at commit $(BEFORE)."; echo; \
 	  echo "After: $(AFTER_RUN)."; echo; \
 	  echo "A point agrees when the two values lie within 3 ps of each other, or within the resolution of the search where that is coarser. The resolution is the bracket width over 2^7, the same for both runs. Runs counts the runs of one search, its two bracket ends included; the bisection took 9 at every point."; \
 	  for corner in $(AGREEMENT_CORNERS); do \

@@ -94,6 +94,7 @@ proc agreement::table {before after searches} {
     set rows {}
     set agree 0
     set total 0
+    set runs {}
     dict for {test place} $tables {
         set old [dict get $before $test]
         set new [dict get $after $test]
@@ -113,6 +114,7 @@ proc agreement::table {before after searches} {
                 set within [expr {abs($difference) <= $bound + $rounding}]
                 incr agree $within
                 incr total
+                lappend runs [expr {$steps + 2}]
                 lappend rows [format "| %s | %s | %s | %.1f | %.1f | %+.1f | %.1f | %s | %d |" $test \
                     [lindex [dict get $old index_1] $i] [lindex [dict get $old index_2] $j] \
                     [expr {$was * 1000}] [expr {$now * 1000}] [expr {$difference * 1000}] \
@@ -120,7 +122,7 @@ proc agreement::table {before after searches} {
             }
         }
     }
-    return [list $rows $agree $total]
+    return [list $rows $agree $total $runs]
 }
 
 proc agreement::main {arguments} {
@@ -133,13 +135,17 @@ proc agreement::main {arguments} {
         set before [constraints $old $cell]
         set after [constraints $new $cell]
         set searches [searches $record]
-        lassign [table $before $after $searches] rows agree total
+        lassign [table $before $after $searches] rows agree total runs
     } problem]} {
         stop $problem
     }
+    set mean [expr {double([tcl::mathop::+ {*}$runs]) / [llength $runs]}]
     puts "| Test | D slew (ns) | CLK slew (ns) | Before (ps) | After (ps) | Difference (ps) | Resolution (ps) | Within | Runs |"
     puts "|---|---|---|---|---|---|---|---|---|"
     puts [join $rows \n]
+    puts ""
+    puts [format "Runs per search: %.2f on average, %d at the least, %d at the most." $mean \
+        [tcl::mathfunc::min {*}$runs] [tcl::mathfunc::max {*}$runs]]
     puts ""
     puts "$agree of $total points agree."
 }

@@ -136,12 +136,17 @@ review gives it.
      - moderate
      - The characteriser requires every measurement, stops on a non-zero
        exit or an error line, and simulates both bracket ends before
-       bisecting. Counts come from a post script that prints 0 when nothing
-       happens, beside the lowest S and R reached.
+       narrowing the bracket. Counts come from a post script that prints 0
+       when nothing happens, beside the lowest S and R reached.
      - Characteriser tests for a measurement that cannot trigger, a bracket
        that excludes the answer, a truncated log and a killed run.
-     - Not built yet. Open under ``ovela:liberty`` and
-       ``parts:view:liberty``.
+     - The characteriser part is built: ``tests/char.tcl`` runs a measurement
+       that never triggers, a truncated log, a killed run, crossings just
+       past either end of the bracket, a response that never captures and
+       a garbled measurement in the middle of a search, and each must stop
+       the run. The proving bench and its post script are not built yet and
+       are open under ``ovela:spec:ddsaff_held_crossings*`` and
+       ``ovela:spec:pgddff_held_crossings*``.
    * - R8
      - 0 errors in 30 samples cannot show a low failure rate
      - A cell that fails 2% of captures passes a 30-sample, zero-error row
@@ -175,14 +180,16 @@ review gives it.
      - serious
      - The budget is kept in CPU time (130 CPU-minutes). Tables are 5×5 and
        3×3, rise and fall share a run where they can, and the kit reference
-       runs at the two typical corners in CI. Counts are fixed in the
-       sources and never chosen from the clock. The 2-core case stays a
-       stated risk.
+       runs at tt_1p20V_25C in CI (``make reference`` runs all four
+       corners). Counts are fixed in the sources and never chosen from the
+       clock. The 2-core case stays a stated risk.
      - Stage CPU and wall times printed by the CI script.
-     - Budget figures come later, as each stage (characterisation, counter
-       flows, counter power, benches) is added. The characteriser and the
-       kit reference are open under ``ovela:liberty`` and
-       ``parts:reference:sg13g2_dfrbp_1``.
+     - In the CI run of commit 875a9e5, ovela_saff_1 at four corners took
+       466.7 s of CPU time (906.6 s in the run of 83f7bfe, before the setup
+       and hold search), the reference 197.0 s, and the counter flows
+       684.6 s. Four cells and the reference at the current cost per cell
+       would still exceed 30 CPU-minutes of characterisation; the README
+       gives the figures of both runs.
    * - R11
      - A pulse long enough for 0.8 V outlasts the counter's carry path at
        1.2 V

@@ -68,7 +68,27 @@ While it runs, the characteriser prints for each cell and corner how many of the
 - Steps. A step bisects until some run has captured with a push-out between 1.5% and 300% of the nominal. It then interpolates the logarithm of the push-out against the data time to 5%: between the nearest runs on each side of 5%, else from the two nearest on one side, else from one run with a decay length of three resolutions. A step is kept at least a resolution inside the bracket, and once the bracket is within two resolutions, one step closes it. An estimate outside the bracket, or three interpolated steps in a row that did not halve it, return to bisection.
 - Decks. The searches of one cell at one corner run in step: a deck holds one trial of each open search, one after another on one clock. A trial's slot first restores Q with a sharp clock pulse, unless the trial before it was an interpolated step, which is expected to capture and leave Q where this one starts. Then come the test clock edge at the table's CLK slew and the test D edge at the table's D slew. The clock stays low before the test edge as long as half a period of the bisection decks did, and a hold test's D reaches the level to capture half of that before the edge, because the sense amplifier's inner nodes remember recent edges (the comment in `trial_deck` gives what was seen). Each slot reads Q before its test edge, and a slot that did not start from its level runs again after a restore pulse. The test clock and D edges are cut into breakpoint pieces, as in the other decks; the restore pulses and the edges that only set a level are not. Each clock-to-Q is read on a copy of Q that a guard ramp after the last slot takes across the middle, so a test whose Q never crossed reads a time far too late to pass instead of a failed measurement.
 
-The CI run named in `doc/constraint_search.md` gives the number of runs of each search, its two bracket ends included, against the nine of the bisection before; the same file compares every setup and hold at tt_1p20V_25C and tt_0p80V_25C with the values of the bisection.
+In the CI run of a clean clone of commit 875a9e5, a search took these runs, its two bracket ends included (seven-step bisection took 9 at every point), in these decks of trials:
+
+| Corner | Runs per search: mean, least, most | Decks | Trial slots |
+|---|---|---|---|
+| tt_1p20V_25C | 6.75, 5, 9 | 8 | 226 |
+| ss_1p08V_125C | 7.08, 5, 10 | 9 | 237 |
+| ff_1p32V_m40C | 7.44, 5, 10 | 9 | 250 |
+| tt_0p80V_25C | 7.53, 4, 10 | 9 | 253 |
+
+`doc/constraint_search.md` (written by `make constraint-report`) compares every setup and hold of that run at tt_1p20V_25C and tt_0p80V_25C with the seven-step bisection of commit 83f7bfe. 71 of the 72 values lie within 3 ps of the bisection's, or within its resolution where that is coarser. The one that does not is the hold of a falling D at a D slew of 2.5074 ns and the sharpest clock, at tt_1p20V_25C: 1707.4 ps against 1760.2 ps, 52.8 ps apart at a resolution of 42.9 ps. There the push-out changes by about 1% of the clock-to-Q over two resolutions and is not monotonic: the bisection decks of commit 83f7bfe, run at data times around the answer, gave 4.7% at 1.674 ns, 5.0% at 1.717 ns and 3.3% at 1.760 ns, so any change of the decks moves the 5% crossing by about a resolution.
+
+### Characterisation cost in CI
+
+| Stage | CI run of 83f7bfe | CI run of 875a9e5 |
+|---|---|---|
+| liberty: ovela_saff_1 at four corners | 185 s wall, 906.6 s CPU, 8 workers | 184 s wall, 466.7 s CPU, 4 workers |
+| setup and hold decks of that stage (ngspice's own times) | 579.6 s, 324 decks | 163.6 s, 35 decks |
+| the unchanged delay decks of that stage | 250.9 s | 229.2 s |
+| reference: sg13g2_dfrbp_1 | 135 s wall, 617.3 s CPU at tt_1p20V_25C and tt_0p80V_25C | 114 s wall, 197.0 s CPU at tt_1p20V_25C |
+
+CPU time on this machine moves by 10% and more from hour to hour. The delay decks are the same in both runs and took 9% less in the second, so at the speed of the first run the ovela_saff_1 stage would have taken about 510 s. The aim of at most 450 s for ovela_saff_1 at four corners is not met; the reference's aim of at most 300 s at its CI corner is. In two pairs of runs back to back on earlier versions of the search, the same characterisation took 11% and 20% more CPU time with eight ngspice workers than with four, so `CHAR_JOBS` in the Makefile sets four.
 
 ### Reference
 
@@ -133,9 +153,9 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | cells/CELL/ | the cell's Magic script |
 | layout/ | the shared drawing procedures |
 | cdl/, lef/, lib/, verilog/ | the committed schematic, abstract, Liberty and Verilog views |
-| char/ | the characteriser, the specify generator and the comparison with the kit |
+| char/ | the characteriser, the specify generator, the comparison with the kit and the setup and hold agreement table |
 | counter/ | the counter RTL, one flow configuration for each build, the testbench and the timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, with their inputs under tests/cases/ |
-| doc/ | the design review, the reference report and the counter timing |
+| doc/ | the design review, the reference report, the counter timing and the setup and hold comparison |
 | scripts/ | the stage timer used by `make test` |
