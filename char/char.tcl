@@ -350,21 +350,14 @@ proc char::probe_back {corner cell name clock load half values} {
 }
 
 # Every run of one cell at one corner, once the probes are back; the
-#   constraint searches go first, because each of their decks waits for the
-#   last, and at the other corners they start once the first corner's are done
+#   constraint searches go first, because each of their decks waits for the last
 proc char::runs {corner cell} {
-    variable corners
     set context [context $corner $cell]
     set unit [get [list probe $corner $cell unit]]
     set slow [get [list probe $corner $cell slow]]
     set step [expr {$unit / 40}]
 
-    set first [lindex [dict keys $corners] 0]
-    if {$corner eq $first} {
-        constraints $corner $cell
-    } else {
-        wait_for $first $corner $cell
-    }
+    constraints $corner $cell
 
     set heaviest [lindex $cells::loads end]
     foreach clock $cells::slews {
@@ -414,25 +407,19 @@ proc char::ran {corner cell callback values} {
         say "char: $corner $cell: all $planned decks done"
     } elseif {10 * ($done - [dict get $progress $key shown]) >= $planned} {
         dict set progress $key shown $done
-        say "char: $corner $cell: $done of $planned decks done, [open_searches $corner $cell]"
+        say "char: $corner $cell: $done of $planned decks done, [open_searches $corner $cell] setup and hold searches open"
     }
 }
 
 proc char::open_searches {corner cell} {
     variable searches
-    variable waiting
-    dict for {key others} $waiting {
-        if {[lindex $key 1] eq $cell && $corner in $others} {
-            return "setup and hold wait for [lindex $key 0]"
-        }
-    }
     set count 0
     if {[dict exists $searches $corner $cell]} {
         dict for {key search} [dict get $searches $corner $cell] {
             if {[dict get $search mode] ne "done"} { incr count }
         }
     }
-    return "$count setup and hold searches open"
+    return $count
 }
 
 # One progress line on the terminal, at once

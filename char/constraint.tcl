@@ -12,10 +12,7 @@
 # passed.
 #
 # The searches of one cell at one corner run in step: each deck holds one trial
-# of every search still open, one after another on the same clock. Where a
-# cell runs at several corners, the first corner's searches go first, and each
-# search at another corner takes the first corner's value of the same test
-# and table point as its first step inside the bracket.
+# of every search still open, one after another on the same clock.
 
 namespace eval char {
     # Q before each test, Q that the test must leave, and the side of the clock edge D moves on
@@ -40,9 +37,6 @@ namespace eval char {
 
     # open searches of each cell at each corner
     variable searches {}
-
-    # corners that wait for the first corner's values, by {first cell}
-    variable waiting {}
 }
 
 # One trial slot, as the deck needs it. Its parts are {key test value}, all of
@@ -219,7 +213,7 @@ proc char::search_new {data clock unit} {
     set reach [reach $data $clock $unit]
     return [dict create data $data clock $clock low [expr {-$reach}] high $reach \
         resolution [expr {2 * $reach / 2 ** $cells::steps}] ends {} shared {} \
-        nominal {} points {} lower {} upper {} stale 0 steps 0 mode bisect seed {}]
+        nominal {} points {} lower {} upper {} stale 0 steps 0 mode bisect]
 }
 
 # Estimate of the data time where the push-out meets the criterion, or empty.
@@ -276,11 +270,6 @@ proc char::next_value {search} {
     set resolution [dict get $search resolution]
     set width [expr {$upper - $lower}]
     if {$width <= $resolution * (1 + 1e-9)} { return [list "" done] }
-    # a seed from another corner is the first step, a resolution inside the bracket at least
-    if {[dict get $search steps] == 0 && [dict get $search seed] ne ""} {
-        set value [expr {min(max([dict get $search seed], $lower + $resolution), $upper - $resolution)}]
-        return [list $value seed]
-    }
     # an estimate outside the bracket has been shown wrong, so the search bisects
     set guess [estimate [dict get $search points] [dict get $search nominal] $resolution]
     if {$guess eq "" || $guess <= $lower || $guess >= $upper || [dict get $search stale] >= $patience} {
@@ -358,9 +347,8 @@ proc char::bracket_slots {corner cell i j} {
     return $slots
 }
 
-# Start every search of a cell at a corner with one deck of all bracket ends;
-#   seeds, when given, is the corner whose values start the searches
-proc char::constraints {corner cell {seeds ""}} {
+# Start every search of a cell at a corner with one deck of all bracket ends
+proc char::constraints {corner cell} {
     variable searches
     set unit [get [list probe $corner $cell unit]]
     file mkdir [folder $corner $cell constraint]
@@ -371,11 +359,7 @@ proc char::constraints {corner cell {seeds ""}} {
             set data [lindex $cells::data_slews $i]
             set clock [lindex $cells::clock_slews $j]
             foreach test [dict keys $char::trial_tests] {
-                set search [search_new $data $clock $unit]
-                if {$seeds ne ""} {
-                    dict set search seed [get [list $seeds $cell constraint $test $i $j]]
-                }
-                dict set searches $corner $cell [list $i $j $test] $search
+                dict set searches $corner $cell [list $i $j $test] [search_new $data $clock $unit]
             }
             lappend slots {*}[bracket_slots $corner $cell $i $j]
         }
@@ -479,45 +463,19 @@ proc char::trials_back {corner cell count slots values} {
             search_record $corner $cell $key $search
         } else {
             lappend next [slot ${test}_${i}_$j [dict get $search data] [dict get $search clock] \
-                [list [list $key $test $value]] 0 [expectation $search $mode]]
+                [list [list $key $test $value]] 0 [expectation $mode]]
         }
         dict set searches $corner $cell $key $search
     }
     if {[llength $next]} {
         submit_trials $corner $cell [expr {$count + 1}] [chain $next]
-    } else {
-        seeded $corner $cell
     }
 }
 
-# What the next trial of a search is expected to do to Q. An interpolated
-#   trial is expected to capture; so is any trial above a lower end that
-#   captured, late or not; the rest may not.
-proc char::expectation {search mode} {
-    if {$mode eq "interpolate"} { return capture }
-    foreach point [dict get $search points] {
-        lassign $point value delay settled
-        if {$value == [dict get $search lower] && $settled} { return capture }
-    }
-    return unknown
-}
-
-# A corner waits for the first corner's values of the same cell
-proc char::wait_for {first corner cell} {
-    variable waiting
-    dict lappend waiting [list $first $cell] $corner
-}
-
-# The first corner's searches are done: start those of the corners that wait for them
-proc char::seeded {corner cell} {
-    variable waiting
-    set key [list $corner $cell]
-    if {![dict exists $waiting $key]} return
-    set others [dict get $waiting $key]
-    dict unset waiting $key
-    foreach other $others {
-        constraints $other $cell $corner
-    }
+# What the next trial of a search is expected to do to Q: an interpolated
+#   trial is expected to capture; a bisection step may not
+proc char::expectation {mode} {
+    return [expr {$mode eq "interpolate" ? "capture" : "unknown"}]
 }
 
 # Each finished search's runs, {value clock-to-Q settled} in the order run, for a reader of the work folder

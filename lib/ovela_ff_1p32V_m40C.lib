@@ -304,18 +304,18 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, 0.0328703, 0.24012", \
-            "0.289124, 0.212385, 0.3468", \
-            "1.49832, 1.29032, 1.51959" \
+            "0, 0.0216314, 0.207303", \
+            "0.300034, 0.217373, 0.368392", \
+            "1.50757, 1.26467, 1.56704" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.00655918, 0.0291663, 0.235869", \
-            "0.0918672, 0.0788956, 0.276253", \
-            "0.271009, 0.221033, 0.419943" \
+            "0.0119108, 0.0312772, 0.24318", \
+            "0.102501, 0.0888612, 0.277415", \
+            "0.276974, 0.255582, 0.395632" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.064, 0.11728, 0.114634", \
-            "0.0808998, 0.12135, 0.157563", \
-            "0.306466, 0.222742, 0.211422" \
+            "0.0572917, 0.109142, 0.112748", \
+            "0.0845715, 0.124091, 0.14344", \
+            "0.309007, 0.241755, 0.237006" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0851934, 0.14121, 0.157686", \
-            "0.35948, 0.37632, 0.360378", \
-            "1.60494, 1.43507, 1.55998" \
+            "0.0861563, 0.13806, 0.152699", \
+            "0.359619, 0.370681, 0.368392", \
+            "1.54642, 1.42825, 1.55162" \
           );
         }
       }

@@ -304,18 +304,18 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, -0.0633029, 0.0715731", \
-            "0.312538, 0.14104, 0.136436", \
-            "1.5992, 1.33637, 1.19423" \
+            "0, -0.0598953, 0.117828", \
+            "0.298463, 0.128355, 0.18701", \
+            "1.57883, 1.32722, 1.18903" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0208821, -0.0633029, 0.0899321", \
-            "0.16501, 0.0490008, 0.118268", \
-            "0.424596, 0.318865, 0.347969" \
+            "0.0309628, -0.0609234, 0.120798", \
+            "0.185351, 0.0624556, 0.112428", \
+            "0.450699, 0.31631, 0.401608" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.155632, 0.293998, 0.411976", \
-            "0.17163, 0.290199, 0.499062", \
-            "0.405144, 0.430277, 0.509087" \
+            "0.169323, 0.2927, 0.444047", \
+            "0.189781, 0.288819, 0.502378", \
+            "0.378838, 0.390516, 0.556478" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.194395, 0.325463, 0.535558", \
-            "0.468048, 0.569785, 0.746565", \
-            "1.81132, 1.77842, 1.77696" \
+            "0.197578, 0.338792, 0.529619", \
+            "0.448695, 0.566602, 0.713279", \
+            "1.78607, 1.73041, 1.84146" \
           );
         }
       }

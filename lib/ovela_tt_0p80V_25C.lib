@@ -304,18 +304,18 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0, -0.179923, -0.487693", \
-            "0.289124, -0.0125844, -0.363856", \
-            "1.5992, 1.24372, 0.706917" \
+            "0, -0.166657, -0.486469", \
+            "0.292082, 0, -0.370661", \
+            "1.5684, 1.26025, 0.594294" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0208821, -0.182849, -0.490591", \
-            "0.259779, 0.0105366, -0.508931", \
-            "0.906689, 0.580871, 0.0938685" \
+            "0.0352448, -0.166904, -0.489201", \
+            "0.267311, 0, -0.518926", \
+            "0.885754, 0.590938, 0" \
           );
         }
       }
@@ -326,18 +326,18 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.386253, 0.652346, 1.30123", \
-            "0.354872, 0.501871, 1.06202", \
-            "0.485207, 0.739123, 1.21003" \
+            "0.392211, 0.619173, 1.26535", \
+            "0.387463, 0.550238, 1.11198", \
+            "0.509927, 0.722452, 1.17478" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.458006, 0.698055, 1.31417", \
-            "0.748678, 1.02568, 1.71297", \
-            "2.0109, 2.26918, 2.80438" \
+            "0.449548, 0.667617, 1.30046", \
+            "0.746655, 1.01973, 1.67841", \
+            "2.02953, 2.2981, 2.76435" \
           );
         }
       }

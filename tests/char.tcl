@@ -69,7 +69,6 @@ proc fresh {} {
     set char::results {}
     set char::searches {}
     set char::progress {}
-    set char::waiting {}
     set pool::simulator ngspice
     write [file join $char::netlists $cell.spice] "* placeholder for stand-in simulators\n"
 }
@@ -323,33 +322,6 @@ foreach {name shape} {search_lands exponential search_lands_power power} {
   } $name $shape
 }
 
-# A second corner seeded by the first lands within its resolution in fewer runs
-case search_seeded {} {
-    global response corner cell root
-    lassign [standin search_seeded $response] status message
-    if {$status} { miss "first corner stopped: $message" }
-    set first 0
-    dict for {key search} [dict get $char::searches $corner $cell] { incr first [dict get $search steps] }
-    set other ss_1p08V_125C
-    set known [cells::corners [file join $root signoff ovela.limits.toml]]
-    dict set char::corners $other [dict get $known $other]
-    char::put [list probe $other $cell unit] 0.15
-    char::wait_for $corner $other $cell
-    lassign [standin_run $response [list char::seeded $corner $cell]] status message
-    if {$status} { miss "seeded corner stopped: $message" }
-    set second 0
-    dict for {key search} [dict get $char::searches $other $cell] {
-        incr second [dict get $search steps]
-        lassign $key i j test
-        set wanted [crossing $response $test [dict get $search high]]
-        set value [char::get [list $other $cell constraint $test $i $j]]
-        if {$value < $wanted - 1e-12 || $value - $wanted > [dict get $search resolution]} {
-            miss "$test ($i,$j) at $value ns for a crossing at $wanted ns"
-        }
-    }
-    if {$second >= $first} { miss "$second steps seeded against $first unseeded" }
-}
-
 # Fewer runs than seven bisection steps after the bracket ends, over all searches
 case search_runs_fewer {} {
     global response corner cell
@@ -601,48 +573,32 @@ foreach {name lower upper guess wanted} {
     next_outside     0.100 0.200 0.250 0.150
 } {
     case $name {lower upper guess wanted} {
-        set search [dict create lower $lower upper $upper resolution 0.01 stale 0 nominal 0.3 steps 1 seed {} \
+        set search [dict create lower $lower upper $upper resolution 0.01 stale 0 nominal 0.3 \
             points [list [list [expr {$guess - 3 * 0.01 * (log(0.02) - log(0.05))}] 0.306 1]]]
         lassign [char::next_value $search] value mode
         if {abs($value - $wanted) > 1e-9} { miss "next value $value ($mode), expected $wanted" }
     } $lower $upper $guess $wanted
 }
 
-# A seed from another corner is the first step, kept a resolution inside the bracket
-foreach {name seed wanted} {
-    next_seed_inside 0.137 0.137
-    next_seed_low    0.101 0.110
-    next_seed_high   0.250 0.190
+# The next trial is expected to capture after an interpolation only
+foreach {name mode wanted} {
+    expect_interpolate interpolate capture
+    expect_bisect      bisect      unknown
 } {
-    case $name {seed wanted} {
-        set search [dict create lower 0.100 upper 0.200 resolution 0.01 stale 0 nominal 0.3 steps 0 seed $seed points {}]
-        lassign [char::next_value $search] value mode
-        if {abs($value - $wanted) > 1e-9 || $mode ne "seed"} { miss "next value $value ($mode), expected $wanted" }
-    } $seed $wanted
-}
-
-# The next trial is expected to capture after an interpolation or above a lower end that captured
-foreach {name mode points wanted} {
-    expect_interpolate interpolate {{0.10 0 0}} capture
-    expect_lower_late  bisect      {{0.10 0.40 1}} capture
-    expect_lower_none  bisect      {{0.10 0 0}} unknown
-    expect_seed_none   seed        {{0.10 0 0} {0.15 0.31 1}} unknown
-} {
-    case $name {mode points wanted} {
-        set search [dict create lower 0.10 upper 0.20 points $points]
-        set got [char::expectation $search $mode]
+    case $name {mode wanted} {
+        set got [char::expectation $mode]
         if {$got ne $wanted} { miss "expected $got, wanted $wanted" }
-    } $mode $points $wanted
+    } $mode $wanted
 }
 
 case next_done {} {
-    set search [dict create lower 0.100 upper 0.110 resolution 0.01 stale 0 nominal 0.3 steps 1 seed {} points {}]
+    set search [dict create lower 0.100 upper 0.110 resolution 0.01 stale 0 nominal 0.3 points {}]
     lassign [char::next_value $search] value mode
     if {$value ne "" || $mode ne "done"} { miss "next value \"$value\" ($mode)" }
 }
 
 case next_stale_bisects {} {
-    set search [dict create lower 0.100 upper 0.200 resolution 0.01 stale 3 nominal 0.3 steps 1 seed {} \
+    set search [dict create lower 0.100 upper 0.200 resolution 0.01 stale 3 nominal 0.3 \
         points {{0.15 0.306 1}}]
     lassign [char::next_value $search] value mode
     if {abs($value - 0.15) > 1e-9 || $mode ne "bisect"} { miss "next value $value ($mode)" }
