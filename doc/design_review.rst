@@ -187,7 +187,8 @@ review gives it.
      - In the CI run of commit 875a9e5, ovela_saff_1 at four corners took
        466.7 s of CPU time (906.6 s in the run of 83f7bfe, before the setup
        and hold search), the reference 197.0 s, and the counter flows
-       684.6 s. Four cells and the reference at the current cost per cell
+       684.6 s. Two later runs of the same decks printed 458.7 s and
+       417.8 s for ovela_saff_1; the machine's speed moved that much. Four cells and the reference at the current cost per cell
        would still exceed 30 CPU-minutes of characterisation; the README
        gives the figures of both runs.
    * - R11

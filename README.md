@@ -66,7 +66,7 @@ While it runs, the characteriser prints for each cell and corner how many of the
 - Bracket. Both ends run first: -reach and +reach, where reach is half the sum of the D and CLK edge times (slew over 0.6) plus twice the probe's clock-to-Q with its output edge. The upper end must capture and gives the nominal clock-to-Q, and the lower end must fail, or the run stops and writes no Liberty. The setup and the hold test that leave Q at the same level share one run for their lower ends: within reach of the clock edge each test's D edge lies where it would lie alone, the other test's D edge lies on the far side of the clock edge, and Q must stay where it was. Each upper end has its own run, laid out as the test's trials are, because it sets the nominal.
 - Resolution. The search narrows the bracket until it is no wider than the bracket over 2^7, the resolution that seven bisection steps gave, and states its upper end, the smallest data time that passed.
 - Steps. A step bisects until some run has captured with a push-out between 1.5% and 300% of the nominal. It then interpolates the logarithm of the push-out against the data time to 5%: between the nearest runs on each side of 5%, else from the two nearest on one side, else from one run with a decay length of three resolutions. A step is kept at least a resolution inside the bracket, and once the bracket is within two resolutions, one step closes it. An estimate outside the bracket, or three interpolated steps in a row that did not halve it, return to bisection.
-- Decks. The searches of one cell at one corner run in step: a deck holds one trial of each open search, one after another on one clock. A trial's slot first restores Q with a sharp clock pulse, unless the trial before it was an interpolated step, which is expected to capture and leave Q where this one starts. Then come the test clock edge at the table's CLK slew and the test D edge at the table's D slew. The clock stays low before the test edge as long as half a period of the bisection decks did, and a hold test's D reaches the level to capture half of that before the edge, because the sense amplifier's inner nodes remember recent edges (the comment in `trial_deck` gives what was seen). Each slot reads Q before its test edge, and a slot that did not start from its level runs again after a restore pulse. The test clock and D edges are cut into breakpoint pieces, as in the other decks; the restore pulses and the edges that only set a level are not. Each clock-to-Q is read on a copy of Q that a guard ramp after the last slot takes across the middle, so a test whose Q never crossed reads a time far too late to pass instead of a failed measurement.
+- Decks. The searches of one cell at one corner run in step: a deck holds one trial of each open search, one after another on one clock. A trial's slot first restores Q with a sharp clock pulse, unless the trial before it was an interpolated step, which is expected to capture and leave Q where this one starts. Then come the test clock edge at the table's CLK slew and the test D edge at the table's D slew. The clock stays low before the test edge as long as half a period of the bisection decks did, and a hold test's D reaches the level to capture half of that before the edge, because the sense amplifier's inner nodes remember recent edges (the comment in `trial_deck` gives what was seen). Each slot reads Q before its test edge, and a slot that did not start from its level runs again after a restore pulse. The test clock and D edges are cut into breakpoint pieces, as in the other decks; the restore pulses and the edges that only set a level are not. Each clock-to-Q is read on a copy of Q that a guard after the last slot takes first away from and then across the middle, whatever level Q holds, so a test whose Q never crossed reads a time far too late to pass instead of a failed measurement.
 
 In the CI run of a clean clone of commit 875a9e5, a search took these runs, its two bracket ends included (seven-step bisection took 9 at every point), in these decks of trials:
 
@@ -88,7 +88,7 @@ In the CI run of a clean clone of commit 875a9e5, a search took these runs, its 
 | the unchanged delay decks of that stage | 250.9 s | 229.2 s |
 | reference: sg13g2_dfrbp_1 | 135 s wall, 617.3 s CPU at tt_1p20V_25C and tt_0p80V_25C | 114 s wall, 197.0 s CPU at tt_1p20V_25C |
 
-CPU time on this machine moves by 10% and more from hour to hour. The delay decks are the same in both runs and took 9% less in the second, so at the speed of the first run the ovela_saff_1 stage would have taken about 510 s. The CI run of a clean clone of commit 407b08d ran the same decks and printed 458.7 s for ovela_saff_1 and 178.0 s for the reference. The aim of at most 450 s for ovela_saff_1 at four corners is not met; the reference's aim of at most 300 s at its CI corner is. In two pairs of runs back to back on earlier versions of the search, the same characterisation took 11% and 20% more CPU time with eight ngspice workers than with four, so `CHAR_JOBS` in the Makefile sets four.
+CPU time on this machine moves by 10% and more from hour to hour. The CI runs of clean clones of commits 407b08d and 29a9bb3 ran the same decks as the run of 875a9e5 and printed 458.7 s and 417.8 s for ovela_saff_1, and 178.0 s and 177.0 s for the reference. The delay decks are the same in all these runs and in the run of 83f7bfe, where they took 250.9 s; they took 229.2 s, 230.9 s and 204.5 s in the three later runs. At the speed of the run of 83f7bfe, the ovela_saff_1 stage of the three runs would have taken about 511 s, 498 s and 513 s. The aim of at most 450 s for ovela_saff_1 at four corners is therefore not met, although one run printed less; the reference's aim of at most 300 s at its CI corner is met. In two pairs of runs back to back on earlier versions of the search, the same characterisation took 11% and 20% more CPU time with eight ngspice workers than with four, so `CHAR_JOBS` in the Makefile sets four.
 
 ### Reference
 
