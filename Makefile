@@ -10,7 +10,7 @@ REFERENCE := sg13g2_dfrbp_1
 REFERENCE_CI := tt_1p20V_25C
 # ngspice workers of the characteriser: on the 8-core CI machine eight at once
 # took 11% and 20% more CPU time than four for the same decks, in two pairs of
-# runs, and CI's budget counts CPU time
+# runs outside CI before commit 875a9e5 (README), and CI's budget counts CPU time
 CHAR_JOBS ?= 4
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

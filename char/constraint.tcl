@@ -46,7 +46,7 @@ namespace eval char {
 #   hold test's D edge takes it back, value ns after it. Where the first edge
 #   is a hold test's, a D edge to the level to capture goes first.
 #   A slot records the offsets {offset slew} of its test D edges from the
-#   clock edge, whether a restore pulse and that sharp edge go first, the
+#   clock edge, whether a restore pulse and that early D edge go first, the
 #   level D ends at, and what Q is expected to do: capture, stay or unknown.
 proc char::slot {name data clock parts restore {expect capture}} {
     variable trial_tests
@@ -478,7 +478,7 @@ proc char::expectation {mode} {
     return [expr {$mode eq "interpolate" ? "capture" : "unknown"}]
 }
 
-# Each finished search's runs, {value clock-to-Q settled} in the order run, for a reader of the work folder
+# Each finished search's runs, {value clock-to-Q settled ?step?} in the order run, for a reader of the work folder
 proc char::search_record {corner cell key search} {
     set file [folder $corner $cell constraint/searches.txt]
     set channel [open $file a]

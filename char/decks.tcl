@@ -44,7 +44,9 @@ proc deck::ramp {name node vdd start edges {lead 0.0} {piece 0.0} {digits 6}} {
         set target [expr {$level > 0 ? 0.0 : $vdd}]
 
         # cut a slow ramp into short straight pieces, each a breakpoint, or
-        # only the part of it between from and to where those are given
+        # only the part of it between from and to where those are given; the
+        # first branch keeps the arithmetic, and so the breakpoints, of the
+        # delay, energy and probe decks exactly as they were
         if {$piece > 0 && !$quiet && $from eq ""} {
             set pieces [expr {max(1, int(ceil($full / $piece)))}]
             for {set k 1} {$k < $pieces} {incr k} {

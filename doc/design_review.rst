@@ -330,7 +330,8 @@ and are not committed.
        a quarter of it in the delay decks. D edges need it too: with the
        test D edges of the setup and hold search left whole, a hold test of
        the extracted cell at tt_0p80V_25C (D slew 0.51636 ns, sharp clock)
-       read 2% less push-out than with them cut. Note that the margin of the
+       read 2% less push-out than with them cut (decks written for this
+       comparison outside CI before commit 875a9e5, not kept). Note that the margin of the
        sense amplifier at the slowest clock edge is small, and the capture
        bench must run there.
    * - Leakage read from a transient had not settled

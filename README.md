@@ -77,7 +77,7 @@ In the CI run of a clean clone of commit 875a9e5, a search took these runs, its 
 | ff_1p32V_m40C | 7.44, 5, 10 | 9 | 250 |
 | tt_0p80V_25C | 7.53, 4, 10 | 9 | 253 |
 
-`doc/constraint_search.md` (written by `make constraint-report`) compares every setup and hold of that run at tt_1p20V_25C and tt_0p80V_25C with the seven-step bisection of commit 83f7bfe. 71 of the 72 values lie within 3 ps of the bisection's, or within its resolution where that is coarser. The one that does not is the hold of a falling D at a D slew of 2.5074 ns and the sharpest clock, at tt_1p20V_25C: 1707.4 ps against 1760.2 ps, 52.8 ps apart at a resolution of 42.9 ps. There the push-out changes by about 1% of the clock-to-Q over two resolutions and is not monotonic: the bisection decks of commit 83f7bfe, run at data times around the answer, gave 4.7% at 1.674 ns, 5.0% at 1.717 ns and 3.3% at 1.760 ns, so any change of the decks moves the 5% crossing by about a resolution.
+`doc/constraint_search.md` (written by `make constraint-report`) compares every setup and hold of that run at tt_1p20V_25C and tt_0p80V_25C with the seven-step bisection of commit 83f7bfe. 71 of the 72 values lie within 3 ps of the bisection's, or within its resolution where that is coarser. The one that does not is the hold of a falling D at a D slew of 2.5074 ns and the sharpest clock, at tt_1p20V_25C: 1707.4 ps against 1760.2 ps, 52.8 ps apart at a resolution of 42.9 ps. There the push-out changes by about 1% of the clock-to-Q over two resolutions and is not monotonic: the bisection decks of commit 83f7bfe, run on their own at 25 data times around the answer at tt_1p20V_25C (a sweep run for this comparison outside CI, on the netlist of that commit's CI run; its decks are not kept), gave 4.7% at 1.674 ns, 5.0% at 1.717 ns and 3.3% at 1.760 ns, so any change of the decks moves the 5% crossing by about a resolution.
 
 ### Characterisation cost in CI
 
@@ -88,7 +88,7 @@ In the CI run of a clean clone of commit 875a9e5, a search took these runs, its 
 | the unchanged delay decks of that stage | 250.9 s | 229.2 s |
 | reference: sg13g2_dfrbp_1 | 135 s wall, 617.3 s CPU at tt_1p20V_25C and tt_0p80V_25C | 114 s wall, 197.0 s CPU at tt_1p20V_25C |
 
-CPU time on this machine moves by 10% and more from hour to hour. The CI runs of clean clones of commits 407b08d and 29a9bb3 ran the same decks as the run of 875a9e5 and printed 458.7 s and 417.8 s for ovela_saff_1, and 178.0 s and 177.0 s for the reference. The delay decks are the same in all these runs and in the run of 83f7bfe, where they took 250.9 s; they took 229.2 s, 230.9 s and 204.5 s in the three later runs. At the speed of the run of 83f7bfe, the ovela_saff_1 stage of the three runs would have taken about 511 s, 498 s and 513 s. The aim of at most 450 s for ovela_saff_1 at four corners is therefore not met, although one run printed less; the reference's aim of at most 300 s at its CI corner is met. In two pairs of runs back to back on earlier versions of the search, the same characterisation took 11% and 20% more CPU time with eight ngspice workers than with four, so `CHAR_JOBS` in the Makefile sets four.
+CPU time on this machine moves by 10% and more from hour to hour. The CI runs of clean clones of commits 407b08d and 29a9bb3 ran the same decks as the run of 875a9e5 and printed 458.7 s and 417.8 s for ovela_saff_1, and 178.0 s and 177.0 s for the reference. The delay decks are the same in all these runs and in the run of 83f7bfe, where they took 250.9 s; they took 229.2 s, 230.9 s and 204.5 s in the three later runs. At the speed of the run of 83f7bfe, the ovela_saff_1 stage of the three runs would have taken about 511 s, 498 s and 513 s. The aim of at most 450 s for ovela_saff_1 at four corners is therefore not met, although one run printed less; the reference's aim of at most 300 s at its CI corner is met. In two pairs of `char/char.tcl` runs back to back, made outside CI on uncommitted versions of the search that came before commit 875a9e5 (their outputs are not kept), the same characterisation took 11% and 20% more CPU time with eight ngspice workers than with four, so `CHAR_JOBS` in the Makefile sets four.
 
 ### Reference
 
