@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 .SECONDEXPANSION:
 
-CELLS := ovela_saff_1
+CELLS := ovela_saff_1 ovela_ddsaff_1
 CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p80V_25C
 REFERENCE := sg13g2_dfrbp_1
 # make test characterises the reference at the typical corner only; make reference at all four
@@ -17,7 +17,7 @@ export PDK_ROOT
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
-FLOWS := saff kit bank
+FLOWS := saff kit dd bank
 
 # one thread a flow: the flows are small, and more threads cost CPU time without saving much
 FLOW_CORES := 1
@@ -120,7 +120,7 @@ constraint-report:
 
 # Counter builds, each placed and routed by OpenROAD-flow-scripts in its own folder
 FLOW_DONE := $(FLOWS:%=$(BUILD)/flow/%/done)
-$(BUILD)/flow/%/done: counter/%/config.mk counter/%/constraint.sdc counter/counter.v counter/ovela.mk lef/ovela_saff_1.lef \
+$(BUILD)/flow/%/done: counter/%/config.mk counter/%/constraint.sdc counter/counter.v counter/ovela.mk lef/ovela_saff_1.lef lef/ovela_ddsaff_1.lef \
 		$(CORNERS:%=lib/ovela_%.lib) $(GDS)
 	rm -rf $(BUILD)/flow/$*
 	mkdir -p $(BUILD)/flow/$*

@@ -19,12 +19,37 @@ namespace eval cells {
     # the clock slew and load at which the pin capacitances are taken
     variable capacitance_point {1 0}
 
-    # positive-edge flip-flops with Q and Q_N; ties hold other inputs at a level
+    # positive-edge flip-flops with Q and Q_N; ties hold other inputs at a level,
+    # and extra_tests are setup and hold tests beyond the four of every cell.
+    # The DD-SAFF can start a late evaluation and flip Q when D equals Q at the
+    # clock edge and moves just after it, which a capturing edge does not show,
+    # so its hold is also searched with D equal to Q. Its setup and hold decks
+    # add 0.05 fF from every node to ground (cshunt): without it ngspice
+    # stopped with "timestep too small" on N1 at ff 1.32 V -40 C and at
+    # tt 0.8 V, where a slow D edge raises N1 while the clock rises and the
+    # half-latch foot below N1 floats. With 0.01 fF it stopped again at
+    # ff 1.32 V -40 C once Metal3 had moved, and with 0.05 fF at tt 1.2 V, in
+    # a quiet stretch with the clock low. The decks therefore also take
+    # trtol=1 (ngspice's default is 7), which tightens the step control: the 35
+    # setup and hold decks of that run at four corners all ran with it, where
+    # 0.1 fF alone and 0.05 fF with abstol=1e-11 each stopped on one. It costs
+    # about 40% more time on these decks. Its transients start with the latch
+    # holding 0 (initial): the operating point can leave the latch balanced
+    # between its states, the gated legs then stay off at the first clock
+    # edge, and a first pulse of a deck stored nothing at ss 1.08 V 125 C.
     variable known {
         ovela_saff_1 {
             ports {Q Q_N CLK D VDD VSS}
             ties {}
             lef lef/ovela_saff_1.lef
+        }
+        ovela_ddsaff_1 {
+            ports {Q Q_N CLK D VDD VSS}
+            ties {}
+            lef lef/ovela_ddsaff_1.lef
+            extra_tests {hold_fall_equal hold_rise_equal}
+            options {cshunt=5e-17 trtol=1}
+            initial {qi 0 qbi 1}
         }
         sg13g2_dfrbp_1 {
             ports {Q Q_N CLK D RESET_B VDD VSS}

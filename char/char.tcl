@@ -41,11 +41,24 @@ proc char::context {corner cell} {
         ports [dict get $info ports] ties [dict get $info ties]]
 }
 
-proc char::head {context title {options ""}} {
+proc char::head {context title {options ""} {transient 1}} {
+    variable cellinfo
     if {$options eq ""} { set options $deck::accurate }
     dict with context {
-        return [deck::head "$cell $title, [dict get $corner name]" $corner $cell $netlist $ports $ties $options]
+        set lines [deck::head "$cell $title, [dict get $corner name]" $corner $cell $netlist $ports $ties $options]
     }
+
+    # start a transient from the stored state the cell names, if it names one
+    set cell [dict get $context cell]
+    if {$transient && [dict exists $cellinfo $cell initial]} {
+        set vdd [dict get $context corner vdd]
+        set nodes {}
+        dict for {node level} [dict get $cellinfo $cell initial] {
+            lappend nodes "v(x1.$node)=[expr {$level ? $vdd : 0}]"
+        }
+        lappend lines ".ic [join $nodes " "]"
+    }
+    return $lines
 }
 
 proc char::folder {corner cell name} {
@@ -103,7 +116,8 @@ proc char::delay_deck {context clock load half step} {
     return [join $lines \n]\n
 }
 
-# Each clock event from the start of its ramp to just before the next event, in ns
+# Each clock event from the start of its ramp to just before the next event,
+#   in ns; fall1 and fall0 are the clock falls that follow the captures
 proc char::delay_windows {half clock} {
     set ramp [expr {$clock / $deck::span}]
     set data_ramp [expr {[lindex $cells::slews 0] / $deck::span}]
@@ -111,7 +125,7 @@ proc char::delay_windows {half clock} {
     foreach {name from to} [list \
         hold0_rise 3 4 hold0_fall 4 [expr {4.5 - $data_ramp / 2 / $half}] \
         capture1 5 6 hold1_rise 7 8 hold1_fall 8 [expr {8.5 - $data_ramp / 2 / $half}] \
-        capture0 9 10] {
+        capture0 9 10 fall1 6 7 fall0 10 10.5] {
         dict set windows $name [list [expr {$from * $half - $ramp / 2}] [expr {($to - 0.01) * $half - $ramp / 2}]]
     }
     return $windows
@@ -124,7 +138,7 @@ proc char::delay_names {} {
             foreach level {mid low high} { lappend names ${event}_${pin}_$level }
         }
     }
-    foreach event {hold0_rise hold0_fall capture1 hold1_rise hold1_fall capture0} {
+    foreach event {hold0_rise hold0_fall capture1 hold1_rise hold1_fall capture0 fall1 fall0} {
         lappend names ${event}_supply ${event}_clock
     }
     foreach name {before1 after1 after0} { lappend names ${name}_q ${name}_q_n }
@@ -239,10 +253,23 @@ proc char::leakage_names {context} {
 proc char::state_deck {context state values k} {
     set vdd [dict get $context corner vdd]
     lassign $state clock data
-    set lines [head $context "leakage, CLK $clock D $data" $deck::settled]
+    set lines [head $context "leakage, CLK $clock D $data" $deck::settled 0]
     lappend lines "vclk clk 0 [expr {$clock ? $vdd : 0}]" "vd d 0 [expr {$data ? $vdd : 0}]"
-    # start inside the rails, because a node that coupling left above VDD led the
-    # kit flip-flop's operating point at ss to the other stored state
+    foreach guess [state_guesses $context $values $k] { lappend lines ".nodeset $guess" }
+    lappend lines ".control" "op" "let state_current = -i(vvdd)" "let state_q = v(q)" \
+        "print state_current state_q" "echo $pool::closing" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Node guesses for one state's operating point, from the transient's levels.
+#   Each starts inside the rails, because a node that coupling left above VDD led
+#   the kit flip-flop's operating point at ss to the other stored state. An inner
+#   node that the transient left between 10% and 90% of VDD is floating and still
+#   drifting; it gets no guess, because such guesses (the DD cell's tail and NOR
+#   nodes at 0.54 and 0.72 V, clock stopped high) led its operating point at
+#   ss_1p08V_125C to the other stored state.
+proc char::state_guesses {context values k} {
+    set vdd [dict get $context corner vdd]
     set guesses {}
     set nodes [list q state${k}_q q_n state${k}_q_n]
     set index 0
@@ -252,12 +279,10 @@ proc char::state_deck {context state values k} {
     }
     foreach {node name} $nodes {
         set value [expr {min(max([dict get $values $name], 0.0), $vdd)}]
+        if {[string match x1.* $node] && $value > 0.1 * $vdd && $value < 0.9 * $vdd} continue
         lappend guesses "v($node)=[format %.6g $value]"
     }
-    foreach guess $guesses { lappend lines ".nodeset $guess" }
-    lappend lines ".control" "op" "let state_current = -i(vvdd)" "let state_q = v(q)" \
-        "print state_current state_q" "echo $pool::closing" ".endc" ".end"
-    return [join $lines \n]\n
+    return $guesses
 }
 
 proc char::leakage_back {corner cell values} {

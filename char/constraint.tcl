@@ -13,15 +13,30 @@
 #
 # The searches of one cell at one corner run in step: each deck holds one trial
 # of every search still open, one after another on the same clock.
+#
+# A cell may list extra tests in char/cells.tcl. A D-equals-Q test holds Q,
+# keeps D at the level of Q through the clock edge and moves D to the other
+# level value ns after it. It passes when Q and Q_N stay within 10% of their
+# rails over the whole high phase of the clock, reads no push-out, and so
+# bisects only. Its lower bracket end moves D before the edge, a capture that
+# must flip Q. The stated hold of a point is the larger of the capturing and
+# the D-equals-Q value.
 
 namespace eval char {
-    # Q before each test, Q that the test must leave, and the side of the clock edge D moves on
+    # Q before each test, Q that the test must leave, and the side of the clock
+    # edge D moves on, or equal where D equals Q at the edge and moves after it
     variable trial_tests {
         setup_rise {0 1 setup}
         setup_fall {1 0 setup}
         hold_fall  {0 1 hold}
         hold_rise  {1 0 hold}
+        hold_fall_equal {1 1 equal}
+        hold_rise_equal {0 0 equal}
     }
+
+    # tests of every cell, and the hold table that each D-equals-Q test joins
+    variable capture_tests {setup_rise setup_fall hold_fall hold_rise}
+    variable partners {hold_fall_equal hold_fall hold_rise_equal hold_rise}
 
     # push-outs below the floor are within the deck's noise, and above the
     # ceiling too far from the criterion, so neither is interpolated
@@ -45,9 +60,12 @@ namespace eval char {
 #   takes it to the level to capture, value ns before the clock edge, and a
 #   hold test's D edge takes it back, value ns after it. Where the first edge
 #   is a hold test's, a D edge to the level to capture goes first.
+#   A D-equals-Q test's D edge leaves the level Q holds value ns after the
+#   clock edge, and its slot holds no other test.
 #   A slot records the offsets {offset slew} of its test D edges from the
 #   clock edge, whether a restore pulse and that early D edge go first, the
-#   level D ends at, and what Q is expected to do: capture, stay or unknown.
+#   level D ends at, its kind (capture or equal) and what Q is expected to do:
+#   capture, stay, flip or unknown.
 proc char::slot {name data clock parts restore {expect capture}} {
     variable trial_tests
     set edges {}
@@ -59,9 +77,10 @@ proc char::slot {name data clock parts restore {expect capture}} {
     set edges [lsort -real -index 0 $edges]
     set early [expr {[lindex $edges 0 2] eq "hold"}]
     set level [expr {($before + $early + [llength $edges]) % 2}]
+    set kind [expr {$side eq "equal" ? "equal" : "capture"}]
     return [dict create name $name data $data clock $clock before $before after $after \
         edges [lmap edge $edges { lrange $edge 0 1 }] early $early restore $restore parts $parts ends $level \
-        expect $expect]
+        kind $kind expect $expect]
 }
 
 # One deck of trial slots. A slot with a restore starts with D at the level Q
@@ -75,6 +94,8 @@ proc char::slot {name data clock parts restore {expect capture}} {
 #   guard after the last slot takes first away from and then across the
 #   middle, whatever level Q holds, so a test whose Q never crossed reads the
 #   guard's time, far too late to pass, and never a failed measurement.
+#   A D-equals-Q slot reads instead the lowest and highest level of Q and Q_N
+#   over the high phase of its test clock pulse, which cannot fail to trigger.
 proc char::trial_deck {context unit step slots} {
     set vdd [dict get $context corner vdd]
     set sharp [lindex $cells::slews 0]
@@ -137,6 +158,12 @@ proc char::trial_deck {context unit step slots} {
             set level [expr {!$level}]
             set end [expr {max($end, $middle + $data_full / 2)}]
         }
+        if {$kind eq "equal"} {
+            # A late evaluation may start well after the D edge, so the clock
+            # stays high after the last D edge for as long as it was low before
+            # the test edge, the time the inner nodes had to settle.
+            set end [expr {$end + $edge - $fall}]
+        }
         set fall [expr {$end + $margin}]
         lappend clocks [list $fall $sharp 1]
         set check [expr {$end + 2 * $margin}]
@@ -146,9 +173,20 @@ proc char::trial_deck {context unit step slots} {
             $name $tests $data $clock [expr {$restore ? "after a restore" : "no restore"}] $edge]
         set start [expr {$edge - $clock_full / 2}]
         lappend measures [deck::level ${name}_before q $start]
-        lappend measures [deck::when ${name}_q [expr {$after ? "q_rise" : "q_fall"}] $mid [expr {$after ? "rise" : "fall"}] $start]
-        lappend measures ".meas tran ${name}_delay param='${name}_q-[deck::si [expr {$edge * 1e-9}] "" 12]'"
-        lappend measures [deck::level ${name}_level q $check]
+        if {$kind eq "equal"} {
+            # from the start of the test clock ramp to the end of its fall
+            set begin [deck::si [expr {$start * 1e-9}] "" 12]
+            set finish [deck::si [expr {($fall + $sharp / $deck::span / 2) * 1e-9}] "" 12]
+            foreach node {q q_n} {
+                foreach extreme {min max} {
+                    lappend measures ".meas tran ${name}_${node}_$extreme $extreme v($node) from=$begin to=$finish"
+                }
+            }
+        } else {
+            lappend measures [deck::when ${name}_q [expr {$after ? "q_rise" : "q_fall"}] $mid [expr {$after ? "rise" : "fall"}] $start]
+            lappend measures ".meas tran ${name}_delay param='${name}_q-[deck::si [expr {$edge * 1e-9}] "" 12]'"
+            lappend measures [deck::level ${name}_level q $check]
+        }
         set time $check
     }
     set guard [expr {$time + $margin}]
@@ -160,7 +198,7 @@ proc char::trial_deck {context unit step slots} {
     # clock-to-Q. The restore pulses, the clock falls and the D edges that only
     # set a level get neither pieces nor a breakpoint ahead of them.
     set load [deck::si [expr {$cells::constraint_load * 1e-12}] ""]
-    set lines [head $context "setup and hold trials" $deck::coarse]
+    set lines [head $context "setup and hold trials" [trial_options [dict get $context cell]]]
     lappend lines {*}$notes
     lappend lines [deck::ramp clk clk $vdd 0 $clocks [expr {40 * $step}] [expr {20 * $step}] 12]
     lappend lines [deck::ramp d d $vdd 0 $datas [expr {40 * $step}] [expr {20 * $step}] 12]
@@ -179,18 +217,35 @@ proc char::trial_names {slots} {
     set names {}
     foreach slot $slots {
         set name [dict get $slot name]
-        lappend names ${name}_before ${name}_delay ${name}_level
+        if {[dict get $slot kind] eq "equal"} {
+            lappend names ${name}_before ${name}_q_min ${name}_q_max ${name}_q_n_min ${name}_q_n_max
+        } else {
+            lappend names ${name}_before ${name}_delay ${name}_level
+        }
     }
     return $names
 }
 
 # Whether a slot started from the level it needs, its clock-to-Q in ns, and
-#   whether Q settled within 10% of the rail the test must leave
+#   whether Q settled within 10% of the rail the test must leave. For a
+#   D-equals-Q slot the clock-to-Q gives way to the largest distance in V of Q
+#   or Q_N from its rail over the high phase, and Q settled when that stayed
+#   within 10% of VDD.
 proc char::trial_outcome {vdd slot values} {
     set name [dict get $slot name]
     set before [dict get $slot before]
     set after [dict get $slot after]
     set ready [expr {abs([dict get $values ${name}_before] - ($before ? $vdd : 0.0)) <= 0.1 * $vdd}]
+    if {[dict get $slot kind] eq "equal"} {
+        set distance 0.0
+        foreach {node level} [list q $after q_n [expr {!$after}]] {
+            foreach extreme {min max} {
+                set value [dict get $values ${name}_${node}_$extreme]
+                set distance [expr {max($distance, abs($value - ($level ? $vdd : 0.0)))}]
+            }
+        }
+        return [list $ready $distance [expr {$distance <= 0.1 * $vdd}]]
+    }
     set delay [expr {[dict get $values ${name}_delay] * 1e9}]
     set value [dict get $values ${name}_level]
     set settled [expr {abs($value - ($after ? $vdd : 0.0)) <= 0.1 * $vdd}]
@@ -203,17 +258,29 @@ proc char::passes {outcome nominal} {
     return [expr {$settled && $delay <= $cells::pushout * $nominal}]
 }
 
+# A search built without a kind is a capturing one
+proc char::equal_search {search} {
+    return [expr {[dict exists $search kind] && [dict get $search kind] eq "equal"}]
+}
+
+# Whether one outcome {delay settled} of a search passes; a D-equals-Q trial
+#   passes when Q and Q_N stayed at their rails
+proc char::verdict {search outcome} {
+    if {[equal_search $search]} { return [lindex $outcome 1] }
+    return [passes $outcome [dict get $search nominal]]
+}
+
 # Half the bracket of a table point: half the D and CLK edge times, and two probe units
 proc char::reach {data clock unit} {
     return [expr {($data + $clock) / $deck::span / 2 + 2 * $unit}]
 }
 
 # Bracket, resolution and history of one search
-proc char::search_new {data clock unit} {
+proc char::search_new {data clock unit {kind capture}} {
     set reach [reach $data $clock $unit]
     return [dict create data $data clock $clock low [expr {-$reach}] high $reach \
         resolution [expr {2 * $reach / 2 ** $cells::steps}] ends {} shared {} \
-        nominal {} points {} lower {} upper {} stale 0 steps 0 mode bisect]
+        nominal {} points {} lower {} upper {} stale 0 steps 0 mode bisect kind $kind]
 }
 
 # Estimate of the data time where the push-out meets the criterion, or empty.
@@ -270,6 +337,7 @@ proc char::next_value {search} {
     set resolution [dict get $search resolution]
     set width [expr {$upper - $lower}]
     if {$width <= $resolution * (1 + 1e-9)} { return [list "" done] }
+    if {[equal_search $search]} { return [list [expr {($lower + $upper) / 2}] bisect] }
     # an estimate outside the bracket has been shown wrong, so the search bisects
     set guess [estimate [dict get $search points] [dict get $search nominal] $resolution]
     if {$guess eq "" || $guess <= $lower || $guess >= $upper || [dict get $search stale] >= $patience} {
@@ -288,7 +356,7 @@ proc char::next_value {search} {
 proc char::search_take {search value outcome} {
     dict lappend search points [list $value {*}$outcome [dict get $search mode]]
     set width [expr {[dict get $search upper] - [dict get $search lower]}]
-    if {[passes $outcome [dict get $search nominal]]} {
+    if {[verdict $search $outcome]} {
         dict set search upper $value
     } else {
         dict set search lower $value
@@ -302,15 +370,22 @@ proc char::search_take {search value outcome} {
     return $search
 }
 
-# Check the two bracket ends of a search; the upper one sets the nominal clock-to-Q.
-#   A lower end that shared its slot says with which test.
+# Check the two bracket ends of a search; the upper one sets the nominal
+#   clock-to-Q of a capturing search. A lower end that shared its slot says
+#   with which test.
 proc char::search_ends {search test where low high {shared ""}} {
     lassign $high delay settled
-    if {!$settled} {
-        error "$test $where: bracket end [format %.4f [dict get $search high]] ns does not capture"
+    if {[equal_search $search]} {
+        if {!$settled} {
+            error "$test $where: bracket end [format %.4f [dict get $search high]] ns disturbs Q"
+        }
+    } else {
+        if {!$settled} {
+            error "$test $where: bracket end [format %.4f [dict get $search high]] ns does not capture"
+        }
+        dict set search nominal $delay
     }
-    dict set search nominal $delay
-    if {[passes $low $delay]} {
+    if {[verdict $search $low]} {
         set with [expr {$shared eq "" ? "" : ", in the slot it shares with $shared"}]
         error "$test $where: bracket end [format %.4f [dict get $search low]] ns does not fail$with"
     }
@@ -326,9 +401,14 @@ proc char::search_ends {search test where low high {shared ""}} {
 #   within reach of the clock edge each test's D edge lies where it would lie
 #   alone, and the other test's lies on the far side of the clock edge; Q stays
 #   where it was. Each upper end has its own slot, laid out as the test's
-#   trials are, because it sets the nominal clock-to-Q of the test.
+#   trials are, because it sets the nominal clock-to-Q of the test. Each end
+#   of a D-equals-Q test has its own slot too. Q is 0 after the four tests,
+#   so the lower end of a test that holds 0 goes first and flips it to 1, the
+#   ends of a test that holds 1 keep it and flip it back, and the upper end of
+#   the first test keeps 0 for the next table point.
 proc char::bracket_slots {corner cell i j} {
     variable searches
+    variable trial_tests
     set slots {}
     foreach {kind tests} {
         low {setup_rise hold_fall} high setup_rise
@@ -344,7 +424,44 @@ proc char::bracket_slots {corner cell i j} {
         lappend slots [slot [join $tests _]_${i}_${j}_$kind [dict get $search data] [dict get $search clock] $parts 0 \
             [expr {$kind eq "low" ? "stay" : "capture"}]]
     }
+    set first {}
+    set middle {}
+    set last {}
+    foreach test [extra_tests $cell] {
+        if {[lindex [dict get $trial_tests $test] 0]} {
+            lappend middle $test high $test low
+        } else {
+            lappend first $test low
+            lappend last $test high
+        }
+    }
+    foreach {test kind} [concat $first $middle $last] {
+        set key [list $i $j $test]
+        set search [dict get $searches $corner $cell $key]
+        lappend slots [slot ${test}_${i}_${j}_$kind [dict get $search data] [dict get $search clock] \
+            [list [list $key $test [dict get $search $kind]]] 0 [expr {$kind eq "low" ? "flip" : "stay"}]]
+    }
     return $slots
+}
+
+# Extra tests of a cell from its description; only D-equals-Q tests are known
+# Simulator options of a cell's setup and hold decks
+proc char::trial_options {cell} {
+    variable cellinfo
+    set options $deck::coarse
+    if {[dict exists $cellinfo $cell options]} { append options " " [dict get $cellinfo $cell options] }
+    return $options
+}
+
+proc char::extra_tests {cell} {
+    variable cellinfo
+    variable partners
+    if {![dict exists $cellinfo $cell extra_tests]} { return {} }
+    set tests [dict get $cellinfo $cell extra_tests]
+    foreach test $tests {
+        if {![dict exists $partners $test]} { error "char: $cell lists an unknown test $test" }
+    }
+    return $tests
 }
 
 # Start every search of a cell at a corner with one deck of all bracket ends
@@ -352,21 +469,40 @@ proc char::constraints {corner cell} {
     variable searches
     set unit [get [list probe $corner $cell unit]]
     file mkdir [folder $corner $cell constraint]
-    file delete [folder $corner $cell constraint/searches.txt]
+    file delete [folder $corner $cell constraint/searches.txt] [folder $corner $cell constraint/holds.txt]
     set slots {}
     for {set i 0} {$i < [llength $cells::data_slews]} {incr i} {
         for {set j 0} {$j < [llength $cells::clock_slews]} {incr j} {
             set data [lindex $cells::data_slews $i]
             set clock [lindex $cells::clock_slews $j]
-            foreach test [dict keys $char::trial_tests] {
+            foreach test $char::capture_tests {
                 dict set searches $corner $cell [list $i $j $test] [search_new $data $clock $unit]
+            }
+            foreach test [extra_tests $cell] {
+                dict set searches $corner $cell [list $i $j $test] [search_new $data $clock $unit equal]
             }
             lappend slots {*}[bracket_slots $corner $cell $i $j]
         }
     }
-    # the first slot starts from a capture of 0
-    lset slots 0 [dict replace [lindex $slots 0] restore 1]
+    # restore Q for the first slot and for any slot that does not start where
+    # the slot before it is expected to leave Q
+    set q ""
+    for {set k 0} {$k < [llength $slots]} {incr k} {
+        set slot [lindex $slots $k]
+        if {$q ne [dict get $slot before]} { lset slots $k [dict replace $slot restore 1] }
+        set q [expected_q $slot]
+    }
     submit_trials $corner $cell 0 $slots
+}
+
+# Level a slot is expected to leave Q at, or empty where that is not known
+proc char::expected_q {slot} {
+    switch [dict get $slot expect] {
+        capture { return [dict get $slot after] }
+        stay { return [dict get $slot before] }
+        flip { return [expr {1 - [dict get $slot before]}] }
+        default { return "" }
+    }
 }
 
 # Order a deck's slots. A slot without a restore pulse must follow one that
@@ -395,11 +531,7 @@ proc char::chain {slots} {
         set slots [lreplace $slots $pick $pick]
         lappend ordered $slot
         set data [dict get $slot ends]
-        switch [dict get $slot expect] {
-            capture { set q [dict get $slot after] }
-            stay { set q [dict get $slot before] }
-            default { set q "" }
-        }
+        set q [expected_q $slot]
     }
     return $ordered
 }
@@ -432,7 +564,7 @@ proc char::trials_back {corner cell count slots values} {
         foreach part [dict get $slot parts] {
             lassign $part key test value
             set search [dict get $searches $corner $cell $key]
-            if {[dict get $search nominal] eq ""} {
+            if {[dict get $search upper] eq ""} {
                 set role [expr {$value == [dict get $search high] ? "high" : "low"}]
                 dict set search ends $role [list $delay $settled]
                 if {$role eq "low"} {
@@ -449,7 +581,7 @@ proc char::trials_back {corner cell count slots values} {
     foreach key $touched {
         lassign $key i j test
         set search [dict get $searches $corner $cell $key]
-        if {[dict get $search nominal] eq ""} {
+        if {[dict get $search upper] eq ""} {
             if {[dict size [dict get $search ends]] < 2} continue
             set where "at D slew [dict get $search data] ns, CLK slew [dict get $search clock] ns"
             set search [search_ends $search $test $where [dict get $search ends low] [dict get $search ends high] \
@@ -469,6 +601,8 @@ proc char::trials_back {corner cell count slots values} {
     }
     if {[llength $next]} {
         submit_trials $corner $cell [expr {$count + 1}] [chain $next]
+    } elseif {[llength [extra_tests $cell]]} {
+        hold_record $corner $cell
     }
 }
 
@@ -478,11 +612,59 @@ proc char::expectation {mode} {
     return [expr {$mode eq "interpolate" ? "capture" : "unknown"}]
 }
 
-# Each finished search's runs, {value clock-to-Q settled ?step?} in the order run, for a reader of the work folder
+# Each finished search's runs, {value clock-to-Q settled ?step?} in the order run, for a reader of the work folder.
+#   A D-equals-Q search has no nominal, and its runs give the largest distance
+#   of Q or Q_N from its rail in V instead of the clock-to-Q.
 proc char::search_record {corner cell key search} {
     set file [folder $corner $cell constraint/searches.txt]
     set channel [open $file a]
     puts $channel [list $key nominal [dict get $search nominal] resolution [dict get $search resolution] \
         value [dict get $search upper] steps [dict get $search steps] points [dict get $search points]]
     close $channel
+}
+
+# Stated hold of a table point: the larger of the capturing value and the
+#   value of each D-equals-Q test that joins its table, with the test that set it
+proc char::stated_hold {corner cell test i j} {
+    variable partners
+    set value [get [list $corner $cell constraint $test $i $j]]
+    set by $test
+    foreach extra [extra_tests $cell] {
+        if {[dict get $partners $extra] ne $test} continue
+        set other [get [list $corner $cell constraint $extra $i $j]]
+        if {$other > $value} {
+            set value $other
+            set by $extra
+        }
+    }
+    return [list $value $by]
+}
+
+# Which test set each stated hold, in holds.txt of the work folder, and one
+#   line with the count of points that a D-equals-Q test set in each table
+proc char::hold_record {corner cell} {
+    variable partners
+    set lines {}
+    set counts {}
+    foreach test [lsort -unique [lmap extra [extra_tests $cell] { dict get $partners $extra }]] {
+        set count 0
+        for {set i 0} {$i < [llength $cells::data_slews]} {incr i} {
+            for {set j 0} {$j < [llength $cells::clock_slews]} {incr j} {
+                lassign [stated_hold $corner $cell $test $i $j] value by
+                set line [list [list $i $j $test] $test [get [list $corner $cell constraint $test $i $j]]]
+                foreach extra [extra_tests $cell] {
+                    if {[dict get $partners $extra] eq $test} {
+                        lappend line $extra [get [list $corner $cell constraint $extra $i $j]]
+                    }
+                }
+                lappend lines [concat $line [list stated $value by $by]]
+                if {$by ne $test} { incr count }
+            }
+        }
+        lappend counts "$count of [expr {[llength $cells::data_slews] * [llength $cells::clock_slews]}] $test"
+    }
+    set channel [open [folder $corner $cell constraint/holds.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    say "char: $corner $cell: D equal to Q sets the hold at [join $counts " and "] points"
 }

@@ -76,6 +76,22 @@ proc liberty::library {name corner cells} {
     return $text
 }
 
+# Energy of a capture at one grid point, in pJ: the capturing edge, and what
+#   the clock fall after it takes beyond the fall after an edge that captured
+#   nothing. A DD-SAFF's sense amplifier recharges only after a capture, so
+#   that recharge stays with the capture and an idle clock cycle costs little.
+proc liberty::capture_energy {corner cell event i j load} {
+    lassign [dict get {c1 {capture1 fall1 hold1_fall 1} c0 {capture0 fall0 hold0_fall 0}} $event] edge fall idle level
+    set total 0.0
+    foreach {name sign state charged} [list $edge 1 [list 1 $level $level] $load \
+            $fall 1 [list 0 $level $level] 0 $idle -1 [list 0 $level $level] 0] {
+        set supply [char::get [list $corner $cell supply $name $i $j]]
+        set window [char::get [list $corner $cell window $name $i $j]]
+        set total [expr {$total + $sign * [energy $corner $cell $supply $window $state $charged]}]
+    }
+    return $total
+}
+
 # Energy of one event less the leakage over its window and the load charged, in pJ
 proc liberty::energy {corner cell supply window state load} {
     set vdd [dict get [dict get $char::corners $corner] vdd]
@@ -122,12 +138,8 @@ proc liberty::cell {corner cell info} {
                 lappend slew($event,$pin) $srow
             }
             set erow {}
-            set name [expr {$event eq "c1" ? "capture1" : "capture0"}]
-            set after [expr {$event eq "c1" ? {1 1 1} : {1 0 0}}]
             for {set j 0} {$j < [llength $loads]} {incr j} {
-                set supply [char::get [list $corner $cell supply $name $i $j]]
-                set window [char::get [list $corner $cell window $name $i $j]]
-                lappend erow [energy $corner $cell $supply $window $after [lindex $loads $j]]
+                lappend erow [capture_energy $corner $cell $event $i $j [lindex $loads $j]]
             }
             lappend event_energy($event) $erow
         }
@@ -209,7 +221,12 @@ proc liberty::cell {corner cell info} {
             for {set i 0} {$i < [llength $cells::data_slews]} {incr i} {
                 set row {}
                 for {set j 0} {$j < [llength $cells::clock_slews]} {incr j} {
-                    lappend row [char::get [list $corner $cell constraint $test $i $j]]
+                    # a hold also takes any larger D-equals-Q value
+                    if {$type eq "hold_rising"} {
+                        lappend row [lindex [char::stated_hold $corner $cell $test $i $j] 0]
+                    } else {
+                        lappend row [char::get [list $corner $cell constraint $test $i $j]]
+                    }
                 }
                 lappend rows $row
             }

@@ -27,6 +27,8 @@ module ovela_counter #(
         for (i = 0; i < 16; i = i + 1) begin : bits
             if ((i < SPLIT ? LOW : HIGH) == "saff") begin : saff
                 ovela_saff_1 flop (.Q(q[i]), .Q_N(), .CLK(clk), .D(d[i]));
+            end else if ((i < SPLIT ? LOW : HIGH) == "ddsaff") begin : ddsaff
+                ovela_ddsaff_1 flop (.Q(q[i]), .Q_N(), .CLK(clk), .D(d[i]));
             end else if ((i < SPLIT ? LOW : HIGH) == "kit") begin : kit
                 sg13g2_dfrbp_1 flop (.Q(q[i]), .Q_N(), .CLK(clk), .D(d[i]), .RESET_B(1'b1));
             end else begin : unknown
@@ -48,15 +50,23 @@ module counter_kit (input clk, input clear, input enable, output [15:0] count);
     ovela_counter #(.LOW("kit"), .HIGH("kit")) counter (.clk(clk), .clear(clear), .enable(enable), .count(count));
 endmodule
 
+// SAFF below bit 8, DD-SAFF from bit 8 up
+module counter_dd (input clk, input clear, input enable, output [15:0] count);
+    ovela_counter #(.LOW("saff"), .HIGH("ddsaff"), .SPLIT(8)) counter (.clk(clk), .clear(clear), .enable(enable), .count(count));
+endmodule
+
 // Every build in one block, each on its own clock
 module counter_bank (
     input clk_saff,
     input clk_kit,
+    input clk_dd,
     input clear,
     input enable,
     output [15:0] count_saff,
-    output [15:0] count_kit
+    output [15:0] count_kit,
+    output [15:0] count_dd
 );
     counter_saff saff (.clk(clk_saff), .clear(clear), .enable(enable), .count(count_saff));
     counter_kit kit (.clk(clk_kit), .clear(clear), .enable(enable), .count(count_kit));
+    counter_dd dd (.clk(clk_dd), .clear(clear), .enable(enable), .count(count_dd));
 endmodule

@@ -12,13 +12,14 @@ page tracks the failing cases raised against the plan ("Ovela architecture")
 by "Design review of the Ovela plan". For each case you can see what the
 design does about it and which test, bench or run shows that the fix holds.
 
-Today only ovela_saff_1 is built. Its layout is drawn by a Magic Tcl script,
-and ``signoff run signoff/ovela.toml`` checks its DRC, LVS, extraction and
-LEF. The project's own tests cover the drawing procedures. The Liberty views,
-the characteriser, the benches, the DD-SAFF, the PGDD-FF, the pulse generator
-and the counter are not built yet. Where the covering test comes with later
-work, the state column says so and names the row of the sign-off pending list
-that stands for it. A pending row is dropped when its item passes.
+Today ovela_saff_1 and ovela_ddsaff_1 are built. Each is drawn by a Magic Tcl
+script and characterised at four corners by ``char/char.tcl``, and
+``signoff run signoff/ovela.toml`` checks their DRC, LVS, extraction, LEF,
+logic, Liberty and arcs. The counter's saff, kit and dd builds are placed and
+routed. The benches, the PGDD-FF and the pulse generator are not built yet.
+Where the covering test comes with later work, the state column says so and
+names the row of the sign-off pending list that stands for it. A pending row
+is dropped when its item passes.
 
 Findings of the plan review
 ===========================
@@ -49,10 +50,15 @@ review gives it.
      - Proving bench (capture errors and held crossings) and the counter's
        count check, which reads the count after every edge from a start
        below a carry.
-     - Not built yet. Open under
+     - ovela_ddsaff_1 is built with this gating. Its hold is also searched
+       with D equal to Q and moving just after the edge, the hazard at the
+       edge itself; in the characterisation of the commit that adds the cell
+       the capturing hold was the larger at every point of all four corners.
+       The dd counter build passes the gate-level count check of
+       ``tests/counter.tcl`` through the carry into every high bit, which
+       checks its logic only. The transistor-level proof is open under
        ``ovela:spec:ddsaff_capture_errors*``,
-       ``ovela:spec:ddsaff_held_crossings*``,
-       ``parts:cell:ovela_ddsaff_1``, ``parts:block:counter_dd`` and
+       ``ovela:spec:ddsaff_held_crossings*`` and
        ``parts:measure:counter_power``.
    * - R2
      - A delay-chain window uses up the energy saving
@@ -64,8 +70,9 @@ review gives it.
        the clock.
      - Activity bench and the saving rows, which count the clock driver's
        charge.
-     - Not built yet. Open under ``ovela:spec:ddsaff_saving_a10*`` and
-       ``parts:cell:ovela_ddsaff_1``.
+     - ovela_ddsaff_1 has no chain (``cells/ovela_ddsaff_1/ovela_ddsaff_1.tcl``).
+       Its saving is not measured yet and is open under
+       ``ovela:spec:ddsaff_saving_a10*``.
    * - R3
      - A slow CLK edge closes a short window before evaluation
      - A window opens when CLK crosses VDD/2, but evaluation starts only when
@@ -76,8 +83,11 @@ review gives it.
      - There is no window (R1). Every flip-flop and the pulse generator state
        max_transition on CLK.
      - Capture bench at the largest stated CLK slew at every corner.
-     - Not built yet. Open under ``ovela:spec:ddsaff_capture_mismatch*``,
-       ``ovela:spec:pgddff_constraint_errors*`` and ``ovela:liberty``.
+     - ovela_ddsaff_1 has no window. Both built cells state max_transition
+       on CLK (2.5074 ns) in their Liberty, which signoff's liberty check
+       reads. The capture bench is not built yet and is open under
+       ``ovela:spec:ddsaff_capture_mismatch*`` and
+       ``ovela:spec:pgddff_constraint_errors*``.
    * - R4
      - The pulse through a transmission gate loses height and width
      - With eight loads and a slow CLK edge, P peaks well below VDD. With
@@ -108,8 +118,7 @@ review gives it.
      - A project OpenSTA test on two flip-flops that must fail on the short
        path, and the counter's count check.
      - Not built yet. Open under ``parts:cell:ovela_pgen_1``,
-       ``ovela:arcs``, ``parts:block:counter_pgdd`` and
-       ``parts:measure:counter_power``.
+       ``parts:block:counter_pgdd`` and ``parts:measure:counter_power``.
    * - R6
      - Cold 0.8 V corners are missing
      - Below about 1 V the devices are slowest when cold. A design that
@@ -229,8 +238,10 @@ review gives it.
      - Area goals.
      - For ovela_saff_1 this is shown by its 22-site layout and the area of
        39.917 µm² (22 sites of 0.48 µm by 3.78 µm) from
-       ``signoff run signoff/ovela.toml``. The other cells are not drawn
-       yet and are open under ``ovela:goals:ovela_ddsaff_1.area_um2``,
+       ``signoff run signoff/ovela.toml``. ovela_ddsaff_1 was counted in
+       sites before it was drawn and measures 61.69 µm² (34 sites, against
+       63.50 µm²) in the sign-off run of the commit that adds it. The other
+       cells are not drawn yet and are open under
        ``ovela:goals:ovela_pgddff_1.area_um2`` and
        ``ovela:goals:ovela_pgen_1.area_um2``.
    * - R14
@@ -277,7 +288,14 @@ that are not built yet.
        edge and D moving afterwards, and require that Q does not change.
        State the larger of the two holds at each slew, and run both cases in
        the capture bench.
-     - Not built yet. Open under ``tests:ddsaff_hold_d_equals_q``.
+     - The characteriser searches this hold at every slew pair of every
+       corner (``char/constraint.tcl``), with the stand-in cases of
+       ``tests/char.tcl`` for both orders of the two values. In the
+       characterisation of the commit that adds ovela_ddsaff_1, the
+       capturing hold was the larger at all nine points of both hold tables
+       at all four corners, so the stated holds are the capturing ones. The
+       capture bench's run of both cases is open under
+       ``ovela:spec:ddsaff_capture_mismatch*``.
    * - Case 2. The counter's 0.8 V check never carries into the upper high bits
      - Counter, pgdd build, and its count check at 0.8 V
      - With the split at bit 8, hold is repaired only at the 1.08 V and

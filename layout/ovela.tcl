@@ -25,6 +25,7 @@ namespace eval ovela {
     variable width 0
     variable pins {}
     variable metal {}
+    variable metal2 {}
 }
 
 # Name errors the way a build log shows them
@@ -53,6 +54,10 @@ proc ovela::rect {layer x1 y1 x2 y2} {
         variable metal
         lappend metal [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
     }
+    if {$layer eq "m2"} {
+        variable metal2
+        lappend metal2 [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+    }
 }
 
 # Slot position along a row
@@ -62,16 +67,18 @@ proc ovela::x {slot} {
     return [snap [expr {$left + $slot * $pitch}]]
 }
 
-# Start a cell of a whole number of sites
-proc ovela::cell {name sites} {
+# Start a cell of a whole number of sites; the first slot lies first um from the left edge
+proc ovela::cell {name sites {first 0.27}} {
     variable site
     variable height
     variable rail
     variable wellbase
     variable cell $name
     variable width
+    variable left $first
     variable pins {}
     variable metal {}
+    variable metal2 {}
 
     if {![string is integer -strict $sites] || $sites < 1} {
         fail "width of $sites sites is not a whole number of sites"
@@ -105,8 +112,10 @@ proc ovela::cell {name sites} {
 }
 
 # One diffusion strip of a row, described from left to right.
-# Items are "c NET" for a contacted region, "d" for a plain shared region
-# and "g NET WIDTH" for a gate; the strip starts on slot first.
+# Items are "c NET" for a contacted region, "o NET" for one contacted only
+# along its outer edge (to keep the channel clear), "d" for a plain shared region,
+# "g NET WIDTH" for a gate and "G NET WIDTH" for a long gate over three slots
+# (0.64 um long, for weak devices); the strip starts on slot first.
 proc ovela::strip {kind first items} {
     variable nbase
     variable ptop
@@ -115,53 +124,93 @@ proc ovela::strip {kind first items} {
     if {$kind ni {n p}} { fail "strip kind $kind is neither n nor p" }
     set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
 
-    # number the items from the first slot
+    # number the items from the first slot; a long gate takes three
     set slot $first
     set placed {}
     foreach item $items {
         lappend placed [list $slot {*}$item]
-        incr slot
+        incr slot [expr {[lindex $item 0] eq "G" ? 3 : 1}]
     }
-    if {[lindex $placed 0 1] ne "c" || [lindex $placed end 1] ne "c"} {
+    if {[lindex $placed 0 1] ni {c o} || [lindex $placed end 1] ni {c o}} {
         fail "strip at slot $first must start and end with a contact"
     }
 
-    # each gate keeps its own width, each region the widest beside it
+    # each gate keeps its own width, each region the widest beside it. Where a
+    # gate is narrower than its region, the region keeps the gate's width for
+    # 0.07 um beyond the poly, so the step in the diffusion keeps its distance
+    # from the gate (Gat.d), and its contacts sit within that narrower width.
+    # A long gate is 0.58 um long, so a contact beside it keeps that distance
+    # within its own landing.
     set count [llength $placed]
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $placed $index] slot what net wide
-        set centre [x $slot]
-        if {$what eq "g"} {
+        if {$what in {g G}} {
             if {$wide < 0.15} { fail "gate $net at slot $slot is narrower than 0.15 um" }
             if {$slot % 2 != 1} { fail "gate $net must sit on an odd slot, not $slot" }
-            set low [expr {$centre - 0.065}]
-            set high [expr {$centre + 0.065}]
-        } else {
-            if {$slot % 2 != 0} { fail "$what region must sit on an even slot, not $slot" }
-            set wide [regionwidth $placed $slot]
-            set low [expr {$centre - ($index == 0 ? 0.15 : $pitch - 0.065)}]
-            set high [expr {$centre + ($index == $count - 1 ? 0.15 : $pitch - 0.065)}]
+            lassign [gateedges $what $slot] low high
+            diffusion $kind $low $high $wide
+            continue
         }
-        if {$kind eq "n"} {
-            rect $diffusion $low $nbase $high [expr {$nbase + $wide}]
-        } else {
-            rect $diffusion $low [expr {$ptop - $wide}] $high $ptop
+        if {$slot % 2 != 0} { fail "$what region must sit on an even slot, not $slot" }
+        set centre [x $slot]
+        set wide [regionwidth $placed $slot]
+        set low [expr {$centre - 0.15}]
+        set high [expr {$centre + 0.15}]
+        set narrow $wide
+        foreach side {-1 1} {
+            set neighbour [expr {$index + $side}]
+            if {$neighbour < 0 || $neighbour >= $count} continue
+            lassign [lindex $placed $neighbour] other kindof othernet gate
+            lassign [gateedges $kindof $other] left right
+            set edge [expr {$side < 0 ? $right : $left}]
+            if {$gate < $wide} {
+                if {$kindof eq "g" && $what in {c o} && $gate < 0.30} {
+                    fail "gate $othernet at slot $other is too narrow for the contacts beside it"
+                }
+                if {$kindof eq "g"} { set narrow [expr {min($narrow, $gate)}] }
+                set step [expr {$edge - $side * 0.07}]
+                diffusion $kind [expr {min($edge, $step)}] [expr {max($edge, $step)}] $gate
+                set edge $step
+            }
+            if {$side < 0} { set low $edge } else { set high $edge }
+        }
+        diffusion $kind $low $high $wide
+        if {$what eq "c"} {
+            contacts $kind $slot [rows $kind $narrow]
+        } elseif {$what eq "o"} {
+            contacts $kind $slot [rows $kind 0.30]
         }
     }
 
-    # gates and contacts over the diffusion
+    # gates over the diffusion
     foreach entry $placed {
         lassign $entry slot what net wide
-        set centre [x $slot]
-        if {$what eq "g"} {
-            set low [expr {$kind eq "n" ? $nbase : $ptop - $wide}]
-            set high [expr {$kind eq "n" ? $nbase + $wide : $ptop}]
-            rect poly [expr {$centre - 0.065}] [expr {$low - 0.18}] [expr {$centre + 0.065}] [expr {$high + 0.18}]
-        } elseif {$what eq "c"} {
-            contacts $kind $slot [rows $kind [regionwidth $placed $slot]]
-        }
+        if {$what ni {g G}} continue
+        set low [expr {$kind eq "n" ? $nbase : $ptop - $wide}]
+        set high [expr {$kind eq "n" ? $nbase + $wide : $ptop}]
+        lassign [gateedges $what $slot] left right
+        rect poly $left [expr {$low - 0.18}] $right [expr {$high + 0.18}]
     }
     return $placed
+}
+
+# Left and right poly edges of a gate that starts on slot
+proc ovela::gateedges {what slot} {
+    if {$what eq "G"} {
+        return [list [expr {[x $slot] - 0.035}] [expr {[x [expr {$slot + 2}]] + 0.035}]]
+    }
+    return [list [expr {[x $slot] - 0.065}] [expr {[x $slot] + 0.065}]]
+}
+
+# Diffusion of a row between x1 and x2, from its outer edge inwards by wide
+proc ovela::diffusion {kind x1 x2 wide} {
+    variable nbase
+    variable ptop
+    if {$kind eq "n"} {
+        rect ndiff $x1 $nbase $x2 [expr {$nbase + $wide}]
+    } else {
+        rect pdiff $x1 [expr {$ptop - $wide}] $x2 $ptop
+    }
 }
 
 # Widest gate beside the region on slot, at least a contact's landing
@@ -169,7 +218,9 @@ proc ovela::regionwidth {placed slot} {
     set wide 0.30
     foreach entry $placed {
         lassign $entry other what net gate
-        if {$what eq "g" && abs($other - $slot) == 1} { set wide [expr {max($wide, $gate)}] }
+        set beside [expr {$what eq "g" && abs($other - $slot) == 1}]
+        if {$what eq "G" && ($other - $slot == 1 || $slot - $other == 3)} { set beside 1 }
+        if {$beside} { set wide [expr {max($wide, $gate)}] }
     }
     return $wide
 }
@@ -251,14 +302,20 @@ proc ovela::jumper {points} {
     polycontact [lindex $points end-1] [lindex $points end]
 }
 
-# Label a pin on the whole of its Metal1 shape.
-# The box must lie on drawn Metal1 everywhere, so the LEF pin covers only metal.
-proc ovela::pin {name direction use x1 y1 x2 y2} {
+# Label a pin on its Metal1, or on its Metal2 where the last argument is m2.
+# The box must lie on drawn metal of that layer everywhere, so the LEF pin covers only metal.
+proc ovela::pin {name direction use x1 y1 x2 y2 {layer m1}} {
     variable pins
     variable metal
+    variable metal2
     if {$x2 <= $x1 || $y2 <= $y1} { fail "pin $name has an empty box" }
+    switch -- $layer {
+        m1 { set shapes $metal; set title Metal1; set magic metal1 }
+        m2 { set shapes $metal2; set title Metal2; set magic metal2 }
+        default { fail "pin $name on layer $layer: pins are on m1 or m2" }
+    }
     set open [list [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]]
-    foreach shape $metal {
+    foreach shape $shapes {
         set open [uncovered $open $shape]
     }
     if {[llength $open] > 0} {
@@ -267,10 +324,10 @@ proc ovela::pin {name direction use x1 y1 x2 y2} {
             lassign $piece a b c d
             set area [expr {$area + ($c - $a) * ($d - $b)}]
         }
-        fail "pin $name misses its Metal1: [format %.4f $area] um2 of the label lies off the metal"
+        fail "pin $name misses its $title: [format %.4f $area] um2 of the label lies off the metal"
     }
     box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c metal1
+    label $name c $magic
     port make [expr {[llength $pins] + 1}]
     port class $direction
     port use $use
@@ -327,7 +384,7 @@ proc ovela::finish {build} {
 
     # keep poly out of the abstract, so pins and blockages are metal only
     set lef [file join $build lef $cell.lef]
-    lef write $lef -nomaster
+    lef write $lef -nomaster -pinonly
     set handle [open $lef]
     set text [read $handle]
     close $handle

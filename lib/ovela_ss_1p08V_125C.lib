@@ -153,22 +153,22 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0085978, 0.0088927, 0.00901231, 0.00905357, 0.00908882", \
-            "0.00855552, 0.00884486, 0.00893309, 0.00900092, 0.00901781", \
-            "0.00856288, 0.00883779, 0.0089317, 0.00898716, 0.00903052", \
-            "0.0086669, 0.00892632, 0.00901283, 0.00906332, 0.00907967", \
-            "0.00907091, 0.00930176, 0.00938298, 0.00942192, 0.00942909" \
+            "0.00883655, 0.0091226, 0.00923155, 0.00927264, 0.00930979", \
+            "0.00881141, 0.00907781, 0.00918133, 0.00918186, 0.00921996", \
+            "0.00888446, 0.00910384, 0.00917237, 0.00921171, 0.00925047", \
+            "0.00924726, 0.00924389, 0.00927506, 0.00929548, 0.00930424", \
+            "0.0103451, 0.00991939, 0.00970223, 0.00967124, 0.00966449" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00901958, 0.00931375, 0.00942474, 0.00949725, 0.0095276", \
-            "0.00898748, 0.00928732, 0.00937654, 0.00946731, 0.00950576", \
-            "0.00899258, 0.00926937, 0.00937565, 0.00944282, 0.00947047", \
-            "0.00907736, 0.00933957, 0.00944131, 0.00950179, 0.00952728", \
-            "0.00944105, 0.00967658, 0.00977055, 0.00982384, 0.00983907" \
+            "0.00917047, 0.00946876, 0.00957923, 0.00968511, 0.00967385", \
+            "0.00913342, 0.00942824, 0.00952893, 0.00963341, 0.00965899", \
+            "0.00913421, 0.00941548, 0.00952607, 0.00959371, 0.0096205", \
+            "0.00921772, 0.00948413, 0.00958883, 0.00965367, 0.00967916", \
+            "0.00954629, 0.00981931, 0.00991721, 0.00997465, 0.00999034" \
           );
         }
       }
@@ -232,22 +232,22 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00901958, 0.00931375, 0.00942474, 0.00949725, 0.0095276", \
-            "0.00898748, 0.00928732, 0.00937654, 0.00946731, 0.00950576", \
-            "0.00899258, 0.00926937, 0.00937565, 0.00944282, 0.00947047", \
-            "0.00907736, 0.00933957, 0.00944131, 0.00950179, 0.00952728", \
-            "0.00944105, 0.00967658, 0.00977055, 0.00982384, 0.00983907" \
+            "0.00917047, 0.00946876, 0.00957923, 0.00968511, 0.00967385", \
+            "0.00913342, 0.00942824, 0.00952893, 0.00963341, 0.00965899", \
+            "0.00913421, 0.00941548, 0.00952607, 0.00959371, 0.0096205", \
+            "0.00921772, 0.00948413, 0.00958883, 0.00965367, 0.00967916", \
+            "0.00954629, 0.00981931, 0.00991721, 0.00997465, 0.00999034" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0085978, 0.0088927, 0.00901231, 0.00905357, 0.00908882", \
-            "0.00855552, 0.00884486, 0.00893309, 0.00900092, 0.00901781", \
-            "0.00856288, 0.00883779, 0.0089317, 0.00898716, 0.00903052", \
-            "0.0086669, 0.00892632, 0.00901283, 0.00906332, 0.00907967", \
-            "0.00907091, 0.00930176, 0.00938298, 0.00942192, 0.00942909" \
+            "0.00883655, 0.0091226, 0.00923155, 0.00927264, 0.00930979", \
+            "0.00881141, 0.00907781, 0.00918133, 0.00918186, 0.00921996", \
+            "0.00888446, 0.00910384, 0.00917237, 0.00921171, 0.00925047", \
+            "0.00924726, 0.00924389, 0.00927506, 0.00929548, 0.00930424", \
+            "0.0103451, 0.00991939, 0.00970223, 0.00967124, 0.00966449" \
           );
         }
       }
@@ -368,6 +368,324 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
             "0.00364071, 0.00349211, 0.00378103, 0.00429466, 0.00546503" \
+          );
+        }
+      }
+    }
+  }
+  cell (ovela_ddsaff_1) {
+    area : 61.6896;
+    cell_leakage_power : 2436.48;
+    leakage_power () {
+      value : 2229.16;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 2556.69;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 2540.77;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 2419.34;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 2434.18;
+      when : "CLK&D&Q";
+    }
+    leakage_power () {
+      value : 2351.65;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 2335.74;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 2624.28;
+      when : "!CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.41533, 0.53112, 0.71234, 1.2109, 1.7291", \
+            "0.474, 0.59122, 0.77294, 1.2724, 1.7913", \
+            "0.5721, 0.68852, 0.87024, 1.3701, 1.8891", \
+            "0.6469, 0.76192, 0.94304, 1.4427, 1.9617", \
+            "0.7433, 0.85652, 1.03654, 1.5345, 2.053" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.04041, 0.1669, 0.4179, 1.1293, 1.871", \
+            "0.04042, 0.1669, 0.4179, 1.1292, 1.871", \
+            "0.0403, 0.1669, 0.4179, 1.1291, 1.8707", \
+            "0.0405, 0.167, 0.4182, 1.1293, 1.8706", \
+            "0.0407, 0.1671, 0.4181, 1.1293, 1.8714" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.27784, 0.389156, 0.548032, 0.973, 1.414", \
+            "0.33744, 0.449656, 0.608732, 1.0343, 1.476", \
+            "0.43354, 0.545556, 0.704532, 1.1302, 1.573", \
+            "0.50444, 0.616156, 0.774332, 1.1992, 1.641", \
+            "0.59804, 0.710556, 0.867632, 1.2912, 1.731" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0358, 0.1427, 0.3367, 0.9001, 1.491", \
+            "0.0361, 0.1426, 0.3365, 0.8995, 1.491", \
+            "0.037, 0.1429, 0.3367, 0.8999, 1.492", \
+            "0.0381, 0.1432, 0.3364, 0.9, 1.492", \
+            "0.0409, 0.1442, 0.3366, 0.899, 1.492" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0155194, 0.0158138, 0.0159524, 0.0160071, 0.016053", \
+            "0.0152693, 0.0154017, 0.0155374, 0.0155792, 0.0156302", \
+            "0.0152521, 0.015297, 0.0153858, 0.0154349, 0.0154566", \
+            "0.0157613, 0.0154803, 0.0155546, 0.0156096, 0.0156263", \
+            "0.0168449, 0.0165662, 0.0162674, 0.0163008, 0.0163092" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0158787, 0.0162219, 0.016356, 0.0164172, 0.016413", \
+            "0.0157008, 0.0159668, 0.0160995, 0.0161668, 0.0162064", \
+            "0.0157809, 0.0160337, 0.0161486, 0.0162122, 0.0162557", \
+            "0.0160669, 0.0163272, 0.0164531, 0.0165249, 0.0165468", \
+            "0.0166737, 0.0170643, 0.017223, 0.0173162, 0.0173337" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.42724, 0.545256, 0.727432, 1.2278, 1.747", \
+            "0.48714, 0.605856, 0.788232, 1.2891, 1.808", \
+            "0.58414, 0.702056, 0.884332, 1.3852, 1.904", \
+            "0.65544, 0.772156, 0.953832, 1.4542, 1.974", \
+            "0.75004, 0.864756, 1.04513, 1.5442, 2.062" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0402, 0.166, 0.4164, 1.1276, 1.869", \
+            "0.0403, 0.1661, 0.4164, 1.1275, 1.87", \
+            "0.0402, 0.166, 0.4163, 1.1274, 1.869", \
+            "0.0402, 0.1663, 0.4168, 1.127, 1.869", \
+            "0.0404, 0.1662, 0.4167, 1.127, 1.869" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.26441, 0.37642, 0.53484, 0.9587, 1.4004", \
+            "0.32281, 0.43632, 0.59524, 1.0199, 1.4603", \
+            "0.4204, 0.53352, 0.69254, 1.1175, 1.5596", \
+            "0.4948, 0.60772, 0.76584, 1.1898, 1.6317", \
+            "0.5901, 0.70412, 0.86114, 1.2841, 1.724" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03509, 0.1421, 0.3359, 0.899, 1.4905", \
+            "0.03527, 0.1421, 0.3359, 0.8986, 1.4899", \
+            "0.0361, 0.1421, 0.3357, 0.8984, 1.4909", \
+            "0.0374, 0.1425, 0.3351, 0.8983, 1.4907", \
+            "0.0403, 0.1436, 0.3354, 0.8972, 1.4887" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0158787, 0.0162219, 0.016356, 0.0164172, 0.016413", \
+            "0.0157008, 0.0159668, 0.0160995, 0.0161668, 0.0162064", \
+            "0.0157809, 0.0160337, 0.0161486, 0.0162122, 0.0162557", \
+            "0.0160669, 0.0163272, 0.0164531, 0.0165249, 0.0165468", \
+            "0.0166737, 0.0170643, 0.017223, 0.0173162, 0.0173337" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0155194, 0.0158138, 0.0159524, 0.0160071, 0.016053", \
+            "0.0152693, 0.0154017, 0.0155374, 0.0155792, 0.0156302", \
+            "0.0152521, 0.015297, 0.0153858, 0.0154349, 0.0154566", \
+            "0.0157613, 0.0154803, 0.0155546, 0.0156096, 0.0156263", \
+            "0.0168449, 0.0165662, 0.0162674, 0.0163008, 0.0163092" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00980736;
+      rise_capacitance : 0.00981296;
+      fall_capacitance : 0.00980176;
+      max_transition : 2.5074;
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00300802, -0.00304925, -0.00307038, -0.00307902, -0.00308718" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00301286, 0.00304123, 0.00306319, 0.00257116, 0.00199289" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00310278, -0.00316288, -0.00318851, -0.00319422, -0.00319951" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00319544, 0.0032435, 0.00326529, 0.002736, 0.00212309" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+      capacitance : 0.00552625;
+      rise_capacitance : 0.00554166;
+      fall_capacitance : 0.00551085;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.498547, 0.674238, 1.16788", \
+            "0.627526, 0.774623, 1.32343", \
+            "0.86265, 1.06331, 1.57509" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.503911, 0.632431, 1.11921", \
+            "0.628265, 0.730571, 1.26828", \
+            "0.937484, 1.02039, 1.48041" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.145131, 0.293593, 0.455993", \
+            "0.0246218, 0.175306, 0.330856", \
+            "0, 0.169517, 0.229689" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.0650208, 0.213584, 0.389292", \
+            "-0.0909458, 0.0784529, 0.252222", \
+            "-0.243307, -0.110285, 0.0996913" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00986001, 0.0096052, 0.00977285, 0.0101817, 0.011141" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00900885, 0.00877714, 0.00899126, 0.00939382, 0.0103595" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000223222, -0.000395177, -0.000215547, 0.00021381, 0.00120291" \
+          );
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00459305, 0.00441669, 0.00459421, 0.00499825, 0.00595245" \
           );
         }
       }

@@ -37,7 +37,6 @@ proc miss {reason} {
 }
 
 # Run one case: it holds unless it calls miss or raises an error
-# Run one case: it holds unless it calls miss or raises an error
 proc case {name parameters body args} {
     if {[catch {apply [list $parameters $body] {*}$args} problem options] == 0} {
         settle $name 1 ""
@@ -146,11 +145,20 @@ proc search_at {low high} {
     return $search
 }
 
-# Run every setup and hold search of the cell through a stand-in simulator:
-#   exit status of the wait and its message
-proc standin {name response} {
-    global cases corner cell scratch
+# Give the characteriser the DD-SAFF as char/cells.tcl describes it; its LEF
+# may not be drawn yet, and the stand-in needs no area
+proc fresh_ddsaff {} {
     fresh
+    set char::cellinfo [dict create ovela_ddsaff_1 [dict get $cells::known ovela_ddsaff_1]]
+    write [file join $char::netlists ovela_ddsaff_1.spice] "* placeholder for stand-in simulators\n"
+}
+
+# Run every setup and hold search of the cell that a set-up command gives
+#   through a stand-in simulator: exit status of the wait and its message
+proc standin {name response {setup fresh}} {
+    global cases corner scratch
+    $setup
+    set cell [dict keys $char::cellinfo]
     set ::said {}
     char::put [list probe $corner $cell unit] 0.15
     set counter [file join $scratch standin $name.count]
@@ -377,6 +385,175 @@ case search_garbled {} {
     if {[dict exists $char::results $corner $cell constraint]} { miss "a constraint was stored" }
 }
 
+# D-equals-Q hold tests
+
+# Only the DD-SAFF has them
+case equal_tests_of_cells {} {
+    fresh
+    foreach name [dict keys $cells::known] {
+        dict set char::cellinfo $name [dict get $cells::known $name]
+    }
+    foreach {name wanted} {ovela_saff_1 {} sg13g2_dfrbp_1 {} ovela_ddsaff_1 {hold_fall_equal hold_rise_equal}} {
+        set got [char::extra_tests $name]
+        if {$got ne $wanted} { miss "$name has extra tests \"$got\"" }
+    }
+}
+
+# The stand-in's D-equals-Q edges, each test its own, inside every bracket
+set equal_response [dict replace $response equal {hold_fall_equal 0.0517 hold_rise_equal -0.0288}]
+
+# Every D-equals-Q search lands on the pass side of its edge within its
+# resolution, after exactly seven bisection steps
+case equal_search_lands {} {
+    global equal_response corner
+    lassign [standin equal_search_lands $equal_response fresh_ddsaff] status message
+    if {$status} { miss "stopped: $message" }
+    set misses {}
+    foreach test {hold_fall_equal hold_rise_equal} {
+        set edge [dict get $equal_response equal $test]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                set search [dict get $char::searches $corner ovela_ddsaff_1 [list $i $j $test]]
+                set value [char::get [list $corner ovela_ddsaff_1 constraint $test $i $j]]
+                set resolution [dict get $search resolution]
+                set modes [lsort -unique [lmap point [lrange [dict get $search points] 2 end] { lindex $point 3 }]]
+                if {$value < $edge - 1e-12 || $value - $edge > $resolution} {
+                    lappend misses [format "%s (%d,%d) at %.15g ns for an edge at %.15g ns, resolution %.5f ns" \
+                        $test $i $j $value $edge $resolution]
+                }
+                if {[dict get $search steps] != 7 || $modes ne "bisect"} {
+                    lappend misses "$test ($i,$j) took [dict get $search steps] steps by $modes"
+                }
+            }
+        }
+    }
+    if {[llength $misses]} { miss [join $misses "; "] }
+}
+
+# The bracket deck orders the ends so that only its first slot needs a restore,
+# and none runs again
+case equal_bracket_order {} {
+    global equal_response corner
+    lassign [standin equal_bracket_order $equal_response fresh_ddsaff] status message
+    if {$status} { miss "stopped: $message" }
+    set folder [char::folder $corner ovela_ddsaff_1 constraint]
+    set channel [open [file join $folder step00 deck.sp]]
+    set bracket [read $channel]
+    close $channel
+    set channel [open [file join $folder step01 deck.sp]]
+    set next [read $channel]
+    close $channel
+    set restores [regexp -all -line {^\* trial .*, after a restore, } $bracket]
+    if {$restores != 1} { miss "$restores restores in the bracket deck" }
+    set again [regexp -all -inline -line {^\* trial \S+_(?:low|high):} $next]
+    if {[llength $again]} { miss "ran again: [join $again ", "]" }
+}
+
+# The stated hold is the larger of the two values, whichever test holds which
+foreach {name test capture equal wanted by} {
+    stated_fall_equal_larger   hold_fall  0.0210  0.0350  0.0350 hold_fall_equal
+    stated_fall_equal_smaller  hold_fall  0.0350  0.0210  0.0350 hold_fall
+    stated_rise_equal_larger   hold_rise -0.0400 -0.0120 -0.0120 hold_rise_equal
+    stated_rise_equal_smaller  hold_rise -0.0120 -0.0400 -0.0120 hold_rise
+} {
+    case $name {test capture equal wanted by} {
+        global corner
+        fresh_ddsaff
+        char::put [list $corner ovela_ddsaff_1 constraint $test 1 2] $capture
+        char::put [list $corner ovela_ddsaff_1 constraint ${test}_equal 1 2] $equal
+        lassign [char::stated_hold $corner ovela_ddsaff_1 $test 1 2] value setter
+        if {$value != $wanted || $setter ne $by} { miss "stated $value by $setter" }
+    } $test $capture $equal $wanted $by
+}
+
+# Whole runs with the D-equals-Q value above the capturing one in one table and
+# below it in the other, then the other way round: the stated holds, the record
+# of which test set them and the line that counts them
+foreach {name edges counts} {
+    stated_run_fall_equal {0.25 -0.1} "9 of 9 hold_fall and 0 of 9 hold_rise"
+    stated_run_rise_equal {-0.1 0.25} "0 of 9 hold_fall and 9 of 9 hold_rise"
+} {
+    case $name {name edges counts} {
+        global equal_response corner
+        lassign $edges fall rise
+        set shifted [dict replace $equal_response equal [list hold_fall_equal $fall hold_rise_equal $rise]]
+        lassign [standin $name $shifted fresh_ddsaff] status message
+        if {$status} { miss "stopped: $message" }
+        set line "char: $corner ovela_ddsaff_1: D equal to Q sets the hold at $counts points"
+        if {$line ni $::said} { miss "no line \"$line\" in $::said" }
+        set file [char::folder $corner ovela_ddsaff_1 constraint/holds.txt]
+        if {![file readable $file]} { miss "no $file" }
+        set channel [open $file]
+        set records {}
+        foreach record [split [string trim [read $channel]] \n] { dict set records [lindex $record 0] [lrange $record 1 end] }
+        close $channel
+        set misses {}
+        foreach {test edge} [list hold_fall $fall hold_rise $rise] {
+            for {set i 0} {$i < 3} {incr i} {
+                for {set j 0} {$j < 3} {incr j} {
+                    set capture [char::get [list $corner ovela_ddsaff_1 constraint $test $i $j]]
+                    set equal [char::get [list $corner ovela_ddsaff_1 constraint ${test}_equal $i $j]]
+                    set by [expr {$edge > 0 ? "${test}_equal" : $test}]
+                    set wanted [expr {$edge > 0 ? $equal : $capture}]
+                    if {($edge > 0) != ($equal > $capture)} { lappend misses "$test ($i,$j): $capture against $equal" }
+                    lassign [char::stated_hold $corner ovela_ddsaff_1 $test $i $j] value setter
+                    if {$value != $wanted || $setter ne $by} { lappend misses "$test ($i,$j) stated $value by $setter" }
+                    set record [list $test $capture ${test}_equal $equal stated $wanted by $by]
+                    if {![dict exists $records [list $i $j $test]] || [dict get $records [list $i $j $test]] ne $record} {
+                        lappend misses "$test ($i,$j) recorded \"[expr {[dict exists $records [list $i $j $test]] ? [dict get $records [list $i $j $test]] : ""}]\""
+                    }
+                }
+            }
+        }
+        if {[dict size $records] != 18} { lappend misses "[dict size $records] records" }
+        if {[llength $misses]} { miss [join $misses "; "] }
+    } $name $edges $counts
+}
+
+# The bracket rule of a D-equals-Q search: outcomes are {distance stayed}
+foreach {name low high message} {
+    equal_bracket_holds       {1.2 0} {0.0 1} ""
+    equal_bracket_low_holds   {0.0 1} {0.0 1} "hold_fall_equal here: bracket end -0.2000 ns does not fail"
+    equal_bracket_high_moves  {1.2 0} {1.2 0} "hold_fall_equal here: bracket end 0.2000 ns disturbs Q"
+} {
+    case $name {low high message} {
+        set search [search_at -0.2 0.2]
+        dict set search kind equal
+        set status [catch {char::search_ends $search hold_fall_equal here $low $high} said]
+        if {$message eq "" && $status} { miss "refused: $said" }
+        if {$message ne "" && !$status} { miss "accepted" }
+        if {$message ne "" && $said ne $message} { miss "said \"$said\"" }
+    } $low $high $message
+}
+
+# Edges just past each end of the bracket stop the run. The reach of the
+# sharpest table point is 0.331 ns with the stand-in's 0.15 ns unit.
+foreach {name equal pattern} {
+    equal_beyond_upper {hold_fall_equal 0.3420 hold_rise_equal -0.0288}
+        "hold_fall_equal at D slew 0.0186 ns, CLK slew 0.0186 ns: bracket end 0.3310 ns disturbs Q"
+    equal_beyond_lower {hold_fall_equal 0.0517 hold_rise_equal -0.3420}
+        "hold_rise_equal at D slew 0.0186 ns, CLK slew 0.0186 ns: bracket end -0.3310 ns does not fail"
+} {
+    case $name {name equal pattern} {
+        global equal_response corner
+        lassign [standin $name [dict replace $equal_response equal $equal] fresh_ddsaff] status message
+        if {!$status} { miss "the search finished" }
+        if {![string match "char: */constraint/step0?: $pattern" $message]} { miss "message \"$message\"" }
+        if {[dict exists $char::results $corner ovela_ddsaff_1 constraint]} { miss "a constraint was stored" }
+        if {[file exists [char::folder $corner ovela_ddsaff_1 constraint/holds.txt]]} { miss "holds.txt was written" }
+    } $name $equal $pattern
+}
+
+case equal_garbled {} {
+    global equal_response corner
+    lassign [standin equal_garbled [dict replace $equal_response garble_equal 3] fresh_ddsaff] status message
+    if {!$status} { miss "the search finished" }
+    if {![string match "char: */constraint/step02: measurement hold_*_equal_?_?_q_min is nan" $message]} {
+        miss "message \"$message\""
+    }
+    if {[dict exists $char::results $corner ovela_ddsaff_1 constraint]} { miss "a constraint was stored" }
+}
+
 # A line at least every tenth of the decks, and one at the end
 case progress_tenths {} {
     global cases corner cell scratch
@@ -506,7 +683,7 @@ foreach {name figures} {
                 dict set values ${event}_${pin}_high [expr {($time + $delay + $slew / 2) * 1e-9}]
             }
         }
-        foreach {event} {hold0_rise hold0_fall capture1 hold1_rise hold1_fall capture0} {
+        foreach {event} {hold0_rise hold0_fall capture1 hold1_rise hold1_fall capture0 fall1 fall0} {
             dict set values ${event}_supply -1e-15
             dict set values ${event}_clock 2e-15
         }
@@ -658,6 +835,153 @@ case chain_restores {} {
             default { set q "" }
         }
     }
+}
+
+# A slot expected to flip Q is followed without a restore by one that starts from the other level
+case chain_flip {} {
+    set slots [list \
+        [char::slot p 0.0186 0.0186 [list [list x hold_fall_equal -0.3]] 0 flip] \
+        [char::slot r 0.0186 0.0186 [list [list x setup_fall 0.1]] 0 capture] \
+        [char::slot s 0.0186 0.0186 [list [list x setup_rise 0.1]] 0 capture]]
+    set order [char::chain $slots]
+    set names [lmap slot $order { dict get $slot name }]
+    if {$names ne {s p r}} { miss "order [join $names ,]" }
+    set restores [lmap slot $order { dict get $slot restore }]
+    if {$restores ne {1 0 1}} { miss "restores $restores in the order [join $names ,]" }
+}
+
+# Times in ns where a source of a deck crosses half VDD
+proc halfway {deck source} {
+    if {![regexp -line "^v$source $source 0 pwl\\((.*)\\)$" $deck -> points]} { miss "no source $source" }
+    set mid [expr {[vdd] / 2}]
+    set times {}
+    set previous {}
+    foreach {time level} $points {
+        if {$previous ne ""} {
+            lassign $previous start from
+            if {($from - $mid) * ($level - $mid) < 0 || ($level == $mid && $from != $mid)} {
+                lappend times [expr {($start + ($mid - $from) * ($time - $start) / ($level - $from)) * 1e9}]
+            }
+        }
+        set previous [list $time $level]
+    }
+    return $times
+}
+
+# Only the DD-SAFF's setup and hold decks add the node shunt capacitance
+case deck_trial_options {} {
+    global corner
+    foreach {setup cell} {fresh ovela_saff_1 fresh_ddsaff ovela_ddsaff_1} {
+        $setup
+        set context [char::context $corner $cell]
+        set slots [list [char::slot a 0.0186 0.0186 [list [list x setup_rise 0.1]] 1]]
+        set deck [char::trial_deck $context 0.3 0.0075 $slots]
+        if {![regexp -line {^\.options (.*)$} $deck -> options]} { miss "no .options line for $cell" }
+        set want [expr {$cell eq "ovela_ddsaff_1" ? "$deck::coarse cshunt=5e-17 trtol=1" : $deck::coarse}]
+        if {$options ne $want} { miss "$cell takes options {$options}, not {$want}" }
+    }
+}
+
+# Only the DD-SAFF's transients start from a stored 0, and never its operating points
+case deck_initial_state {} {
+    global corner
+    foreach {setup cell} {fresh ovela_saff_1 fresh_ddsaff ovela_ddsaff_1} {
+        $setup
+        set context [char::context $corner $cell]
+        set transient [join [char::head $context "transient"] \n]
+        set point [join [char::head $context "operating point" $deck::settled 0] \n]
+        set want [expr {$cell eq "ovela_ddsaff_1" ? "\n.ic v(x1.qi)=0 v(x1.qbi)=[vdd]" : ""}]
+        set found [expr {[regexp -line {^\.ic .*$} $transient line] ? "\n$line" : ""}]
+        if {$found ne $want} { miss "$cell transient starts with {[string trim $found]}, not {[string trim $want]}" }
+        if {[regexp -line {^\.ic } $point]} { miss "$cell operating point deck holds an .ic line" }
+    }
+}
+
+# A capture's energy takes the clock fall after it, less the fall after an edge
+# that captured nothing: each part less its own leakage, the edge less the load too
+case capture_energy_sum {} {
+    global corner cell
+    fresh
+    set vdd [vdd]
+    foreach {state value} {{1 1 1} 2.0 {0 1 1} 1.0 {1 0 0} 4.0 {0 0 0} 3.0} {
+        char::put [list $corner $cell leakage {*}$state] $value
+    }
+    foreach {name supply window} {capture1 20e-15 1.0 fall1 9e-15 2.0 hold1_fall 1e-15 0.5 \
+            capture0 30e-15 1.0 fall0 4e-15 2.0 hold0_fall 5e-15 0.5} {
+        char::put [list $corner $cell supply $name 0 0] $supply
+        char::put [list $corner $cell window $name 0 0] $window
+    }
+    set load 0.001
+    set charge [expr {$load * 1e-12 * $vdd * $vdd}]
+    set rise [expr {(20e-15 - 2e-12 * 1e-9 - $charge + 9e-15 - 1e-12 * 2e-9 - 1e-15 + 1e-12 * 0.5e-9) * 1e12}]
+    set fall [expr {(30e-15 - 4e-12 * 1e-9 - $charge + 4e-15 - 3e-12 * 2e-9 - 5e-15 + 3e-12 * 0.5e-9) * 1e12}]
+    foreach {event want} [list c1 $rise c0 $fall] {
+        set got [liberty::capture_energy $corner $cell $event 0 0 $load]
+        if {abs($got - $want) > 1e-12} { miss "$event capture energy is $got pJ, not $want pJ" }
+    }
+}
+
+
+# value ns after, keeps the clock high after that D edge at least as long as it
+# was low before the test edge, and reads the extremes of Q and Q_N over the
+# high phase, to the end of the clock fall
+case deck_equal {} {
+    global corner cell
+    fresh
+    set context [char::context $corner $cell]
+    set slots [list \
+        [char::slot a 0.0186 0.51636 [list [list x setup_rise 0.1]] 1] \
+        [char::slot b 0.51636 0.51636 [list [list x hold_fall_equal 0.07]] 1 stay]]
+    set deck [char::trial_deck $context 0.3 0.0075 $slots]
+    set names [char::trial_names $slots]
+    if {$names ne {a_before a_delay a_level b_before b_q_min b_q_max b_q_n_min b_q_n_max}} { miss "names $names" }
+    if {![regexp -line {^\* trial b: .* clock edge at (\S+) ns$} $deck -> edge]} { miss "no note of b" }
+
+    set clocks [halfway $deck clk]
+    set datas [halfway $deck d]
+    if {[llength $clocks] != 8 || [llength $datas] != 2} { miss "clock at $clocks, D at $datas" }
+    lassign [lrange $clocks 5 7] low rise fall
+    set ramp [expr {0.51636 / 0.6}]
+    set moved [expr {[lindex $datas 1] + $ramp / 2}]
+    if {abs($rise - $edge) > 1e-6} { miss "the test edge crosses at $rise ns, the note says $edge ns" }
+    if {abs([lindex $datas 1] - $rise - 0.07) > 1e-6} { miss "D falls at [lindex $datas 1] ns for an edge at $rise ns" }
+    if {$fall - $moved < $rise - $low - 1e-6} {
+        miss [format "high for %.4f ns after the D edge, low for %.4f ns before the test edge" \
+            [expr {$fall - $moved}] [expr {$rise - $low}]]
+    }
+
+    set from [expr {($rise - $ramp / 2) * 1e-9}]
+    set to [expr {($fall + 0.0186 / 0.6 / 2) * 1e-9}]
+    foreach node {q q_n} {
+        foreach extreme {min max} {
+            set pattern "^\\.meas tran b_${node}_$extreme $extreme v\\($node\\) from=(\\S+) to=(\\S+)$"
+            if {![regexp -line $pattern $deck -> start stop]} { miss "no $extreme of $node for b" }
+            if {abs($start - $from) > 1e-15 || abs($stop - $to) > 1e-15} { miss "b_${node}_$extreme from $start to $stop" }
+        }
+    }
+    if {[regexp -line {^\.meas tran b_(q|delay|level) } $deck]} { miss "b has a crossing or level measurement" }
+}
+
+# Q and Q_N must each stay within 10% of their rails
+foreach {name share stayed} {outcome_equal_9.9 0.099 1 outcome_equal_10.1 0.101 0} {
+    case $name {share stayed} {
+        fresh
+        foreach test {hold_fall_equal hold_rise_equal} {
+            set slot [char::slot t 0.0186 0.0186 [list [list x $test 0.1]] 1 stay]
+            set q [dict get $slot before]
+            set rails [list q_min $q q_max $q q_n_min [expr {1 - $q}] q_n_max [expr {1 - $q}]]
+            foreach moved [dict keys $rails] {
+                set values [dict create t_before [expr {$q * [vdd]}]]
+                dict for {measure rail} $rails {
+                    set off [expr {$measure eq $moved ? $share : 0.0}]
+                    dict set values t_$measure [expr {$rail ? (1 - $off) * [vdd] : $off * [vdd]}]
+                }
+                lassign [char::trial_outcome [vdd] $slot $values] ready distance got
+                if {!$ready || $got != $stayed} { miss "$test with $moved off: ready $ready, stayed $got" }
+                if {abs($distance - $share * [vdd]) > 1e-9} { miss "$test with $moved off: distance $distance V" }
+            }
+        }
+    } $share $stayed
 }
 
 # The agreement table of two runs
@@ -962,6 +1286,89 @@ case leakage_clk1_d0_q1 {} {
     set ours [static_power {1 0 1}]
     if {abs($written - $ours) > 0.1 * $ours} {
         miss [format "leakage is %.1f pW, the operating point gives %.1f pW" $written $ours]
+    }
+}
+
+# Operating-point guesses: an inner node between 10% and 90% of VDD gets none,
+# one just outside either limit gets one, Q and Q_N always get one, and a level
+# past a rail starts at the rail
+case state_guesses_mid_level {} {
+    global cell corner
+    fresh
+    set vdd [vdd]
+    write [file join $char::netlists $cell.spice] \
+        "* stand-in\nX0 a b c h nmos\nX1 e f a h nmos\nC0 g h 1f\n"
+    set context [char::context $corner $cell]
+    set nets [char::inner_nets [dict get $context netlist] [dict get $context ports]]
+    set levels [dict create a [expr {0.099 * $vdd}] b [expr {0.101 * $vdd}] c [expr {0.899 * $vdd}] \
+        h [expr {0.901 * $vdd}] e [expr {1.05 * $vdd}] f [expr {-0.02 * $vdd}] g [expr {0.5 * $vdd}]]
+    set values [dict create state3_q [expr {0.5 * $vdd}] state3_q_n [expr {0.95 * $vdd}]]
+    set index 0
+    foreach net $nets {
+        if {[dict exists $levels $net]} { dict set values state3_net$index [dict get $levels $net] }
+        incr index
+    }
+    set got [char::state_guesses $context $values 3]
+    set wanted [list "v(q)=[format %.6g [expr {0.5 * $vdd}]]" "v(q_n)=[format %.6g [expr {0.95 * $vdd}]]"]
+    foreach net $nets {
+        switch -- $net {
+            a { lappend wanted "v(x1.a)=[format %.6g [expr {0.099 * $vdd}]]" }
+            h { lappend wanted "v(x1.h)=[format %.6g [expr {0.901 * $vdd}]]" }
+            e { lappend wanted "v(x1.e)=[format %.6g $vdd]" }
+            f { lappend wanted "v(x1.f)=0" }
+        }
+    }
+    if {$got ne $wanted} { miss "guesses $got, wanted $wanted" }
+}
+
+# The DD-SAFF's clock energy with D equal to Q: a second simulation of idle clock
+# cycles on the extracted cell at tt_1p20V_25C, against the Liberty's CLK rise plus
+# fall energy when D&Q at the sharpest slew. The recharge that follows a capture,
+# about 4 fJ, must not be in it, and 0.2 fJ catches it.
+case dd_idle_clock_energy {} {
+    global root corner scratch liberty env
+    set dd ovela_ddsaff_1
+    set extracted [file join $root build extracted $dd.spice]
+    if {![file isfile $extracted]} { miss "no extracted netlist at $extracted" }
+    if {![file isfile $liberty]} { miss "no Liberty at $liberty" }
+    fresh
+    set vdd [vdd]
+    set info [dict get $char::corners $corner]
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set ramp [expr {0.0186 / 0.6}]
+
+    # five clock pulses 4 ns apart, then 12 ns with the clock low
+    set points {0 0}
+    foreach start {2 6 10 14 18} {
+        lappend points ${start}n 0 [expr {$start + $ramp}]n $vdd [expr {$start + 2}]n $vdd [expr {$start + 2 + $ramp}]n 0
+    }
+    set lines [list "* $dd idle clock cycles, $corner" ".lib \"$models\" mos_[dict get $info process]" \
+        ".include \"$extracted\"" ".temp [dict get $info temp]" ".options $deck::accurate" \
+        "vvdd vdd 0 $vdd" "vvss vss 0 0" "vclk clk 0 pwl([join $points " "])" "vd d 0 $vdd" \
+        "x1 q q_n clk d vdd vss $dd" "cq q 0 1f" "cqn q_n 0 1f" ".ic v(x1.qi)=$vdd v(x1.qbi)=0" \
+        ".meas tran clocked integ i(vvdd) from=5.9n to=17.9n" ".meas tran quiet integ i(vvdd) from=22n to=34n" \
+        ".meas tran level find v(q) at=34n" ".tran 2p 34n 0 20p" ".end"]
+    set ::answers {}
+    pool::start 1
+    pool::submit [file join $scratch idle] [join $lines \n]\n {clocked quiet level} {dict set ::answers idle}
+    pool::wait
+    set values [dict get $::answers idle]
+    if {abs([dict get $values level] - $vdd) > 0.1 * $vdd} { miss "Q is [dict get $values level] V, not high" }
+    set simulated [expr {-([dict get $values clocked] - [dict get $values quiet]) * $vdd / 3 * 1e15}]
+
+    set stated ""
+    set cell [libread::cell [libread::load $liberty $dd] $dd]
+    foreach group [libread::find [lindex [libread::find $cell pin CLK] 0] internal_power] {
+        if {[libread::attr $group when] ne "D&Q"} continue
+        set stated 0.0
+        foreach direction {rise fall} {
+            set table [libread::table [lindex [libread::find $group ${direction}_power] 0]]
+            set stated [expr {$stated + [lindex [dict get $table values] 0 0] * 1e3}]
+        }
+    }
+    if {$stated eq ""} { miss "no CLK internal_power when D&Q for $dd" }
+    if {abs($simulated - $stated) > 0.2} {
+        miss [format "an idle clock cycle draws %.3f fJ in ngspice, the Liberty states %.3f fJ" $simulated $stated]
     }
 }
 

@@ -50,7 +50,8 @@ proc simulate {name netlist defines} {
     if {![file readable $netlist]} { miss "no netlist $netlist" }
     set image [file join $scratch $name.vvp]
     set command [list iverilog -g2005 -o $image {*}$defines $bench $netlist \
-        [file join $root verilog ovela_saff_1.v] [file join $models sg13g2_stdcell.v] [file join $models sg13g2_udp.v]]
+        [file join $root verilog ovela_saff_1.v] [file join $root verilog ovela_ddsaff_1.v] \
+        [file join $models sg13g2_stdcell.v] [file join $models sg13g2_udp.v]]
     if {[catch {exec {*}$command 2>@1} message]} {
         if {![file exists $image]} { miss "iverilog: [lindex [split $message \n] end]" }
     }
@@ -78,20 +79,31 @@ proc time_design {design folder} {
 }
 
 # Each routed build counts right
-foreach {build defines} {saff {-DCOUNTER=counter_saff} kit {-DCOUNTER=counter_kit} bank {-DBANK}} {
+foreach {build defines} {saff {-DCOUNTER=counter_saff} kit {-DCOUNTER=counter_kit} dd {-DCOUNTER=counter_dd} bank {-DBANK}} {
     case count_$build [format {expect_pass [simulate %s [file join [results %s] 6_final.v] {%s}]} $build $build $defines]
+}
+
+# Tie one flip-flop's D low in a routed netlist and simulate it
+proc simulate_broken {name build cell bit} {
+    global scratch
+    set text [slurp [file join [results $build] 6_final.v]]
+    set pattern [format {(%s\s+\\counter\.bits\[%d\]\.\S*flop\s*\([^;]*?\.D\()[^)]*(\))} $cell $bit]
+    if {![regsub $pattern $text {\11'b0\2} broken]} { miss "no D pin of a $cell on bit $bit in the netlist" }
+    set file [file join $scratch $name.v]
+    set channel [open $file w]
+    puts -nonewline $channel $broken
+    close $channel
+    return [simulate $name $file -DCOUNTER=counter_$build]
 }
 
 # Bit 12's flip-flop with its D tied low must give wrong counts
 case count_broken_bit12 {
-    set text [slurp [file join [results saff] 6_final.v]]
-    set pattern {(ovela_saff_1\s+\\counter\.bits\[12\]\.saff\.flop\s*\([^;]*?\.D\()[^)]*(\))}
-    if {![regsub $pattern $text {\11'b0\2} broken]} { miss "no D pin of bit 12 in the netlist" }
-    set file [file join $scratch broken_bit12.v]
-    set channel [open $file w]
-    puts -nonewline $channel $broken
-    close $channel
-    expect_fail [simulate broken_bit12 $file {-DCOUNTER=counter_saff}]
+    expect_fail [simulate_broken broken_bit12 saff ovela_saff_1 12]
+}
+
+# So must the top DD-SAFF, which only the carry from 0x7FFF sets
+case count_broken_dd_bit15 {
+    expect_fail [simulate_broken broken_dd_bit15 dd ovela_ddsaff_1 15]
 }
 
 # A missing netlist must not pass
@@ -102,7 +114,7 @@ case count_no_netlist {
 }
 
 # Timing of each build meets at both corners
-foreach build {saff kit bank} {
+foreach build {saff kit dd bank} {
     case timing_$build [format {
         lassign [time_design counter_%1$s [results %1$s]] status lines
         if {$status != 0 || [llength $lines] != 2} { miss "exit $status: $lines" }

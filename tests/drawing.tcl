@@ -15,15 +15,18 @@ set table {
     site_zero       1 {width of 0 sites is not a whole number of sites}
     pin_on_metal    0 {ovela: pin_on_metal drawn, 1 sites}
     pin_off_metal   1 {pin A misses its Metal1}
+    pin_on_metal2   0 {ovela: pin_on_metal2 drawn, 2 sites}
+    pin_off_metal2  1 {pin A misses its Metal2}
     script_missing  1 {no cell script at %cases%/script_missing/script_missing.tcl}
     script_garbled  1 {%cases%/script_garbled/script_garbled.tcl: }
     name_mismatch   1 {the script drew no cell named name_mismatch}
     jumper_cross    0 {ovela: jumper_cross drawn, 3 sites}
 }
 
-# Pins the LEF of a drawn case must carry on Metal1, in microns
+# Pins the LEF of a drawn case must carry, on a layer, in microns
 set pins {
-    pin_on_metal {A 0.10 1.00 0.26 2.00}
+    pin_on_metal {A Metal1 0.10 1.00 0.26 2.00}
+    pin_on_metal2 {A Metal2 0.20 1.50 0.80 1.70}
 }
 
 # Read a whole file
@@ -39,8 +42,8 @@ proc reports {text} {
     return [lsearch -all -inline -glob [split $text \n] "ovela: *"]
 }
 
-# Tell whether a LEF pin has a Metal1 rectangle over the whole box
-proc covers {lef name x1 y1 x2 y2} {
+# Tell whether a LEF pin has a rectangle on that layer over the whole box
+proc covers {lef name wanted x1 y1 x2 y2} {
     set inside 0
     set layer ""
     foreach line [split [slurp $lef] \n] {
@@ -49,7 +52,7 @@ proc covers {lef name x1 y1 x2 y2} {
         if {$line eq "END $name"} { set inside 0 }
         if {!$inside} continue
         regexp {^LAYER (\S+)} $line -> layer
-        if {$layer eq "Metal1" && [scan $line "RECT %f %f %f %f" a b c d] == 4} {
+        if {$layer eq $wanted && [scan $line "RECT %f %f %f %f" a b c d] == 4} {
             # allow half a grid step, because LEF rounds to three decimals
             if {$a <= $x1 + 0.0025 && $b <= $y1 + 0.0025 && $c >= $x2 - 0.0025 && $d >= $y2 - 0.0025} {
                 return 1
@@ -102,7 +105,7 @@ proc check {case status text} {
     # check the pins, then every view of a drawn cell
     set lef [file join $folder lef $case.lef]
     if {[dict exists $pins $case] && (![file isfile $lef] || ![covers $lef {*}[dict get $pins $case]])} {
-        return "LEF has no Metal1 pin [dict get $pins $case]"
+        return "LEF has no pin [dict get $pins $case]"
     }
     foreach view {lef gds mag} {
         set file [file join $folder $view $case.$view]

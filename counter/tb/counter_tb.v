@@ -13,31 +13,40 @@ module counter_tb;
     integer edges = 0;
 
 `ifdef BANK
-    wire [15:0] other;
-    counter_bank dut (.clk_saff(clk), .clk_kit(clk), .clear(clear), .enable(enable),
-        .count_saff(count), .count_kit(other));
+    wire [15:0] count_kit;
+    wire [15:0] count_dd;
+    counter_bank dut (.clk_saff(clk), .clk_kit(clk), .clk_dd(clk), .clear(clear), .enable(enable),
+        .count_saff(count), .count_kit(count_kit), .count_dd(count_dd));
 `else
     `COUNTER dut (.clk(clk), .clear(clear), .enable(enable), .count(count));
 `endif
 
     always #5 clk = ~clk;
 
+    // Report one wrong count
+    task compare;
+        input [8*8-1:0] name;
+        input [15:0] value;
+        begin
+            if (value !== expected) begin
+                errors = errors + 1;
+                if (errors <= 10)
+                    $display("counter_tb: edge %0d: %0s count %h, expected %h", edges, name, value, expected);
+            end
+        end
+    endtask
+
     // Compare in the middle of the low phase, after every rising edge
     task check;
         begin
             @(negedge clk);
             edges = edges + 1;
-            if (count !== expected) begin
-                errors = errors + 1;
-                if (errors <= 10)
-                    $display("counter_tb: edge %0d: count %h, expected %h", edges, count, expected);
-            end
 `ifdef BANK
-            if (other !== expected) begin
-                errors = errors + 1;
-                if (errors <= 10)
-                    $display("counter_tb: edge %0d: kit count %h, expected %h", edges, other, expected);
-            end
+            compare("saff", count);
+            compare("kit", count_kit);
+            compare("dd", count_dd);
+`else
+            compare("the", count);
 `endif
         end
     endtask
@@ -58,6 +67,7 @@ module counter_tb;
     endtask
 
     integer k;
+    integer high;
     initial begin
         expected = 16'd0;
         @(negedge clk);
@@ -78,9 +88,18 @@ module counter_tb;
         step(1, 1);
         for (k = 0; k < 20; k = k + 1) step(0, 1);
 
-        // count up to the top and wrap through zero
+        // count from 2^k - 2 through the carry into every high bit k
         step(1, 0);
-        for (k = 0; k < 16'hffff + 3; k = k + 1) step(0, 1);
+        for (high = 8; high < 16; high = high + 1) begin
+            while (expected != (16'd1 << high) - 16'd2) step(0, 1);
+            for (k = 0; k < 3; k = k + 1) step(0, 1);
+            $display("counter_tb: carry into bit %0d from %h, %0d wrong counts so far", high, (16'd1 << high) - 16'd2, errors);
+        end
+
+        // hold at the top, then wrap through zero
+        while (expected != 16'hffff) step(0, 1);
+        for (k = 0; k < 3; k = k + 1) step(0, 0);
+        for (k = 0; k < 3; k = k + 1) step(0, 1);
 
         if (errors == 0)
             $display("counter_tb: PASS, %0d edges checked", edges);

@@ -11,10 +11,14 @@
 # when either would, because the flip-flop samples D at one instant. The
 # clock-to-Q is the later one. Q is followed from slot to slot: a restore pulse
 # sets it to the level the test starts from, and a slot that starts from the
-# other level leaves it alone. The response comes from the dict in
+# other level leaves it alone. A D-equals-Q trial leaves Q alone when its
+# data time is at least its edge; below it, Q flips, and its lowest and
+# highest levels span both rails. The response comes from the dict in
 # OVELA_STANDIN: nominal, amplitude and decay in ns, edges (a dict of test
-# name to edge in ns), and, to garble a run, garble N with counter FILE: the
-# Nth deck run writes its first clock-to-Q as nan.
+# name to edge in ns), equal (the same for D-equals-Q tests), and, to garble a
+# run, garble N with counter FILE: the Nth deck run writes its first
+# clock-to-Q as nan, or garble_equal N: it writes the lowest level of Q of its
+# first D-equals-Q trial as nan.
 
 set log run.log
 set at [lsearch -exact $argv -o]
@@ -39,6 +43,7 @@ if {[dict exists $response counter]} {
     close $channel
 }
 set garble [expr {[dict exists $response garble] && [dict get $response garble] == $count}]
+set garble_equal [expr {[dict exists $response garble_equal] && [dict get $response garble_equal] == $count}]
 
 # Q before the test edge, Q at the check, and the clock-to-Q in s
 proc answer {parts restore before after edge} {
@@ -78,7 +83,19 @@ proc answer {parts restore before after edge} {
     return [list $start $q 100e-9]
 }
 
-set tests {setup_rise {0 1} setup_fall {1 0} hold_fall {0 1} hold_rise {1 0}}
+# Q before the test edge, and the lowest and highest levels of Q and Q_N
+proc stays {test value restore before} {
+    global response q
+    if {$restore} { set q $before }
+    set start $q
+    if {$q == $before && $value < [dict get $response equal $test]} {
+        set q [expr {!$q}]
+        return [list $start 0 1 0 1]
+    }
+    return [list $start $q $q [expr {!$q}] [expr {!$q}]]
+}
+
+set tests {setup_rise {0 1} setup_fall {1 0} hold_fall {0 1} hold_rise {1 0} hold_fall_equal {1 1} hold_rise_equal {0 0}}
 set q 0
 set lines {}
 foreach {line name body} [regexp -all -inline -line {^\* trial (\S+): (.*)$} $deck] {
@@ -88,6 +105,19 @@ foreach {line name body} [regexp -all -inline -line {^\* trial (\S+): (.*)$} $de
     regexp {clock edge at (\S+) ns} $body -> edge
     set restore [string match "*after a restore*" $body]
     lassign [dict get $tests [lindex $pairs 0]] before after
+    if {[string match *_equal [lindex $pairs 0]]} {
+        lassign [stays {*}$pairs $restore $before] start q_min q_max q_n_min q_n_max
+        lappend lines [format "%-20s= %e" ${name}_before [expr {$start * $vdd}]]
+        foreach measure {q_min q_max q_n_min q_n_max} {
+            set value [format %e [expr {[set $measure] * $vdd}]]
+            if {$garble_equal} {
+                set value nan
+                set garble_equal 0
+            }
+            lappend lines [format "%-20s= %s" ${name}_$measure $value]
+        }
+        continue
+    }
     lassign [answer $pairs $restore $before $after $edge] start level delay
     if {$garble && ![llength $lines]} {
         set delay nan

@@ -1,6 +1,6 @@
 # Ovela
 
-Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 process. The cells sit on the 0.48 um by 3.78 um CoreSite of sg13g2_stdcell, share its rails and wells, and abut its cells on either side. The circuits follow "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". A 16-bit synchronous counter, placed and routed with the kit's cells, is built with ovela_saff_1 and with sg13g2_dfrbp_1. With the data-dependent cells it will show where they save power against an all-SAFF build and against the kit flip-flop.
+Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 process. The cells sit on the 0.48 um by 3.78 um CoreSite of sg13g2_stdcell, share its rails and wells, and abut its cells on either side. The circuits follow "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". A 16-bit synchronous counter, placed and routed with the kit's cells, is built with ovela_saff_1, with ovela_saff_1 and ovela_ddsaff_1 side by side, and with sg13g2_dfrbp_1. With the power benches still to come it will show where the data-dependent cells save power against an all-SAFF build and against the kit flip-flop.
 
 Every layout is drawn by a Tcl script that drives Magic with the kit's technology file. Every cell ships with a CDL netlist, a LEF abstract, Verilog with a specify block and Liberty from the project's own ngspice runs on the extracted netlist. The one-page datasheets are not written yet.
 
@@ -9,13 +9,13 @@ Every layout is drawn by a Tcl script that drives Magic with the kit's technolog
 | Cell | Pins | Function | State |
 |---|---|---|---|
 | ovela_saff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop: a precharged sense amplifier with an always-on series bridge (MN6A, MN6B), a NAND SR latch and buffered outputs | drawn, 22 sites, clean in DRC, LVS and abutment; Liberty at four corners (`signoff run signoff/ovela.toml`) |
-| ovela_ddsaff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop whose sense amplifier stays idle while D equals Q | planned |
+| ovela_ddsaff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop whose sense amplifier stays idle while D equals Q: legs gated by clocked NOR gates with half latches, keepers on S and R, the latch and buffers of ovela_saff_1 | drawn, 34 sites, clean in DRC, LVS and abutment; Liberty at four corners |
 | ovela_pgen_1 | CLK, P | One high pulse on P for every rising edge of CLK, shared by up to eight PGDD-FFs | planned |
 | ovela_pgddff_1 | D, P, Q, Q_N | D flip-flop that samples on the pulse from ovela_pgen_1 | planned |
 
 None of the cells has a reset. The counter clears synchronously through kit gates. A dual-edge SAFF and a scan DD-SAFF follow the first four cells.
 
-Two rules for the cells still to come are fixed already. The DD-SAFF hold must be characterised twice at every clock slew: for a capturing edge, and for an edge where D equals Q and D moves just after it, which must leave Q unchanged. The larger of the two is the stated hold. The counter's pgdd build must pass, at 0.8 V, a short count check from 2^k - 2 through the carry into every high bit k, beside the power run.
+One rule for the cells still to come is fixed already. The counter's pgdd build must pass, at 0.8 V, a short count check from 2^k - 2 through the carry into every high bit k, beside the power run.
 
 ### ovela_saff_1
 
@@ -28,6 +28,35 @@ Two rules for the cells still to come are fixed already. The DD-SAFF hold must b
 | VDD, VSS | supply | rails on Metal1 |
 
 The cell holds 25 transistors, all sg13_lv_nmos and sg13_lv_pmos at 0.13 um length. The bridge between X and Y is two 0.55 um devices in series with their gates at VDD. A single 0.55 um bridge was as strong as the input pair, so the charge that a D edge couples onto X and Y could decide the sense amplifier, and the extracted cell captured 0 as 1 when D fell 1 to 2 ns before the clock edge at tt 1.2 V (a constraint deck of `char/char.tcl` on the layout of commit 216c380; the finding and its fix are in the design review). S and R are labelled in the layout, so a testbench can probe them in the extracted netlist as `xdut.s` and `xdut.r`. Inner wiring is Metal1 and poly, with five short Metal2 segments (X, the two precharge drains, R to the latch and QI to the Q_N buffer) that the LEF blocks.
+
+### ovela_ddsaff_1
+
+| Pin | Direction | Description |
+|---|---|---|
+| D | input | data, captured on the rising edge of CLK |
+| CLK | input | clock; S and R are precharged while it is low. The pin is the cell's Metal2 clock trunk, not Metal1 |
+| Q | output | stored value, buffered |
+| Q_N | output | complement of Q, buffered |
+| VDD, VSS | supply | rails on Metal1 |
+
+The sense amplifier, latch and buffers are those of ovela_saff_1, without the bridge. The input legs are gated instead of driven by D: MN1's gate is N1 = NOR(DB, QI) and MN2's gate is N2 = NOR(D, QBI), where QI and QBI are the NAND latch's own nodes. While D equals Q both legs are off, so S and R stay precharged and only the clocked gates inside the cell switch. Each NOR's pull-up ends in a PMOS gated by CLK at its output, so N1 and N2 follow D·QB and DB·Q while CLK is low and can only fall while CLK is high: a D edge after the clock edge can no longer start a late evaluation, which the paper's plain AND gates allow ("Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications", section 2.2; finding R1 of the design review).
+
+While CLK is high, a gate output that was low floats once D moves. A half latch holds it: an inverter (outputs H1 and H2) drives an NMOS from the gate output to a second NMOS gated by CLK. The foot conducts only while CLK is high, so it never fights the pull-up while CLK is low, and the half latch draws no static current beyond leakage (the Liberty's leakage states include it). Two PMOS keepers of 0.15 um by 0.58 um hold S high while Q is 0 and R high while Q is 1, the nodes whose fall would corrupt the stored value with the clock stopped high. They are sized at sf_0p80V_m40C, where the stack's race against the keeper is slowest; the reason is written beside them in `cdl/ovela_ddsaff_1.cdl`. There is no delay chain and no window.
+
+The cell holds 43 transistors in the schematic and 44 in the layout, where the tail is drawn as two fingers of 0.8 um. The evaluation stack is 0.8 um wide and the latch 0.8 um (NMOS) and 1.0 um (PMOS), because QI and QBI also drive the gating NORs and the keepers. The floor plan was counted in sites before drawing: 34 sites (61.69 um2), against the 35 that the specification allows. S, R, N1 and N2 are labelled in the layout. Inner wiring uses Metal1, poly and Metal2, and QI and QBI run to the gating NORs on Metal3 along the top and the bottom of the cell; the LEF blocks both layers where they are used.
+
+| Figure | ovela_saff_1 | ovela_ddsaff_1 | sg13g2_dfrbp_1 |
+|---|---|---|---|
+| transistors | 25 | 43 | 34 |
+| sites, area | 22, 39.92 um2 | 34, 61.69 um2 | 29, 52.62 um2 |
+| clock-to-Q at tt_1p20V_25C, rise / fall | 334.6 / 263.4 ps | 333.5 / 242.7 ps | 248.6 / 223.7 ps |
+| clock-to-Q at tt_0p80V_25C, rise / fall | 1120.9 / 901.4 ps | 1089.9 / 811.1 ps | see below |
+
+Clock-to-Q is the Liberty's at a CLK slew of 0.0186 ns and a load of 0.0234 pF: for the Ovela cells from `lib/`, written by `char/char.tcl` at the commit that adds ovela_ddsaff_1, and for sg13g2_dfrbp_1 from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit has no 0.8 V Liberty; the reference characterisation at tt_0p80V_25C is part of `make reference` and is not run for this table. The data-dependent cell's rise is 0.3% and its fall 7.9% faster than ovela_saff_1's at 1.2 V, within the 5% penalty of the paper. Its price is setup: at the sharpest slews a rising D must arrive 308 ps before the clock at 1.2 V (0 ps for ovela_saff_1), because the gating NOR's pull-up, three PMOS in series, must raise N1 while the clock is still low.
+
+Hold is characterised twice at every slew pair: for a capturing edge, and for an edge where D equals Q and moves just after it, which must leave Q and Q_N within 10% of their rails through the whole high phase. The stated hold is the larger. In the characterisation that wrote `lib/`, the capturing case set all nine points of both hold tables at all four corners (the characteriser prints the count for each corner). Setup is characterised for capturing edges only. The other case, D moving to equal Q just before the edge, needs far less: in ngspice sweeps of the extracted cell at tt_1p20V_25C with the sharpest clock (run while drawing the cell; the sweep is not kept), a rising D could arrive up to 0.07 ns after the clock edge and a falling one 0.03 ns before it, and with a D slew of 2.5074 ns 0.15 ns and 0.25 ns before it, against capturing setups of 0.30 ns to 1.13 ns in the same table.
+
+The cell's first clock edge after power-up captures only once its latch has fallen to one state: from a DC operating point that leaves the latch balanced, both gated legs are off at the first edge. `signoff/ovela.toml` therefore starts the cell holding 0 (`start`), and the characteriser starts every transient of this cell from the same state.
 
 ## Set-up
 
@@ -51,11 +80,13 @@ make test    # the same, then the project's own tests and signoff on the whole l
 | ff_1p32V_m40C | ff | 1.32 V | -40 C | lib/ovela_ff_1p32V_m40C.lib |
 | tt_0p80V_25C | tt | 0.80 V | 25 C | lib/ovela_tt_0p80V_25C.lib |
 
-The tables follow the kit's conventions: delays at 50% of VDD, slews from 20% to 80%, a straight-ramp driver and a capacitor load on both outputs. Delay, slew and energy tables are 5 by 5 over the CLK slews 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, which are points of the kit's own grid. The largest slew and load are the stated max_transition on CLK and max_capacitance on Q and Q_N. Setup and hold are 3 by 3 over D and CLK slews of 0.0186, 0.51636 and 2.5074 ns, with a load of 0.0234 pF. A data time passes when Q settles within 10% of the right rail and its clock-to-Q is at most 5% over the nominal (the criterion of "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications", section 3). The search is described below.
+The tables follow the kit's conventions: delays at 50% of VDD, slews from 20% to 80%, a straight-ramp driver and a capacitor load on both outputs. Delay, slew and energy tables are 5 by 5 over the CLK slews 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, which are points of the kit's own grid. The largest slew and load are the stated max_transition on CLK and max_capacitance on Q and Q_N. Setup and hold are 3 by 3 over D and CLK slews of 0.0186, 0.51636 and 2.5074 ns, with a load of 0.0234 pF. A data time passes when Q settles within 10% of the right rail and its clock-to-Q is at most 5% over the nominal (the criterion of "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications", section 3). The search is described below. For ovela_ddsaff_1, hold is also searched with D equal to Q (see the cell's section above); those searches read no push-out and bisect to the same resolution.
 
-Internal energy is the supply energy of an event less leakage and less the energy that charges the load. A clock edge that switches Q and Q_N gives each output half of its energy. Clock edges that change no output and D edges with the clock held low or high are stated on the input pins. Leakage is stated for each of the eight CLK, D and stored-Q states, at an operating point that starts from the nodes a transient left in that state.
+Internal energy is the supply energy of an event less leakage and less the energy that charges the load. A clock edge that switches Q and Q_N gives each output half of its energy, together with what the clock fall after it takes beyond a fall after an edge that captured nothing. The DD-SAFF recharges S or R only after a capture, so that recharge belongs to the capture, and a clock cycle with D equal to Q costs it almost nothing. Clock edges that change no output and D edges with the clock held low or high are stated on the input pins. Leakage is stated for each of the eight CLK, D and stored-Q states, at an operating point that starts from the nodes a transient left in that state.
 
 `make liberty` characterises at all four corners and `make lib` copies the result over the committed files. `make verilog` writes the specify blocks from the typical Liberty with `char/specify.tcl` (delays at a CLK slew of 0.174 ns and a load of 0.0234 pF, setup and hold at the largest value of each table) and copies the models over `verilog/`.
+
+Two settings in `char/cells.tcl` apply to ovela_ddsaff_1 alone, each with its reason beside it: its setup and hold decks add 0.05 fF from every node to ground and tighten ngspice's step control (trtol=1), because without them ngspice stopped with "timestep too small" on N1 at ff_1p32V_m40C and tt_0p80V_25C, and with 0.01 fF or 0.05 fF alone it stopped again after a layout change; trtol=1 costs about 40% more time on these decks, and its transients start with the latch holding 0.
 
 While it runs, the characteriser prints for each cell and corner how many of the decks known so far are done, each time another tenth of them is, with the number of setup and hold searches still open, and a line when the last deck of a cell at a corner is in. The searches add their decks one at a time, so the number of decks known grows while they run. A line names each Liberty file as it is written.
 
@@ -90,34 +121,37 @@ In the CI run of a clean clone of commit 875a9e5, a search took these runs, its 
 
 CPU time on this machine moves by 10% and more from hour to hour. The CI runs of clean clones of commits 407b08d and 29a9bb3 ran the same decks as the run of 875a9e5 and printed 458.7 s and 417.8 s for ovela_saff_1, and 178.0 s and 177.0 s for the reference. The delay decks are the same in all these runs and in the run of 83f7bfe, where they took 250.9 s; they took 229.2 s, 230.9 s and 204.5 s in the three later runs. At the speed of the run of 83f7bfe, the ovela_saff_1 stage of the three runs would have taken about 511 s, 498 s and 513 s. The aim of at most 450 s for ovela_saff_1 at four corners is therefore not met, although one run printed less; the reference's aim of at most 300 s at its CI corner is met. In two pairs of `char/char.tcl` runs back to back, made outside CI on uncommitted versions of the search that came before commit 875a9e5 (their outputs are not kept), the same characterisation took 11% and 20% more CPU time with eight ngspice workers than with four, so `CHAR_JOBS` in the Makefile sets four.
 
+The characterisation that wrote `lib/` with ovela_ddsaff_1, run outside CI with `char/char.tcl -jobs 7` on the working tree of the commit that adds the cell, took 569 s wall and 1530 s of CPU time for both cells at four corners, about three times what ovela_saff_1 alone takes: its setup and hold decks carry the D-equals-Q searches, which bisect only, and run with tighter step control (trtol=1). Characterisation of four cells and the reference at two corners will therefore pass the 30 CPU-minutes that the plan gives it.
+
 ### Reference
 
 The same characteriser runs on sg13g2_dfrbp_1, with RESET_B held high, so that every comparison with the kit flip-flop is made by one method. `make test` runs it at tt_1p20V_25C only and prints its errors against the kit's typical Liberty (`char/compare.tcl`). `make reference` runs all four corners, compares tt, ss and ff with the kit's Liberty and writes `doc/reference.md`. The kit ships no 0.8 V Liberty, so `make reference` leaves `build/reference/reference_tt_0p80V_25C.lib` as the reference at 0.8 V; CI no longer runs that corner, to keep the reference inside its share of the CI budget.
 
 ## The counter
 
-`counter/counter.v` is a 16-bit synchronous up-counter with a synchronous clear and a count enable. Its incrementer is left to Yosys, which maps it onto kit cells, and its sixteen flip-flops are instantiated by name. The parameters `LOW` and `HIGH` name the flip-flop of the bits below and from `SPLIT` up (`"saff"` for ovela_saff_1, `"kit"` for sg13g2_dfrbp_1 with RESET_B tied high); any other name stops elaboration.
+`counter/counter.v` is a 16-bit synchronous up-counter with a synchronous clear and a count enable. Its incrementer is left to Yosys, which maps it onto kit cells, and its sixteen flip-flops are instantiated by name. The parameters `LOW` and `HIGH` name the flip-flop of the bits below and from `SPLIT` up (`"saff"` for ovela_saff_1, `"ddsaff"` for ovela_ddsaff_1, `"kit"` for sg13g2_dfrbp_1 with RESET_B tied high); any other name stops elaboration.
 
 | Build | Top module | Low bits | High bits | Folder |
 |---|---|---|---|---|
 | saff | counter_saff | ovela_saff_1 | ovela_saff_1 | counter/saff/ |
 | kit | counter_kit | sg13g2_dfrbp_1 | sg13g2_dfrbp_1 | counter/kit/ |
-| bank | counter_bank | both builds, each on its own clock (clk_saff, clk_kit) | | counter/bank/ |
+| dd | counter_dd | ovela_saff_1 (bits 0 to 7) | ovela_ddsaff_1 (bits 8 to 15) | counter/dd/ |
+| bank | counter_bank | the three builds, each on its own clock (clk_saff, clk_kit, clk_dd) | | counter/bank/ |
 
-`make flows` places and routes the three with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`), side by side, each in its own folder under `build/flow/`. The clock period is 5 ns, met at the slow and the fast corner in the run that `doc/counter_timing.md` names. The bank is the routed block of `signoff/ovela.toml`, so sign-off runs DRC and LVS on its GDS and checks that it uses ovela_saff_1 as now drawn. `tests/counter.tcl` simulates each routed netlist in Icarus Verilog with the kit's models and `verilog/ovela_saff_1.v`. The bench clears the counter, holds it with the enable low, counts from 0 through the carries into bits 4, 8 and 12 and on through the wrap at 0xFFFF, clears it again while it counts, and checks the count after every edge. The same test times every build with `counter/timing.tcl` in OpenSTA at the slow and the fast corner. `make counter-report` writes the slacks to `doc/counter_timing.md`.
+`make flows` places and routes the four with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`), side by side, each in its own folder under `build/flow/`. The clock period is 5 ns, met at the slow and the fast corner in the run that `doc/counter_timing.md` names. The bank is the routed block of `signoff/ovela.toml`, so sign-off runs DRC and LVS on its GDS and checks that it uses every row cell as now drawn. `tests/counter.tcl` simulates each routed netlist in Icarus Verilog with the kit's models and the Verilog models under `verilog/`. The bench clears the counter, holds it with the enable low, counts from 0 through the carries into bits 4, 8 and 12 and on through the wrap at 0xFFFF, clears it again while it counts, and checks the count after every edge. The dd build also counts from 2^k - 2 through the carry into every high bit k from 8 to 15. This checks the builds' logic only: a late evaluation inside a DD-SAFF can show only at transistor level, in the proving bench and the counter power bench still to come. The same test times every build with `counter/timing.tcl` in OpenSTA at the slow and the fast corner. `make counter-report` writes the slacks to `doc/counter_timing.md`.
 
 ### Using Ovela in an OpenROAD-flow-scripts design
 
-Add the library's LEF, Liberty and GDS to the design's `config.mk`. On the ihp-sg13g2 platform each corner takes its own Liberty, and `ADDITIONAL_LIBS` lets synthesis treat the cells as black boxes. The counter's saff and bank builds include `counter/ovela.mk`, which holds:
+Add the library's LEF, Liberty and GDS to the design's `config.mk`. On the ihp-sg13g2 platform each corner takes its own Liberty, and `ADDITIONAL_LIBS` lets synthesis treat the cells as black boxes. The counter's builds include `counter/ovela.mk`, which holds:
 
 ```
-export ADDITIONAL_LEFS += $(OVELA_ROOT)/lef/ovela_saff_1.lef
+export ADDITIONAL_LEFS += $(OVELA_ROOT)/lef/ovela_saff_1.lef $(OVELA_ROOT)/lef/ovela_ddsaff_1.lef
 export ADDITIONAL_LIBS += $(OVELA_ROOT)/lib/ovela_tt_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS += $(OVELA_ROOT)/lib/ovela_tt_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(OVELA_ROOT)/lib/ovela_ss_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(OVELA_ROOT)/lib/ovela_ff_1p32V_m40C.lib
-export ADDITIONAL_GDS += $(OVELA_ROOT)/build/gds/ovela_saff_1.gds
-export DONT_USE_CELLS += ovela_saff_1
+export ADDITIONAL_GDS += $(OVELA_ROOT)/build/gds/ovela_saff_1.gds $(OVELA_ROOT)/build/gds/ovela_ddsaff_1.gds
+export DONT_USE_CELLS += ovela_saff_1 ovela_ddsaff_1
 ```
 
 Each build's own `config.mk` adds `export CORNERS = slow fast`, so the flow times the slow and the fast corner.
@@ -136,15 +170,15 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 
 | Procedure | Use |
 |---|---|
-| `cell NAME SITES` | starts a cell of a whole number of sites, with VSS and VDD rails over psd and nsd taps, tap contacts at site centres and the NWell |
-| `strip n\|p SLOT ITEMS` | draws one diffusion strip from a slot: `c NET` for a contacted region, `d` for a plain shared one, `g NET WIDTH` for a gate |
+| `cell NAME SITES ?FIRST?` | starts a cell of a whole number of sites, with VSS and VDD rails over psd and nsd taps, tap contacts at site centres and the NWell; slot 0 lies FIRST um from the left edge (0.27 unless given) |
+| `strip n\|p SLOT ITEMS` | draws one diffusion strip from a slot: `c NET` for a contacted region, `o NET` for one contacted only along its outer edge, `d` for a plain shared one, `g NET WIDTH` for a gate, `G NET WIDTH` for a 0.58 um long gate over three slots; where a gate is narrower than the region beside it, the region keeps the gate's width for 0.07 um and its contacts sit within it |
 | `x SLOT` | the x position of a slot, 0.255 um apart (a gate or a contact on each) |
 | `wire POINTS`, `path LAYER WIDTH POINTS` | Manhattan Metal1 or any other layer |
 | `polycontact X Y ?CAPS?`, `via X Y ?CAPS?` | contacts with the Metal1 end caps left and right or above and below |
-| `pin NAME DIRECTION USE X1 Y1 X2 Y2` | labels a pin on its Metal1 and refuses a box that leaves the metal |
+| `pin NAME DIRECTION USE X1 Y1 X2 Y2 ?LAYER?` | labels a pin on its Metal1, or its Metal2 with LAYER `m2`, and refuses a box that leaves the metal of that layer |
 | `netlabel NAME X Y` | names an inner net, such as S and R, on its Metal1 |
 
-`finish` also gives every cell the full-width pSD band of the row (1.86 um to 3.60 um), because Magic grows pSD only around the devices and would leave notches against a neighbour. The band is the cell property `MASKHINTS_PSD`, which the kit's GDS output rule adds to pSD; Magic loses the property when the `.mag` is read back, so `finish` sets it just before `gds write` and the band is in the GDS only. The LEF is written by Magic from the same layout, without poly.
+`finish` also gives every cell the full-width pSD band of the row (1.86 um to 3.60 um), because Magic grows pSD only around the devices and would leave notches against a neighbour. The band is the cell property `MASKHINTS_PSD`, which the kit's GDS output rule adds to pSD; Magic loses the property when the `.mag` is read back, so `finish` sets it just before `gds write` and the band is in the GDS only. The LEF is written by Magic from the same layout, without poly. Only the labelled metal of each pin is a pin in the LEF (`lef write -pinonly`); the rest of the pin's net is an obstruction. With the whole net as a pin, the router of the counter bank reached ovela_ddsaff_1's CLK on an inner Metal1 pad and put its own Via1 beside the cell's, which the bank's DRC refused. With only the Metal1 strip over the clock's gate contact labelled, the router found no access point on it (DRT-0073 for all eight DD-SAFFs of the bank): the cell's own Via1 sits in the middle of the strip, and the D trunk on Metal2 above and a Metal1 bar below leave no room for a second. That cell's CLK pin is therefore its Metal2 clock trunk, 9.5 um long, which the router reaches from Metal3. With only the left 3.3 um of the trunk labelled, where D's Metal2 runs 0.21 um above it, one DD-SAFF of the dd build still had no access point; the whole trunk gave it one (OpenROAD's pin_access on that build's placed block).
 
 ## Layout of the repository
 
