@@ -150,6 +150,7 @@ tests:
 	tclsh tests/compare.tcl
 	tclsh tests/char.tcl
 	tclsh tests/counter.tcl
+	tclsh tests/proving.tcl
 
 signoff:
 	@signoff run signoff/ovela.toml 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \

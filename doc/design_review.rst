@@ -16,7 +16,9 @@ Today ovela_saff_1 and ovela_ddsaff_1 are built. Each is drawn by a Magic Tcl
 script and characterised at four corners by ``char/char.tcl``, and
 ``signoff run signoff/ovela.toml`` checks their DRC, LVS, extraction, LEF,
 logic, Liberty and arcs. The counter's saff, kit and dd builds are placed and
-routed. The benches, the PGDD-FF and the pulse generator are not built yet.
+routed. The proving and retention benches run on the extracted cells. The
+activity, pulse and capture benches, the PGDD-FF and the pulse generator are
+not built yet.
 Where the covering test comes with later work, the state column says so and
 names the row of the sign-off pending list that stands for it. A pending row
 is dropped when its item passes.
@@ -56,9 +58,10 @@ review gives it.
        the capturing hold was the larger at every point of all four corners.
        The dd counter build passes the gate-level count check of
        ``tests/counter.tcl`` through the carry into every high bit, which
-       checks its logic only. The transistor-level proof is open under
-       ``ovela:spec:ddsaff_capture_errors*``,
-       ``ovela:spec:ddsaff_held_crossings*`` and
+       checks its logic only. At transistor level the proving bench
+       (``benches/proving.sp``) counts 0 crossings of S and R while D is held
+       and 0 wrong captures while D toggles, at all nine corners. The late
+       evaluation inside the counter is open under
        ``parts:measure:counter_power``.
    * - R2
      - A delay-chain window uses up the energy saving
@@ -128,9 +131,9 @@ review gives it.
      - ss_0p80V_m40C and sf_0p80V_m40C are locked corners. The keeper and
        the pulse chain are sized there.
      - Every capture, proving and pulse row.
-     - Both corners are in the locked specification. The rows are not built
-       yet and are open under ``ovela:spec:saff_capture_errors*``,
-       ``ovela:spec:ddsaff_capture_errors*``,
+     - Both corners are in the locked specification. The proving bench runs
+       at both and its SAFF and DD-SAFF rows pass there. The other rows are
+       not built yet and are open under
        ``ovela:spec:pgddff_capture_errors*``,
        ``ovela:spec:pulse_capture_errors_load1*``,
        ``ovela:spec:pulse_capture_errors_load8*``,
@@ -153,8 +156,11 @@ review gives it.
        that never triggers, a truncated log, a killed run, crossings just
        past either end of the bracket, a response that never captures and
        a garbled measurement in the middle of a search, and each must stop
-       the run. The proving bench and its post script are not built yet and
-       are open under ``ovela:spec:ddsaff_held_crossings*`` and
+       the run. The proving bench counts crossings in its post script
+       ``benches/proving.tcl``, which prints 0 when nothing crosses.
+       ``tests/proving.tcl`` gives it a waveform with no crossing, a dip just
+       past VDD/2 and one just short of it, and a missing, a truncated and a
+       garbled file, which must stop it. The PGDD-FF's row is open under
        ``ovela:spec:pgddff_held_crossings*``.
    * - R8
      - 0 errors in 30 samples cannot show a low failure rate

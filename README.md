@@ -158,11 +158,66 @@ Each build's own `config.mk` adds `export CORNERS = slow fast`, so the flow time
 
 Instantiate the flip-flops by name in your RTL. `DONT_USE_CELLS` keeps Yosys and the resizer from using them anywhere else. The GDS is built by `make` (`build/gds/`); it is not committed.
 
+## Benches
+
+The benches are plain ngspice decks under `benches/`. `signoff run` runs each of them at the corners that the specification names, on the extracted netlists, and judges the figures that they print.
+
+| Bench | What it holds | Corners |
+|---|---|---|
+| proving | ovela_saff_1 and ovela_ddsaff_1 side by side, each clocked through its own sg13g2_buf_2, with D held for 64 cycles at each value and then toggled every cycle | all nine |
+| retention | every stored state of ovela_saff_1, ovela_ddsaff_1 and sg13g2_dfrbp_1 with the clock stopped low and high for 20 us | tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss_0p80V_125C |
+
+### Proving bench
+
+The clock period is 20 ns at every corner. D is captured as 1 at the third edge and held over the next 64 edges, captured as 0 and held over 64 more, and then takes a new value at each of the last 21 edges. While D is held, a data-dependent cell must leave S and R precharged. The post script `benches/proving.tcl` reads the waveform that the deck writes, finds the clock edges, and counts the crossings of VDD/2 on S and R in each held cycle (from a quarter period before the edge to three quarters after it). It also prints the lowest level that S and R reach in those cycles, and counts a wrong capture wherever Q lies more than 10% of VDD from the value of D at the edge, read 1 ns before the next edge. A count that finds nothing prints 0. The script stops with an error when the file is missing, truncated or garbled, or when it does not find the 153 edges and 128 held cycles of the deck.
+
+| Figure | tt_1p20V_25C | tt_0p80V_25C |
+|---|---|---|
+| ovela_saff_1 crossings while D is held | 256 | 256 |
+| ovela_ddsaff_1 crossings while D is held | 0 | 0 |
+| lowest S or R of ovela_ddsaff_1 while D is held | 1.136 V | 0.759 V |
+| wrong captures, ovela_saff_1 and ovela_ddsaff_1 | 0 and 0 | 0 and 0 |
+
+These come from `signoff sim signoff/ovela.toml proving` on the working tree of the commit that adds the bench. At all nine corners the DD-SAFF counted 0 crossings, the SAFF 256 and both cells 0 wrong captures. The SAFF's 256 is the expected two crossings for each of the 128 held cycles, because one of S and R falls at every rising edge and recovers when the clock falls. As a second count, `tests/proving.tcl` runs the extracted ovela_saff_1 over five held cycles at tt_1p20V_25C with one ngspice `meas` for each crossing of S and R. The measures find 10 crossings, and the script counts 10 in the waveform of the same run.
+
+The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs the proving bench on it (the `[[fault]]` entry in `signoff/ovela.toml`). In `signoff sim` runs of the proving bench on a patched copy of the working tree of the commit that adds the bench, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
+
+One run of the proving deck takes 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). CI prints only the CPU time of the whole sign-off stage.
+
+### Retention bench
+
+The retention testbench (`benches/retention.sp`) holds each stored state of ovela_saff_1, ovela_ddsaff_1 and sg13g2_dfrbp_1 for 20 us with the clock stopped, once low and once high. Each of the twelve instances has its own supply, clock and D sources. Three clock edges write the state, the clock stops, and D then moves to the other value. A hold counts as a flip when Q at its end is on the wrong side of VDD/2, and the standby leakage is the supply power averaged over the last 5 us of the hold. The kit flip-flop is held with RESET_B tied to its own supply, and signoff simulates it from the kit's layout, extracted by Magic. You run the testbench at one corner with
+
+```
+signoff sim signoff/ovela.toml retention --corner tt_1p20V_25C
+```
+
+One run takes 4 to 7 s of CPU time. The hold is simulated with a maximum step of 100 ns and Gear integration, because the default trapezoidal method leaves the supply currents ringing at such steps and put the kit's figure at tt_0p80V_25C 24% too high. A check with a 5 ns maximum step agreed within 0.04% at all five corners.
+
+No hold flipped, for any cell, at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss_0p80V_125C or tt_0p80V_25C. The table lists the leakage from runs of the testbench at tt_1p20V_25C and tt_0p80V_25C on the layouts of commit 3d91bdb, beside the Liberty's leakage_power of the same state from `lib/`. D is the complement of Q in every state, as it is after the hold.
+
+| Cell | CLK | Q | Liberty state | tt_1p20V_25C (nW) | Liberty at tt_1p20V_25C (nW) | tt_0p80V_25C (nW) | Liberty at tt_0p80V_25C (nW) |
+|---|---|---|---|---|---|---|---|
+| ovela_saff_1 | 0 | 0 | !CLK&D&!Q | 0.318 | 0.316 | 0.111 | 0.109 |
+| ovela_saff_1 | 0 | 1 | !CLK&!D&Q | 0.306 | 0.304 | 0.103 | 0.101 |
+| ovela_saff_1 | 1 | 0 | CLK&D&!Q | 0.412 | 0.415 | 0.134 | 0.135 |
+| ovela_saff_1 | 1 | 1 | CLK&!D&Q | 0.416 | 0.419 | 0.126 | 0.128 |
+| ovela_ddsaff_1 | 0 | 0 | !CLK&D&!Q | 0.486 | 0.487 | 0.162 | 0.162 |
+| ovela_ddsaff_1 | 0 | 1 | !CLK&!D&Q | 0.477 | 0.477 | 0.152 | 0.152 |
+| ovela_ddsaff_1 | 1 | 0 | CLK&D&!Q | 0.463 | 0.468 | 0.158 | 0.161 |
+| ovela_ddsaff_1 | 1 | 1 | CLK&!D&Q | 0.454 | 0.459 | 0.149 | 0.151 |
+| sg13g2_dfrbp_1 | 0 | 0 | | 0.562 | | 0.189 | |
+| sg13g2_dfrbp_1 | 0 | 1 | | 0.594 | | 0.199 | |
+| sg13g2_dfrbp_1 | 1 | 0 | | 0.502 | | 0.167 | |
+| sg13g2_dfrbp_1 | 1 | 1 | | 0.551 | | 0.186 | |
+
+The testbench and the Liberty agree within 2% for both Ovela cells. The Liberty takes each state from a DC operating point, whereas the testbench averages a transient in which some inner nodes are still settling. With the clock low, the leakage of ovela_saff_1 at tt_1p20V_25C still falls by 1.2% to 1.4% between 10 us and 20 us, so its figures read slightly high. With the clock stopped high, the S (Q = 1) or R (Q = 0) of ovela_ddsaff_1 is driven by nothing. At tt_1p20V_25C the clock edge leaves it 78 mV (S) or 54 mV (R) above VDD, and it then leaks back down, by 52 to 77 mV in the first half of the hold and by 16 mV in the second. The leakage of these two states rises by 1.5% to 1.8% from the average over 1 to 10 us to that over 10 to 20 us, so their figures read slightly low. At the three hot corners the node settles within the first 10 us and these figures move by less than 0.7%. The node never comes near VDD/2. For sg13g2_dfrbp_1 the testbench reads 9% to 17% below the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which comes from a characterisation outside this project, and the difference was not traced.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the chip machine. `make test` runs `signoff run signoff/ovela.toml` and fails unless its last line is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed, with its reason, in `signoff/pending`. That list also holds every cell, bench and view of the library that is not built yet, and CI prints it.
 
-`signoff/ovela.limits.toml` is the locked specification. It is copied from the lock and must not be edited here. `signoff/ovela.toml` includes it and adds the cell list and the paths of the views.
+`signoff/ovela.limits.toml` is the locked specification. It is copied from the lock and must not be edited here. `signoff/ovela.toml` includes it and adds the cell list, the paths of the views, the benches and the planted faults.
 
 ## Drawing a cell
 
@@ -190,6 +245,7 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | char/ | the characteriser, the specify generator, the comparison with the kit and the setup and hold agreement table |
 | counter/ | the counter RTL, one flow configuration for each build, the testbench and the timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests, with their inputs under tests/cases/ |
+| benches/ | the ngspice benches that sign-off runs, and their post scripts |
+| tests/ | the project's own tests, with their inputs under tests/cases/ and the planted faults under tests/faults/ |
 | doc/ | the design review, the reference report, the counter timing and the setup and hold comparison |
 | scripts/ | the stage timer used by `make test` |
