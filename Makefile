@@ -8,10 +8,8 @@ CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p80V_25C
 REFERENCE := sg13g2_dfrbp_1
 # make test characterises the reference at the typical corner only; make reference at all four
 REFERENCE_CI := tt_1p20V_25C
-# ngspice workers of the characteriser: on the 8-core CI machine eight at once
-# took 11% and 20% more CPU time than four for the same decks, in two pairs of
-# runs outside CI before commit 875a9e5 (README), and CI's budget counts CPU time
-CHAR_JOBS ?= 4
+# ngspice workers of the characteriser, one a core: CI's limit is wall time
+CHAR_JOBS ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
@@ -31,17 +29,18 @@ LIBERTY := $(CORNERS:%=$(BUILD)/lib/ovela_%.lib)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/char.tcl char/pool.tcl char/decks.tcl char/cells.tcl char/liberty.tcl char/constraint.tcl
 STAGE := scripts/stage
+CAPTURE_LIMITS := benches/capture_limits.tcl char/liberty_read.tcl
 
-.PHONY: all views layouts lef liberty lib verilog characterisation reference constraint-report flows counter-report test tests signoff clean
+.PHONY: all views layouts lef liberty lib verilog benches characterisation reference constraint-report activity-report flows counter-report test tests signoff clean
 .DELETE_ON_ERROR:
 
 all: views flows
 
 # Layouts, GDS and LEF from the cell scripts; Liberty and Verilog from the extracted netlists
-views: $(GDS) $(LIBERTY) $(VERILOG)
+views: $(GDS) $(LIBERTY) $(VERILOG) $(BUILD)/benches/capture.sp
 
 layouts:
-	@$(STAGE) layouts $(MAKE) --no-print-directory $(GDS) $(EXTRACTED)
+	@$(STAGE) layouts $(MAKE) --no-print-directory $(GDS) $(EXTRACTED) $(BUILD)/benches/capture.sp
 
 $(BUILD)/gds/%.gds: cells/$$*/$$*.tcl layout/ovela.tcl layout/draw.tcl
 	@test -r $(MAGICRC) || { echo "ovela: no Magic set-up for ihp-sg13g2 at $(MAGICRC)"; exit 1; }
@@ -69,9 +68,18 @@ $(LIBERTY) &: $(EXTRACTED) $(CHAR) signoff/ovela.limits.toml
 
 liberty: $(LIBERTY)
 
-# Copy the Liberty just written over the committed files
+# Copy the Liberty just written over the committed files, and give the capture
+# bench their setup and hold
 lib: $(LIBERTY)
 	cp $(LIBERTY) lib/
+	tclsh benches/capture_limits.tcl benches/capture.sp benches/capture.sp $(CORNERS:%=lib/ovela_%.lib)
+
+# Capture bench with the committed Liberty's setup and hold, for sign-off to compare
+$(BUILD)/benches/capture.sp: benches/capture.sp $(CORNERS:%=lib/ovela_%.lib) $(CAPTURE_LIMITS)
+	tclsh benches/capture_limits.tcl benches/capture.sp $@ $(CORNERS:%=lib/ovela_%.lib)
+
+benches: $(BUILD)/benches/capture.sp
+	cp $(BUILD)/benches/capture.sp benches/capture.sp
 
 # Specify blocks from the typical Liberty, into the committed models
 $(BUILD)/verilog/%.v: verilog/%.v $(BUILD)/lib/ovela_tt_1p20V_25C.lib char/specify.tcl char/liberty_read.tcl
@@ -137,10 +145,19 @@ flows: $(FLOW_DONE)
 counter-report: $(FLOW_DONE)
 	tclsh counter/report.tcl doc/counter_timing.md $(FLOWS)
 
-# Own tests, then sign-off of every check
+# Energy against activity from a sign-off run, into doc/activity.md and doc/activity.svg:
+#   make activity-report RUN="the CI run of a clean clone of commit ..."
+ACTIVITY_OUT ?= $(BUILD)/signoff/ovela
+activity-report:
+	@test -n "$(RUN)" || { echo "ovela: give RUN, the run that left $(ACTIVITY_OUT)"; exit 1; }
+	tclsh benches/activity_report.tcl $(ACTIVITY_OUT) "$(RUN)"
+
+# Own tests, then sign-off of every check. The flows read the committed lib/,
+# not build/lib, so they run beside the characterisation.
 test: layouts
-	@$(STAGE) characterisation $(MAKE) --no-print-directory characterisation $(VERILOG)
-	@$(STAGE) flows $(MAKE) --no-print-directory -j3 flows
+	@$(STAGE) characterisation $(MAKE) --no-print-directory characterisation $(VERILOG) & characterisation=$$!; \
+	$(STAGE) flows $(MAKE) --no-print-directory -j3 flows & flows=$$!; \
+	status=0; wait $$characterisation || status=1; wait $$flows || status=1; exit $$status
 	@$(STAGE) tests $(MAKE) --no-print-directory tests
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
@@ -151,10 +168,14 @@ tests:
 	tclsh tests/char.tcl
 	tclsh tests/counter.tcl
 	tclsh tests/proving.tcl
+	tclsh tests/capture.tcl
+	tclsh tests/activity.tcl
+	tclsh tests/bench_times.tcl
 
 signoff:
 	@signoff run signoff/ovela.toml 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \
 	last=$$(tail -n 1 $(BUILD)/signoff.log); \
+	echo "ngspice time of each bench in this run"; tclsh scripts/bench_times.tcl $(BUILD)/signoff/ovela || status=1; \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; \
 	*) echo "ovela: sign-off did not end in PASS or OPEN: $$last"; exit 1 ;; esac
 

@@ -260,12 +260,17 @@ proc libread::cell {tree name} {
     error "no cell $name"
 }
 
+# Test for a plain decimal number; Tcl alone would also take 0x1A, nan and inf
+proc libread::isnumber {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # Split a comma list into numbers
 proc libread::numbers {text what} {
     set numbers {}
     foreach item [split $text ,] {
         set item [string trim $item]
-        if {![string is double -strict $item] || [string match -nocase *n* $item]} {
+        if {![isnumber $item]} {
             error "$what: \"$item\" is not a number"
         }
         lappend numbers $item

@@ -16,9 +16,9 @@ Today ovela_saff_1 and ovela_ddsaff_1 are built. Each is drawn by a Magic Tcl
 script and characterised at four corners by ``char/char.tcl``, and
 ``signoff run signoff/ovela.toml`` checks their DRC, LVS, extraction, LEF,
 logic, Liberty and arcs. The counter's saff, kit and dd builds are placed and
-routed. The proving and retention benches run on the extracted cells. The
-activity, pulse and capture benches, the PGDD-FF and the pulse generator are
-not built yet.
+routed. The proving, retention, activity and capture benches run on the
+extracted cells. The pulse bench, the PGDD-FF and the pulse generator are not
+built yet.
 Where the covering test comes with later work, the state column says so and
 names the row of the sign-off pending list that stands for it. A pending row
 is dropped when its item passes.
@@ -74,8 +74,13 @@ review gives it.
      - Activity bench and the saving rows, which count the clock driver's
        charge.
      - ovela_ddsaff_1 has no chain (``cells/ovela_ddsaff_1/ovela_ddsaff_1.tcl``).
-       Its saving is not measured yet and is open under
-       ``ovela:spec:ddsaff_saving_a10*``.
+       The activity bench (``benches/activity.sp``) measures its saving
+       against ovela_saff_1 at activity 1/10 as 6.3% at tt_1p20V_25C and
+       1.9% at tt_0p80V_25C, below the 25% row. Its sense amplifier is idle
+       while D equals Q, and at activity 0 almost all of its energy is the
+       charge of its 10.0 fF clock pin. Open under
+       ``ovela:spec:ddsaff_saving_a10*`` until the cell is resized for its
+       clock load.
    * - R3
      - A slow CLK edge closes a short window before evaluation
      - A window opens when CLK crosses VDD/2, but evaluation starts only when
@@ -88,9 +93,16 @@ review gives it.
      - Capture bench at the largest stated CLK slew at every corner.
      - ovela_ddsaff_1 has no window. Both built cells state max_transition
        on CLK (2.5074 ns) in their Liberty, which signoff's liberty check
-       reads. The capture bench is not built yet and is open under
-       ``ovela:spec:ddsaff_capture_mismatch*`` and
-       ``ovela:spec:pgddff_constraint_errors*``.
+       reads. The capture bench (``benches/capture.sp``) runs both cells with
+       D and CLK slews of 2.5074 ns at the Liberty's setup and hold at every
+       corner. Every capture of ovela_saff_1 succeeds, and so does every
+       capture of ovela_ddsaff_1 at the four Liberty corners and
+       ss_0p80V_125C, and in all 30 mismatch samples at tt_1p20V_25C. At
+       sf_1p08V_125C, fs_1p32V_m40C, ss_0p80V_m40C and sf_0p80V_m40C, which
+       have no Liberty, it misses one or two captures at the values of the
+       Liberty at the same supply (listed miss
+       ``tests:capture_ddsaff_every_corner``). The PGDD-FF's row is open
+       under ``ovela:spec:pgddff_constraint_errors*``.
    * - R4
      - The pulse through a transmission gate loses height and width
      - With eight loads and a slow CLK edge, P peaks well below VDD. With
@@ -173,8 +185,13 @@ review gives it.
        to against its keeper, and for the PGDD-FF the end of the pulse less
        the flip of the NAND latch.
      - Keeper and pulse margin rows of the capture bench.
-     - Not built yet. Open under ``ovela:spec:ddsaff_keeper_margin*`` and
-       ``ovela:spec:pgddff_pulse_margin*``.
+     - The capture bench measures the DD-SAFF's margin and sign-off bounds
+       it over 30 mismatch samples at tt_1p20V_25C: mean 573.7 mV, standard
+       deviation 8.0 mV, three-sigma low end 549.5 mV. The nominal margin is
+       250.2 mV at ss_0p80V_m40C and 347.9 mV at sf_0p80V_m40C, the keeper's
+       worst race. A DC analysis in ``tests/capture.tcl`` gives 584.4 mV
+       against the bench's 574.0 mV at tt_1p20V_25C. The PGDD-FF's margin is
+       open under ``ovela:spec:pgddff_pulse_margin*``.
    * - R9
      - Splits below bit 8 overload one pulse generator
      - A split at bit 4 puts twelve PGDD-FFs on one ovela_pgen_1, beyond its
@@ -230,8 +247,12 @@ review gives it.
        buffer on its own measured supply and counts that charge. Both saving
        floors are 25%.
      - Activity bench and the saving rows.
-     - Not built yet. Open under ``ovela:spec:pgddff_saving_a10*`` and
-       ``ovela:spec:ddsaff_saving_a10*``.
+     - The activity bench drives every CLK and D input through its own
+       sg13g2_buf_2 on a measured supply and takes off the energy of an
+       unloaded buffer, so the pin charge is counted (README, Activity
+       bench). The DD-SAFF's row is open under
+       ``ovela:spec:ddsaff_saving_a10*`` (see R2), and the PGDD-FF's under
+       ``ovela:spec:pgddff_saving_a10*``.
    * - R13
      - The DD-SAFF does not fit its site goal with a delay-chain window
      - At the kit's 0.85 site per transistor, a DD-SAFF with a two-inverter
@@ -300,8 +321,9 @@ that are not built yet.
        characterisation of the commit that adds ovela_ddsaff_1, the
        capturing hold was the larger at all nine points of both hold tables
        at all four corners, so the stated holds are the capturing ones. The
-       capture bench's run of both cases is open under
-       ``ovela:spec:ddsaff_capture_mismatch*``.
+       capture bench runs both cases at the largest slew (its edges 6 and 8
+       leave D equal to Q and move it at the stated hold). Q stayed put in
+       both at every corner and in every sample at tt_1p20V_25C.
    * - Case 2. The counter's 0.8 V check never carries into the upper high bits
      - Counter, pgdd build, and its count check at 0.8 V
      - With the split at bit 8, hold is repaired only at the 1.08 V and

@@ -1,6 +1,6 @@
 # Ovela
 
-Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 process. The cells sit on the 0.48 um by 3.78 um CoreSite of sg13g2_stdcell, share its rails and wells, and abut its cells on either side. The circuits follow "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". A 16-bit synchronous counter, placed and routed with the kit's cells, is built with ovela_saff_1, with ovela_saff_1 and ovela_ddsaff_1 side by side, and with sg13g2_dfrbp_1. With the power benches still to come it will show where the data-dependent cells save power against an all-SAFF build and against the kit flip-flop.
+Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 process. The cells sit on the 0.48 um by 3.78 um CoreSite of sg13g2_stdcell, share its rails and wells, and abut its cells on either side. The circuits follow "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". A 16-bit synchronous counter, placed and routed with the kit's cells, is built with ovela_saff_1, with ovela_saff_1 and ovela_ddsaff_1 side by side, and with sg13g2_dfrbp_1. With the counter's power bench still to come it will show where the data-dependent cells save power against an all-SAFF build and against the kit flip-flop.
 
 Every layout is drawn by a Tcl script that drives Magic with the kit's technology file. Every cell ships with a CDL netlist, a LEF abstract, Verilog with a specify block and Liberty from the project's own ngspice runs on the extracted netlist. The one-page datasheets are not written yet.
 
@@ -51,8 +51,10 @@ The cell holds 43 transistors in the schematic and 44 in the layout, where the t
 | sites, area | 22, 39.92 um2 | 34, 61.69 um2 | 29, 52.62 um2 |
 | clock-to-Q at tt_1p20V_25C, rise / fall | 334.6 / 263.4 ps | 333.5 / 242.7 ps | 248.6 / 223.7 ps |
 | clock-to-Q at tt_0p80V_25C, rise / fall | 1120.9 / 901.4 ps | 1089.9 / 811.1 ps | see below |
+| energy per cycle at tt_1p20V_25C, activity 1/10 / 0 | 25.0 / 22.1 fJ | 23.5 / 15.5 fJ | 32.0 / 27.2 fJ |
+| energy per cycle at tt_0p80V_25C, activity 1/10 / 0 | 10.2 / 9.0 fJ | 10.0 / 6.6 fJ | 14.0 / 12.0 fJ |
 
-Clock-to-Q is the Liberty's at a CLK slew of 0.0186 ns and a load of 0.0234 pF: for the Ovela cells from `lib/`, written by `char/char.tcl` at the commit that adds ovela_ddsaff_1, and for sg13g2_dfrbp_1 from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit has no 0.8 V Liberty; the reference characterisation at tt_0p80V_25C is part of `make reference` and is not run for this table. The data-dependent cell's rise is 0.3% and its fall 7.9% faster than ovela_saff_1's at 1.2 V, within the 5% penalty of the paper. Its price is setup: at the sharpest slews a rising D must arrive 308 ps before the clock at 1.2 V (0 ps for ovela_saff_1), because the gating NOR's pull-up, three PMOS in series, must raise N1 while the clock is still low.
+The energy per cycle is the activity bench's at 100 MHz, with the clock and data pins' charge counted (see Activity bench below). Clock-to-Q is the Liberty's at a CLK slew of 0.0186 ns and a load of 0.0234 pF: for the Ovela cells from `lib/`, written by `char/char.tcl` at the commit that adds ovela_ddsaff_1, and for sg13g2_dfrbp_1 from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit has no 0.8 V Liberty; the reference characterisation at tt_0p80V_25C is part of `make reference` and is not run for this table. The data-dependent cell's rise is 0.3% and its fall 7.9% faster than ovela_saff_1's at 1.2 V, within the 5% penalty of the paper. Its price is setup: at the sharpest slews a rising D must arrive 308 ps before the clock at 1.2 V (0 ps for ovela_saff_1), because the gating NOR's pull-up, three PMOS in series, must raise N1 while the clock is still low.
 
 Hold is characterised twice at every slew pair: for a capturing edge, and for an edge where D equals Q and moves just after it, which must leave Q and Q_N within 10% of their rails through the whole high phase. The stated hold is the larger. In the characterisation that wrote `lib/`, the capturing case set all nine points of both hold tables at all four corners (the characteriser prints the count for each corner). Setup is characterised for capturing edges only. The other case, D moving to equal Q just before the edge, needs far less: in ngspice sweeps of the extracted cell at tt_1p20V_25C with the sharpest clock (run while drawing the cell; the sweep is not kept), a rising D could arrive up to 0.07 ns after the clock edge and a falling one 0.03 ns before it, and with a D slew of 2.5074 ns 0.15 ns and 0.25 ns before it, against capturing setups of 0.30 ns to 1.13 ns in the same table.
 
@@ -119,7 +121,7 @@ In the CI run of a clean clone of commit 875a9e5, a search took these runs, its 
 | the unchanged delay decks of that stage | 250.9 s | 229.2 s |
 | reference: sg13g2_dfrbp_1 | 135 s wall, 617.3 s CPU at tt_1p20V_25C and tt_0p80V_25C | 114 s wall, 197.0 s CPU at tt_1p20V_25C |
 
-CPU time on this machine moves by 10% and more from hour to hour. The CI runs of clean clones of commits 407b08d and 29a9bb3 ran the same decks as the run of 875a9e5 and printed 458.7 s and 417.8 s for ovela_saff_1, and 178.0 s and 177.0 s for the reference. The delay decks are the same in all these runs and in the run of 83f7bfe, where they took 250.9 s; they took 229.2 s, 230.9 s and 204.5 s in the three later runs. At the speed of the run of 83f7bfe, the ovela_saff_1 stage of the three runs would have taken about 511 s, 498 s and 513 s. The aim of at most 450 s for ovela_saff_1 at four corners is therefore not met, although one run printed less; the reference's aim of at most 300 s at its CI corner is met. In two pairs of `char/char.tcl` runs back to back, made outside CI on uncommitted versions of the search that came before commit 875a9e5 (their outputs are not kept), the same characterisation took 11% and 20% more CPU time with eight ngspice workers than with four, so `CHAR_JOBS` in the Makefile sets four.
+CPU time on this machine moves by 10% and more from hour to hour. The CI runs of clean clones of commits 407b08d and 29a9bb3 ran the same decks as the run of 875a9e5 and printed 458.7 s and 417.8 s for ovela_saff_1, and 178.0 s and 177.0 s for the reference. The delay decks are the same in all these runs and in the run of 83f7bfe, where they took 250.9 s; they took 229.2 s, 230.9 s and 204.5 s in the three later runs. At the speed of the run of 83f7bfe, the ovela_saff_1 stage of the three runs would have taken about 511 s, 498 s and 513 s. The aim of at most 450 s for ovela_saff_1 at four corners is therefore not met, although one run printed less; the reference's aim of at most 300 s at its CI corner is met. In two pairs of `char/char.tcl` runs back to back, made outside CI on uncommitted versions of the search that came before commit 875a9e5 (their outputs are not kept), the same characterisation took 11% and 20% more CPU time with eight ngspice workers than with four. CI's limit is wall time, not CPU time, so `CHAR_JOBS` in the Makefile now gives the pool one worker for each core (`nproc`), and `make test` runs the characterisation and the counter flows side by side, because the flows read the committed Liberty and not the one being written.
 
 The characterisation that wrote `lib/` with ovela_ddsaff_1, run outside CI with `char/char.tcl -jobs 7` on the working tree of the commit that adds the cell, took 569 s wall and 1530 s of CPU time for both cells at four corners, about three times what ovela_saff_1 alone takes: its setup and hold decks carry the D-equals-Q searches, which bisect only, and run with tighter step control (trtol=1). Characterisation of four cells and the reference at two corners will therefore pass the 30 CPU-minutes that the plan gives it.
 
@@ -166,6 +168,8 @@ The benches are plain ngspice decks under `benches/`. `signoff run` runs each of
 |---|---|---|
 | proving | ovela_saff_1 and ovela_ddsaff_1 side by side, each clocked through its own sg13g2_buf_2, with D held for 64 cycles at each value and then toggled every cycle | all nine |
 | retention | every stored state of ovela_saff_1, ovela_ddsaff_1 and sg13g2_dfrbp_1 with the clock stopped low and high for 20 us | tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss_0p80V_125C |
+| activity | ovela_saff_1, ovela_ddsaff_1 and sg13g2_dfrbp_1 at 100 MHz with data activity 1, 1/2, 1/4, 1/8, 1/10 and 0, each clock and data input driven by its own sg13g2_buf_2 | tt_1p20V_25C, tt_0p80V_25C |
+| capture | ovela_ddsaff_1 and ovela_saff_1 at the Liberty's setup and hold with D and CLK slews of 2.5074 ns, and the keeper race of ovela_ddsaff_1 | all nine, with 30 mismatch samples at tt_1p20V_25C |
 
 ### Proving bench
 
@@ -213,6 +217,80 @@ No hold flipped, for any cell, at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss
 
 The testbench and the Liberty agree within 2% for both Ovela cells. The Liberty takes each state from a DC operating point, whereas the testbench averages a transient in which some inner nodes are still settling. With the clock low, the leakage of ovela_saff_1 at tt_1p20V_25C still falls by 1.2% to 1.4% between 10 us and 20 us, so its figures read slightly high. With the clock stopped high, the S (Q = 1) or R (Q = 0) of ovela_ddsaff_1 is driven by nothing. At tt_1p20V_25C the clock edge leaves it 78 mV (S) or 54 mV (R) above VDD, and it then leaks back down, by 52 to 77 mV in the first half of the hold and by 16 mV in the second. The leakage of these two states rises by 1.5% to 1.8% from the average over 1 to 10 us to that over 10 to 20 us, so their figures read slightly low. At the three hot corners the node settles within the first 10 us and these figures move by less than 0.7%. The node never comes near VDD/2. For sg13g2_dfrbp_1 the testbench reads 9% to 17% below the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which comes from a characterisation outside this project, and the difference was not traced.
 
+### Activity bench
+
+The activity testbench (`benches/activity.sp`) clocks ovela_saff_1, ovela_ddsaff_1 and sg13g2_dfrbp_1 (RESET_B high) at 100 MHz, with the clock rising 5 ns into each 10 ns cycle and D changing 1.5 ns into a cycle. D changes in every cycle (activity 1), in every second, fourth, eighth or tenth cycle, or never (activity 0), and each cell runs at every activity in one deck. Q drives four sg13g2_inv_1 inputs and Q_N one, the fan-out of four of "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications" (section 3). Every clock and data input is driven by its own sg13g2_buf_2, and the figure of a cell sums these supplies:
+
+| Supply | Counted as |
+|---|---|
+| the flip-flop's VDD (and RESET_B of sg13g2_dfrbp_1) | all of it |
+| its clock buffer | less an unloaded sg13g2_buf_2 on the same clock |
+| its data buffer | less an unloaded sg13g2_buf_2, once for each D edge |
+| the five load inverters | not counted, because they have a supply of their own |
+
+The charge of the CLK and D pins is therefore counted, and so is the charge of the load inverters' inputs, which the flip-flop's output buffers draw from its VDD. The supplies are integrated over whole data periods after 4.8 cycles of settling: 16 cycles from 48 ns, or 20 cycles at activity 1/10, so every window holds as many rises of Q as falls. The deck also adds up the time that Q differs from D in the last 3 ns of each cycle and prints it as a count of wrong cycles (`saff_capture_errors` and its two neighbours); each was 0 in the runs below.
+
+| Cell | tt_1p20V_25C, activity 1 / 1/10 / 0 | tt_0p80V_25C, activity 1 / 1/10 / 0 |
+|---|---|---|
+| ovela_saff_1 | 54.8 / 25.0 / 22.1 fJ | 22.6 / 10.2 / 9.0 fJ |
+| ovela_ddsaff_1 | 94.1 / 23.5 / 15.5 fJ | 40.1 / 10.0 / 6.6 fJ |
+| sg13g2_dfrbp_1 | 74.8 / 32.0 / 27.2 fJ | 31.5 / 14.0 / 12.0 fJ |
+| saving of ovela_ddsaff_1 against ovela_saff_1 at activity 1/10 | 6.3% | 1.9% |
+
+These come from `signoff sim signoff/ovela.toml activity`, run once at each corner on the working tree of the commit that adds the bench. `doc/activity.md` gives every activity and the plot of energy against activity, written from the same runs by `benches/activity_report.tcl` (`make activity-report RUN="..."` after a sign-off run).
+
+The specification requires a saving of at least 25% at activity 1/10, and ovela_ddsaff_1 as drawn does not meet it. Its sense amplifier is idle while D equals Q: at activity 0 and 1.2 V its own supply draws 0.08 fJ a cycle, and almost all of its 15.5 fJ is the charge of its 10.0 fF clock pin (15.4 fJ more than the unloaded buffer), against 16.0 fJ in the supply and 6.1 fJ on the clock pin of ovela_saff_1. A cycle at activity 1 costs 1.7 times the SAFF's, so at 0.8 V the saving is gone by activity 1/8. The row stays in `signoff/pending` until the cell is resized for its clock load.
+
+#### Check against the Liberty
+
+The activity 1 and activity 0 figures of ovela_saff_1 at tt_1p20V_25C were added up from `lib/ovela_tt_1p20V_25C.lib`, with the energy tables read at the sharpest CLK and D slew (0.0186 ns) and the loads of the bench (11.5 fF on Q, 2.9 fF on Q_N, from the kit's 2.87 fF input capacitance of sg13g2_inv_1). At activity 0 a cycle holds one clock rise and one clock fall that capture nothing, and the charge of the CLK pin:
+
+7.03 fJ (CLK rise, when !D&!Q) + 8.20 fJ (CLK fall) + 3.89 fF x (1.2 V)^2 = 20.8 fJ, against 22.1 fJ from the bench (6% more).
+
+At activity 1 every cycle captures, with Q rising in one cycle and falling in the next. A cycle holds half of the two captures' energy on Q and Q_N, a clock fall after a capture (stated on CLK, because D then equals Q), the CLK pin, half of the load's charge, one D edge with the clock low and half of the D pin's charge:
+
+(22.25 + 23.18) / 2 fJ + 8.12 fJ + 5.60 fJ + 14.3 fF x 1.44 V^2 / 2 + (0.24 + 4.08) / 2 fJ + 3.11 fF x 1.44 V^2 / 2 = 22.72 + 8.12 + 5.60 + 10.32 + 2.16 + 2.24 = 51.2 fJ, against 54.8 fJ from the bench (7% more).
+
+Both lie within the 15% that two different simulations were expected to meet. The bench reads higher in both, and the difference was not traced. The slew of the buffers' edges was not measured, so the 0.0186 ns column is an assumption of this sum, and the D energy with the clock low depends on the time since the last event (the listed miss tests:d_energy_clock_low).
+
+### Capture bench
+
+The capture testbench (`benches/capture.sp`) runs ovela_ddsaff_1 and ovela_saff_1, each loaded with 23.4 fF on Q and Q_N, with D and CLK ramps of 2.5074 ns from 20% to 80%, the largest slew that their Liberty states. Each clock edge, 30 ns apart, tests one setup or hold value of the Liberty's table at that slew pair:
+
+| Edge | D | Q after the edge |
+|---|---|---|
+| 1 | low | 0 |
+| 2 | rises at the setup of a rising D | 1 |
+| 3 | falls at the setup of a falling D | 0 |
+| 4 | high long before, falls at the hold of a falling D | 1 |
+| 5 | low, rises at the hold of a rising D | 0 |
+| 6 | low long before, equal to Q, rises at the hold of a rising D | 0 |
+| 7 | high | 1 |
+| 8 | high, equal to Q, falls at the hold of a falling D | 1 |
+| 9 | low | 0 |
+
+Q is read 12 ns after every edge, and each Q on the wrong side of VDD/2 counts as one error (`ddsaff_errors`, `saff_errors`). Edges 6 and 8 are the DD-SAFF's late-evaluation case, where D equals Q at the edge and moves just after it. The setup and hold values are those of the committed Liberty: `benches/capture_limits.tcl` writes them into the deck between its generated-part markers, `make lib` does so after it copies new Liberty into `lib/`, and sign-off compares the committed deck with one generated again from `lib/` (a `[[rebuilt]]` entry). A corner without Liberty takes the values of the Liberty at its supply, so ss_0p80V_125C, ss_0p80V_m40C and sf_0p80V_m40C run at the tt_0p80V_25C values, sf_1p08V_125C at the ss_1p08V_125C values and fs_1p32V_m40C at the ff_1p32V_m40C values.
+
+Two more instances of ovela_ddsaff_1 measure the keeper race. In the first, voltage sources hold the latch nodes QI at 0 and QBI at VDD, D is high and the clock rises, so the stack of MN1, MN3 and MN5 pulls S down while the keeper on S, gated by Q = 0, holds it up. The latch cannot flip, so S settles where stack and keeper balance, which is the level it would reach before the latch flips, and `keeper_level` is read 12 ns after the edge. In the second, the latch threshold is measured rather than assumed: CLK and D are low, so R stays precharged, the latch starts holding 0, and a source drives S from VDD down to 0 at 5 mV/ns. `latch_threshold` is the level of S where QI and QBI cross as the latch flips through its own feedback. The margin `ddsaff_keeper_margin_mv` is the threshold less the settled level.
+
+| Corner | ovela_ddsaff_1 errors | ovela_saff_1 errors | S against the keeper | latch threshold | keeper margin |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 0 | 0 | 20.2 mV | 594.3 mV | 574.0 mV |
+| ss_1p08V_125C | 0 | 0 | 15.3 mV | 528.7 mV | 513.4 mV |
+| ff_1p32V_m40C | 0 | 0 | 27.6 mV | 663.9 mV | 636.3 mV |
+| tt_0p80V_25C | 0 | 0 | 14.0 mV | 371.4 mV | 357.4 mV |
+| sf_1p08V_125C | 1 (edge 4) | 0 | 20.1 mV | 573.4 mV | 553.3 mV |
+| fs_1p32V_m40C | 1 (edge 3) | 0 | 24.1 mV | 626.0 mV | 601.9 mV |
+| ss_0p80V_125C | 0 | 0 | 11.6 mV | 374.4 mV | 362.8 mV |
+| ss_0p80V_m40C | 2 (edges 2 and 4) | 0 | 14.5 mV | 264.7 mV | 250.2 mV |
+| sf_0p80V_m40C | 2 (edges 2 and 4) | 0 | 23.5 mV | 371.4 mV | 347.9 mV |
+
+These are the nominal runs of one `signoff sim signoff/ovela.toml capture` on the working tree of the commit that adds the bench. The specification judges `ddsaff_errors` and the keeper margin over 30 mismatch samples at tt_1p20V_25C, the typical corner that sign-off samples. In that run all 30 samples captured every edge, and the keeper margin had a mean of 573.7 mV and a standard deviation of 8.0 mV, so its three-sigma low end of 549.5 mV is far above zero. The settled level of S stays below 30 mV at every corner, sf_0p80V_m40C included, so the keeper never holds S near the latch's threshold.
+
+Sign-off does not simulate the keeper margin again, so `tests/capture.tcl` checks it at tt_1p20V_25C with a second simulation by DC analysis on the extracted cell. An operating point with CLK and D at VDD, the latch nodes held as in the bench and N1 held at VDD gives the level of S against the keeper. N1 must be held because it is a dynamic node while CLK is high and leaks to 0 V in DC, which turns the stack off. A DC sweep of S from VDD to 0 in 1 mV steps, with CLK and D low and the latch free, gives the threshold where QI and QBI cross. The two methods gave 21.2 mV against the bench's 20.2 mV for the level (in the bench the clock edge lifts N1 to 1.31 V), 605.7 mV against 594.3 mV for the threshold (the bench reads it on a ramp of 5 mV/ns, the sweep in steps at rest) and 584.4 mV against 574.0 mV for the margin. The test requires them to agree within 3 mV, 20 mV and 20 mV.
+
+At four corners without Liberty, ovela_ddsaff_1 misses captures at the setup and hold of the Liberty at its supply: the hold of a falling D at sf_1p08V_125C, the setup of a falling D at fs_1p32V_m40C, and the setup of a rising D and the hold of a falling D at ss_0p80V_m40C and sf_0p80V_m40C. ovela_saff_1 captures every edge at every corner with the same choice of values. Why the DD-SAFF's constraints move further than the SAFF's at these corners was not studied. Its Liberty therefore does not cover the DD-SAFF at those corners. `tests/capture.tcl` holds this case (`capture_ddsaff_every_corner`), and it stands as the listed miss `tests:capture_ddsaff_every_corner` in `signoff/pending`.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the chip machine. `make test` runs `signoff run signoff/ovela.toml` and fails unless its last line is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed, with its reason, in `signoff/pending`. That list also holds every cell, bench and view of the library that is not built yet, and CI prints it.
@@ -245,7 +323,7 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | char/ | the characteriser, the specify generator, the comparison with the kit and the setup and hold agreement table |
 | counter/ | the counter RTL, one flow configuration for each build, the testbench and the timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| benches/ | the ngspice benches that sign-off runs, and their post scripts |
+| benches/ | the ngspice benches that sign-off runs, their post scripts, the generator of the capture bench's setup and hold, and the activity report |
 | tests/ | the project's own tests, with their inputs under tests/cases/ and the planted faults under tests/faults/ |
-| doc/ | the design review, the reference report, the counter timing and the setup and hold comparison |
-| scripts/ | the stage timer used by `make test` |
+| doc/ | the design review, the reference report, the counter timing, the setup and hold comparison, and the energy against activity |
+| scripts/ | the stage timer used by `make test`, and the table of each bench's ngspice time that `make signoff` prints |
