@@ -139,6 +139,182 @@ xbare_data bare_data_out d_a100 bare_data 0 sg13g2_buf_2
 .ic v(xddsaff_a10.xff.qi)=0 v(xddsaff_a10.xff.qbi)={vdd}
 .ic v(xddsaff_a0.xff.qi)=0 v(xddsaff_a0.xff.qbi)={vdd}
 
+* Integrate the charge of every supply on a 1 pF capacitor, 1 V for 1 pC
+* The integrators take part in ngspice's step control. With integ measures on
+* the supply currents instead, the figures of a copy of this deck with six of
+* its stages at tt 1.2 V moved by up to 8% between step limits of 50, 20 and
+* 5 ps; the integrators with a 20 ps limit came within 1% of them at 5 ps.
+bcharge_saff_a100_cell 0 charge_saff_a100_cell i=-i(vsaff_a100_cell)
+ccharge_saff_a100_cell charge_saff_a100_cell 0 1p
+bcharge_saff_a100_clock 0 charge_saff_a100_clock i=-i(vsaff_a100_clock)
+ccharge_saff_a100_clock charge_saff_a100_clock 0 1p
+bcharge_saff_a100_data 0 charge_saff_a100_data i=-i(vsaff_a100_data)
+ccharge_saff_a100_data charge_saff_a100_data 0 1p
+bcharge_saff_a50_cell 0 charge_saff_a50_cell i=-i(vsaff_a50_cell)
+ccharge_saff_a50_cell charge_saff_a50_cell 0 1p
+bcharge_saff_a50_clock 0 charge_saff_a50_clock i=-i(vsaff_a50_clock)
+ccharge_saff_a50_clock charge_saff_a50_clock 0 1p
+bcharge_saff_a50_data 0 charge_saff_a50_data i=-i(vsaff_a50_data)
+ccharge_saff_a50_data charge_saff_a50_data 0 1p
+bcharge_saff_a25_cell 0 charge_saff_a25_cell i=-i(vsaff_a25_cell)
+ccharge_saff_a25_cell charge_saff_a25_cell 0 1p
+bcharge_saff_a25_clock 0 charge_saff_a25_clock i=-i(vsaff_a25_clock)
+ccharge_saff_a25_clock charge_saff_a25_clock 0 1p
+bcharge_saff_a25_data 0 charge_saff_a25_data i=-i(vsaff_a25_data)
+ccharge_saff_a25_data charge_saff_a25_data 0 1p
+bcharge_saff_a12_cell 0 charge_saff_a12_cell i=-i(vsaff_a12_cell)
+ccharge_saff_a12_cell charge_saff_a12_cell 0 1p
+bcharge_saff_a12_clock 0 charge_saff_a12_clock i=-i(vsaff_a12_clock)
+ccharge_saff_a12_clock charge_saff_a12_clock 0 1p
+bcharge_saff_a12_data 0 charge_saff_a12_data i=-i(vsaff_a12_data)
+ccharge_saff_a12_data charge_saff_a12_data 0 1p
+bcharge_saff_a10_cell 0 charge_saff_a10_cell i=-i(vsaff_a10_cell)
+ccharge_saff_a10_cell charge_saff_a10_cell 0 1p
+bcharge_saff_a10_clock 0 charge_saff_a10_clock i=-i(vsaff_a10_clock)
+ccharge_saff_a10_clock charge_saff_a10_clock 0 1p
+bcharge_saff_a10_data 0 charge_saff_a10_data i=-i(vsaff_a10_data)
+ccharge_saff_a10_data charge_saff_a10_data 0 1p
+bcharge_saff_a0_cell 0 charge_saff_a0_cell i=-i(vsaff_a0_cell)
+ccharge_saff_a0_cell charge_saff_a0_cell 0 1p
+bcharge_saff_a0_clock 0 charge_saff_a0_clock i=-i(vsaff_a0_clock)
+ccharge_saff_a0_clock charge_saff_a0_clock 0 1p
+bcharge_saff_a0_data 0 charge_saff_a0_data i=-i(vsaff_a0_data)
+ccharge_saff_a0_data charge_saff_a0_data 0 1p
+bcharge_ddsaff_a100_cell 0 charge_ddsaff_a100_cell i=-i(vddsaff_a100_cell)
+ccharge_ddsaff_a100_cell charge_ddsaff_a100_cell 0 1p
+bcharge_ddsaff_a100_clock 0 charge_ddsaff_a100_clock i=-i(vddsaff_a100_clock)
+ccharge_ddsaff_a100_clock charge_ddsaff_a100_clock 0 1p
+bcharge_ddsaff_a100_data 0 charge_ddsaff_a100_data i=-i(vddsaff_a100_data)
+ccharge_ddsaff_a100_data charge_ddsaff_a100_data 0 1p
+bcharge_ddsaff_a50_cell 0 charge_ddsaff_a50_cell i=-i(vddsaff_a50_cell)
+ccharge_ddsaff_a50_cell charge_ddsaff_a50_cell 0 1p
+bcharge_ddsaff_a50_clock 0 charge_ddsaff_a50_clock i=-i(vddsaff_a50_clock)
+ccharge_ddsaff_a50_clock charge_ddsaff_a50_clock 0 1p
+bcharge_ddsaff_a50_data 0 charge_ddsaff_a50_data i=-i(vddsaff_a50_data)
+ccharge_ddsaff_a50_data charge_ddsaff_a50_data 0 1p
+bcharge_ddsaff_a25_cell 0 charge_ddsaff_a25_cell i=-i(vddsaff_a25_cell)
+ccharge_ddsaff_a25_cell charge_ddsaff_a25_cell 0 1p
+bcharge_ddsaff_a25_clock 0 charge_ddsaff_a25_clock i=-i(vddsaff_a25_clock)
+ccharge_ddsaff_a25_clock charge_ddsaff_a25_clock 0 1p
+bcharge_ddsaff_a25_data 0 charge_ddsaff_a25_data i=-i(vddsaff_a25_data)
+ccharge_ddsaff_a25_data charge_ddsaff_a25_data 0 1p
+bcharge_ddsaff_a12_cell 0 charge_ddsaff_a12_cell i=-i(vddsaff_a12_cell)
+ccharge_ddsaff_a12_cell charge_ddsaff_a12_cell 0 1p
+bcharge_ddsaff_a12_clock 0 charge_ddsaff_a12_clock i=-i(vddsaff_a12_clock)
+ccharge_ddsaff_a12_clock charge_ddsaff_a12_clock 0 1p
+bcharge_ddsaff_a12_data 0 charge_ddsaff_a12_data i=-i(vddsaff_a12_data)
+ccharge_ddsaff_a12_data charge_ddsaff_a12_data 0 1p
+bcharge_ddsaff_a10_cell 0 charge_ddsaff_a10_cell i=-i(vddsaff_a10_cell)
+ccharge_ddsaff_a10_cell charge_ddsaff_a10_cell 0 1p
+bcharge_ddsaff_a10_clock 0 charge_ddsaff_a10_clock i=-i(vddsaff_a10_clock)
+ccharge_ddsaff_a10_clock charge_ddsaff_a10_clock 0 1p
+bcharge_ddsaff_a10_data 0 charge_ddsaff_a10_data i=-i(vddsaff_a10_data)
+ccharge_ddsaff_a10_data charge_ddsaff_a10_data 0 1p
+bcharge_ddsaff_a0_cell 0 charge_ddsaff_a0_cell i=-i(vddsaff_a0_cell)
+ccharge_ddsaff_a0_cell charge_ddsaff_a0_cell 0 1p
+bcharge_ddsaff_a0_clock 0 charge_ddsaff_a0_clock i=-i(vddsaff_a0_clock)
+ccharge_ddsaff_a0_clock charge_ddsaff_a0_clock 0 1p
+bcharge_ddsaff_a0_data 0 charge_ddsaff_a0_data i=-i(vddsaff_a0_data)
+ccharge_ddsaff_a0_data charge_ddsaff_a0_data 0 1p
+bcharge_kit_a100_cell 0 charge_kit_a100_cell i=-i(vkit_a100_cell)
+ccharge_kit_a100_cell charge_kit_a100_cell 0 1p
+bcharge_kit_a100_clock 0 charge_kit_a100_clock i=-i(vkit_a100_clock)
+ccharge_kit_a100_clock charge_kit_a100_clock 0 1p
+bcharge_kit_a100_data 0 charge_kit_a100_data i=-i(vkit_a100_data)
+ccharge_kit_a100_data charge_kit_a100_data 0 1p
+bcharge_kit_a50_cell 0 charge_kit_a50_cell i=-i(vkit_a50_cell)
+ccharge_kit_a50_cell charge_kit_a50_cell 0 1p
+bcharge_kit_a50_clock 0 charge_kit_a50_clock i=-i(vkit_a50_clock)
+ccharge_kit_a50_clock charge_kit_a50_clock 0 1p
+bcharge_kit_a50_data 0 charge_kit_a50_data i=-i(vkit_a50_data)
+ccharge_kit_a50_data charge_kit_a50_data 0 1p
+bcharge_kit_a25_cell 0 charge_kit_a25_cell i=-i(vkit_a25_cell)
+ccharge_kit_a25_cell charge_kit_a25_cell 0 1p
+bcharge_kit_a25_clock 0 charge_kit_a25_clock i=-i(vkit_a25_clock)
+ccharge_kit_a25_clock charge_kit_a25_clock 0 1p
+bcharge_kit_a25_data 0 charge_kit_a25_data i=-i(vkit_a25_data)
+ccharge_kit_a25_data charge_kit_a25_data 0 1p
+bcharge_kit_a12_cell 0 charge_kit_a12_cell i=-i(vkit_a12_cell)
+ccharge_kit_a12_cell charge_kit_a12_cell 0 1p
+bcharge_kit_a12_clock 0 charge_kit_a12_clock i=-i(vkit_a12_clock)
+ccharge_kit_a12_clock charge_kit_a12_clock 0 1p
+bcharge_kit_a12_data 0 charge_kit_a12_data i=-i(vkit_a12_data)
+ccharge_kit_a12_data charge_kit_a12_data 0 1p
+bcharge_kit_a10_cell 0 charge_kit_a10_cell i=-i(vkit_a10_cell)
+ccharge_kit_a10_cell charge_kit_a10_cell 0 1p
+bcharge_kit_a10_clock 0 charge_kit_a10_clock i=-i(vkit_a10_clock)
+ccharge_kit_a10_clock charge_kit_a10_clock 0 1p
+bcharge_kit_a10_data 0 charge_kit_a10_data i=-i(vkit_a10_data)
+ccharge_kit_a10_data charge_kit_a10_data 0 1p
+bcharge_kit_a0_cell 0 charge_kit_a0_cell i=-i(vkit_a0_cell)
+ccharge_kit_a0_cell charge_kit_a0_cell 0 1p
+bcharge_kit_a0_clock 0 charge_kit_a0_clock i=-i(vkit_a0_clock)
+ccharge_kit_a0_clock charge_kit_a0_clock 0 1p
+bcharge_kit_a0_data 0 charge_kit_a0_data i=-i(vkit_a0_data)
+ccharge_kit_a0_data charge_kit_a0_data 0 1p
+bcharge_bare_clock 0 charge_bare_clock i=-i(vbare_clock)
+ccharge_bare_clock charge_bare_clock 0 1p
+bcharge_bare_data 0 charge_bare_data i=-i(vbare_data)
+ccharge_bare_data charge_bare_data 0 1p
+
+* Start every integrator empty, because nothing else sets its level
+.ic v(charge_saff_a100_cell)=0
+.ic v(charge_saff_a100_clock)=0
+.ic v(charge_saff_a100_data)=0
+.ic v(charge_saff_a50_cell)=0
+.ic v(charge_saff_a50_clock)=0
+.ic v(charge_saff_a50_data)=0
+.ic v(charge_saff_a25_cell)=0
+.ic v(charge_saff_a25_clock)=0
+.ic v(charge_saff_a25_data)=0
+.ic v(charge_saff_a12_cell)=0
+.ic v(charge_saff_a12_clock)=0
+.ic v(charge_saff_a12_data)=0
+.ic v(charge_saff_a10_cell)=0
+.ic v(charge_saff_a10_clock)=0
+.ic v(charge_saff_a10_data)=0
+.ic v(charge_saff_a0_cell)=0
+.ic v(charge_saff_a0_clock)=0
+.ic v(charge_saff_a0_data)=0
+.ic v(charge_ddsaff_a100_cell)=0
+.ic v(charge_ddsaff_a100_clock)=0
+.ic v(charge_ddsaff_a100_data)=0
+.ic v(charge_ddsaff_a50_cell)=0
+.ic v(charge_ddsaff_a50_clock)=0
+.ic v(charge_ddsaff_a50_data)=0
+.ic v(charge_ddsaff_a25_cell)=0
+.ic v(charge_ddsaff_a25_clock)=0
+.ic v(charge_ddsaff_a25_data)=0
+.ic v(charge_ddsaff_a12_cell)=0
+.ic v(charge_ddsaff_a12_clock)=0
+.ic v(charge_ddsaff_a12_data)=0
+.ic v(charge_ddsaff_a10_cell)=0
+.ic v(charge_ddsaff_a10_clock)=0
+.ic v(charge_ddsaff_a10_data)=0
+.ic v(charge_ddsaff_a0_cell)=0
+.ic v(charge_ddsaff_a0_clock)=0
+.ic v(charge_ddsaff_a0_data)=0
+.ic v(charge_kit_a100_cell)=0
+.ic v(charge_kit_a100_clock)=0
+.ic v(charge_kit_a100_data)=0
+.ic v(charge_kit_a50_cell)=0
+.ic v(charge_kit_a50_clock)=0
+.ic v(charge_kit_a50_data)=0
+.ic v(charge_kit_a25_cell)=0
+.ic v(charge_kit_a25_clock)=0
+.ic v(charge_kit_a25_data)=0
+.ic v(charge_kit_a12_cell)=0
+.ic v(charge_kit_a12_clock)=0
+.ic v(charge_kit_a12_data)=0
+.ic v(charge_kit_a10_cell)=0
+.ic v(charge_kit_a10_clock)=0
+.ic v(charge_kit_a10_data)=0
+.ic v(charge_kit_a0_cell)=0
+.ic v(charge_kit_a0_clock)=0
+.ic v(charge_kit_a0_data)=0
+.ic v(charge_bare_clock)=0
+.ic v(charge_bare_data)=0
+
 * Compare Q with D over the last 3 ns of every cycle
 vstrobe strobe 0 pulse(0 1 8n 50p 50p 2.9n 10n)
 bsaff_wrong saff_wrong 0 v={1/(vdd*vdd)}*v(strobe)*(
@@ -163,69 +339,183 @@ bkit_wrong kit_wrong 0 v={1/(vdd*vdd)}*v(strobe)*(
 + v(q_kit_a10)*({vdd}-v(d_a10)) + ({vdd}-v(q_kit_a10))*v(d_a10) +
 + v(q_kit_a0)*({vdd}-v(d_a0)) + ({vdd}-v(q_kit_a0))*v(d_a0))
 
-* Settle for 4.8 cycles, then integrate over whole data periods: 16 cycles
-* from 48 ns to 208 ns, and 20 cycles to 248 ns at activity 1/10. Each window
-* holds as many rises of Q as falls, and Q's fan-out is charged on a rise only.
+* Settle for 4.8 cycles, then take whole data periods: 16 cycles from 48 ns
+* to 208 ns, and 20 cycles to 248 ns at activity 1/10. Each window holds as
+* many rises of Q as falls, and Q's fan-out is charged on a rise only.
 .option method=gear
-.tran 20p 250n 0 50p
+.tran 20p 250n 0 20p
 
-* Integrate every supply over its window, in fJ
-.meas tran saff_a100_cell_fj integ par('-vdd*i(vsaff_a100_cell)*1e15') from=48n to=208n
-.meas tran saff_a100_clock_fj integ par('-vdd*i(vsaff_a100_clock)*1e15') from=48n to=208n
-.meas tran saff_a100_data_fj integ par('-vdd*i(vsaff_a100_data)*1e15') from=48n to=208n
-.meas tran saff_a50_cell_fj integ par('-vdd*i(vsaff_a50_cell)*1e15') from=48n to=208n
-.meas tran saff_a50_clock_fj integ par('-vdd*i(vsaff_a50_clock)*1e15') from=48n to=208n
-.meas tran saff_a50_data_fj integ par('-vdd*i(vsaff_a50_data)*1e15') from=48n to=208n
-.meas tran saff_a25_cell_fj integ par('-vdd*i(vsaff_a25_cell)*1e15') from=48n to=208n
-.meas tran saff_a25_clock_fj integ par('-vdd*i(vsaff_a25_clock)*1e15') from=48n to=208n
-.meas tran saff_a25_data_fj integ par('-vdd*i(vsaff_a25_data)*1e15') from=48n to=208n
-.meas tran saff_a12_cell_fj integ par('-vdd*i(vsaff_a12_cell)*1e15') from=48n to=208n
-.meas tran saff_a12_clock_fj integ par('-vdd*i(vsaff_a12_clock)*1e15') from=48n to=208n
-.meas tran saff_a12_data_fj integ par('-vdd*i(vsaff_a12_data)*1e15') from=48n to=208n
-.meas tran saff_a10_cell_fj integ par('-vdd*i(vsaff_a10_cell)*1e15') from=48n to=248n
-.meas tran saff_a10_clock_fj integ par('-vdd*i(vsaff_a10_clock)*1e15') from=48n to=248n
-.meas tran saff_a10_data_fj integ par('-vdd*i(vsaff_a10_data)*1e15') from=48n to=248n
-.meas tran saff_a0_cell_fj integ par('-vdd*i(vsaff_a0_cell)*1e15') from=48n to=208n
-.meas tran saff_a0_clock_fj integ par('-vdd*i(vsaff_a0_clock)*1e15') from=48n to=208n
-.meas tran saff_a0_data_fj integ par('-vdd*i(vsaff_a0_data)*1e15') from=48n to=208n
-.meas tran ddsaff_a100_cell_fj integ par('-vdd*i(vddsaff_a100_cell)*1e15') from=48n to=208n
-.meas tran ddsaff_a100_clock_fj integ par('-vdd*i(vddsaff_a100_clock)*1e15') from=48n to=208n
-.meas tran ddsaff_a100_data_fj integ par('-vdd*i(vddsaff_a100_data)*1e15') from=48n to=208n
-.meas tran ddsaff_a50_cell_fj integ par('-vdd*i(vddsaff_a50_cell)*1e15') from=48n to=208n
-.meas tran ddsaff_a50_clock_fj integ par('-vdd*i(vddsaff_a50_clock)*1e15') from=48n to=208n
-.meas tran ddsaff_a50_data_fj integ par('-vdd*i(vddsaff_a50_data)*1e15') from=48n to=208n
-.meas tran ddsaff_a25_cell_fj integ par('-vdd*i(vddsaff_a25_cell)*1e15') from=48n to=208n
-.meas tran ddsaff_a25_clock_fj integ par('-vdd*i(vddsaff_a25_clock)*1e15') from=48n to=208n
-.meas tran ddsaff_a25_data_fj integ par('-vdd*i(vddsaff_a25_data)*1e15') from=48n to=208n
-.meas tran ddsaff_a12_cell_fj integ par('-vdd*i(vddsaff_a12_cell)*1e15') from=48n to=208n
-.meas tran ddsaff_a12_clock_fj integ par('-vdd*i(vddsaff_a12_clock)*1e15') from=48n to=208n
-.meas tran ddsaff_a12_data_fj integ par('-vdd*i(vddsaff_a12_data)*1e15') from=48n to=208n
-.meas tran ddsaff_a10_cell_fj integ par('-vdd*i(vddsaff_a10_cell)*1e15') from=48n to=248n
-.meas tran ddsaff_a10_clock_fj integ par('-vdd*i(vddsaff_a10_clock)*1e15') from=48n to=248n
-.meas tran ddsaff_a10_data_fj integ par('-vdd*i(vddsaff_a10_data)*1e15') from=48n to=248n
-.meas tran ddsaff_a0_cell_fj integ par('-vdd*i(vddsaff_a0_cell)*1e15') from=48n to=208n
-.meas tran ddsaff_a0_clock_fj integ par('-vdd*i(vddsaff_a0_clock)*1e15') from=48n to=208n
-.meas tran ddsaff_a0_data_fj integ par('-vdd*i(vddsaff_a0_data)*1e15') from=48n to=208n
-.meas tran kit_a100_cell_fj integ par('-vdd*i(vkit_a100_cell)*1e15') from=48n to=208n
-.meas tran kit_a100_clock_fj integ par('-vdd*i(vkit_a100_clock)*1e15') from=48n to=208n
-.meas tran kit_a100_data_fj integ par('-vdd*i(vkit_a100_data)*1e15') from=48n to=208n
-.meas tran kit_a50_cell_fj integ par('-vdd*i(vkit_a50_cell)*1e15') from=48n to=208n
-.meas tran kit_a50_clock_fj integ par('-vdd*i(vkit_a50_clock)*1e15') from=48n to=208n
-.meas tran kit_a50_data_fj integ par('-vdd*i(vkit_a50_data)*1e15') from=48n to=208n
-.meas tran kit_a25_cell_fj integ par('-vdd*i(vkit_a25_cell)*1e15') from=48n to=208n
-.meas tran kit_a25_clock_fj integ par('-vdd*i(vkit_a25_clock)*1e15') from=48n to=208n
-.meas tran kit_a25_data_fj integ par('-vdd*i(vkit_a25_data)*1e15') from=48n to=208n
-.meas tran kit_a12_cell_fj integ par('-vdd*i(vkit_a12_cell)*1e15') from=48n to=208n
-.meas tran kit_a12_clock_fj integ par('-vdd*i(vkit_a12_clock)*1e15') from=48n to=208n
-.meas tran kit_a12_data_fj integ par('-vdd*i(vkit_a12_data)*1e15') from=48n to=208n
-.meas tran kit_a10_cell_fj integ par('-vdd*i(vkit_a10_cell)*1e15') from=48n to=248n
-.meas tran kit_a10_clock_fj integ par('-vdd*i(vkit_a10_clock)*1e15') from=48n to=248n
-.meas tran kit_a10_data_fj integ par('-vdd*i(vkit_a10_data)*1e15') from=48n to=248n
-.meas tran kit_a0_cell_fj integ par('-vdd*i(vkit_a0_cell)*1e15') from=48n to=208n
-.meas tran kit_a0_clock_fj integ par('-vdd*i(vkit_a0_clock)*1e15') from=48n to=208n
-.meas tran kit_a0_data_fj integ par('-vdd*i(vkit_a0_data)*1e15') from=48n to=208n
-.meas tran bare_clock_fj integ par('-vdd*i(vbare_clock)*1e15') from=48n to=208n
-.meas tran bare_data_fj integ par('-vdd*i(vbare_data)*1e15') from=48n to=208n
+* Read the charge of every supply at both ends of its window
+.meas tran saff_a100_cell_start find v(charge_saff_a100_cell) at=48n
+.meas tran saff_a100_cell_end find v(charge_saff_a100_cell) at=208n
+.meas tran saff_a100_clock_start find v(charge_saff_a100_clock) at=48n
+.meas tran saff_a100_clock_end find v(charge_saff_a100_clock) at=208n
+.meas tran saff_a100_data_start find v(charge_saff_a100_data) at=48n
+.meas tran saff_a100_data_end find v(charge_saff_a100_data) at=208n
+.meas tran saff_a50_cell_start find v(charge_saff_a50_cell) at=48n
+.meas tran saff_a50_cell_end find v(charge_saff_a50_cell) at=208n
+.meas tran saff_a50_clock_start find v(charge_saff_a50_clock) at=48n
+.meas tran saff_a50_clock_end find v(charge_saff_a50_clock) at=208n
+.meas tran saff_a50_data_start find v(charge_saff_a50_data) at=48n
+.meas tran saff_a50_data_end find v(charge_saff_a50_data) at=208n
+.meas tran saff_a25_cell_start find v(charge_saff_a25_cell) at=48n
+.meas tran saff_a25_cell_end find v(charge_saff_a25_cell) at=208n
+.meas tran saff_a25_clock_start find v(charge_saff_a25_clock) at=48n
+.meas tran saff_a25_clock_end find v(charge_saff_a25_clock) at=208n
+.meas tran saff_a25_data_start find v(charge_saff_a25_data) at=48n
+.meas tran saff_a25_data_end find v(charge_saff_a25_data) at=208n
+.meas tran saff_a12_cell_start find v(charge_saff_a12_cell) at=48n
+.meas tran saff_a12_cell_end find v(charge_saff_a12_cell) at=208n
+.meas tran saff_a12_clock_start find v(charge_saff_a12_clock) at=48n
+.meas tran saff_a12_clock_end find v(charge_saff_a12_clock) at=208n
+.meas tran saff_a12_data_start find v(charge_saff_a12_data) at=48n
+.meas tran saff_a12_data_end find v(charge_saff_a12_data) at=208n
+.meas tran saff_a10_cell_start find v(charge_saff_a10_cell) at=48n
+.meas tran saff_a10_cell_end find v(charge_saff_a10_cell) at=248n
+.meas tran saff_a10_clock_start find v(charge_saff_a10_clock) at=48n
+.meas tran saff_a10_clock_end find v(charge_saff_a10_clock) at=248n
+.meas tran saff_a10_data_start find v(charge_saff_a10_data) at=48n
+.meas tran saff_a10_data_end find v(charge_saff_a10_data) at=248n
+.meas tran saff_a0_cell_start find v(charge_saff_a0_cell) at=48n
+.meas tran saff_a0_cell_end find v(charge_saff_a0_cell) at=208n
+.meas tran saff_a0_clock_start find v(charge_saff_a0_clock) at=48n
+.meas tran saff_a0_clock_end find v(charge_saff_a0_clock) at=208n
+.meas tran saff_a0_data_start find v(charge_saff_a0_data) at=48n
+.meas tran saff_a0_data_end find v(charge_saff_a0_data) at=208n
+.meas tran ddsaff_a100_cell_start find v(charge_ddsaff_a100_cell) at=48n
+.meas tran ddsaff_a100_cell_end find v(charge_ddsaff_a100_cell) at=208n
+.meas tran ddsaff_a100_clock_start find v(charge_ddsaff_a100_clock) at=48n
+.meas tran ddsaff_a100_clock_end find v(charge_ddsaff_a100_clock) at=208n
+.meas tran ddsaff_a100_data_start find v(charge_ddsaff_a100_data) at=48n
+.meas tran ddsaff_a100_data_end find v(charge_ddsaff_a100_data) at=208n
+.meas tran ddsaff_a50_cell_start find v(charge_ddsaff_a50_cell) at=48n
+.meas tran ddsaff_a50_cell_end find v(charge_ddsaff_a50_cell) at=208n
+.meas tran ddsaff_a50_clock_start find v(charge_ddsaff_a50_clock) at=48n
+.meas tran ddsaff_a50_clock_end find v(charge_ddsaff_a50_clock) at=208n
+.meas tran ddsaff_a50_data_start find v(charge_ddsaff_a50_data) at=48n
+.meas tran ddsaff_a50_data_end find v(charge_ddsaff_a50_data) at=208n
+.meas tran ddsaff_a25_cell_start find v(charge_ddsaff_a25_cell) at=48n
+.meas tran ddsaff_a25_cell_end find v(charge_ddsaff_a25_cell) at=208n
+.meas tran ddsaff_a25_clock_start find v(charge_ddsaff_a25_clock) at=48n
+.meas tran ddsaff_a25_clock_end find v(charge_ddsaff_a25_clock) at=208n
+.meas tran ddsaff_a25_data_start find v(charge_ddsaff_a25_data) at=48n
+.meas tran ddsaff_a25_data_end find v(charge_ddsaff_a25_data) at=208n
+.meas tran ddsaff_a12_cell_start find v(charge_ddsaff_a12_cell) at=48n
+.meas tran ddsaff_a12_cell_end find v(charge_ddsaff_a12_cell) at=208n
+.meas tran ddsaff_a12_clock_start find v(charge_ddsaff_a12_clock) at=48n
+.meas tran ddsaff_a12_clock_end find v(charge_ddsaff_a12_clock) at=208n
+.meas tran ddsaff_a12_data_start find v(charge_ddsaff_a12_data) at=48n
+.meas tran ddsaff_a12_data_end find v(charge_ddsaff_a12_data) at=208n
+.meas tran ddsaff_a10_cell_start find v(charge_ddsaff_a10_cell) at=48n
+.meas tran ddsaff_a10_cell_end find v(charge_ddsaff_a10_cell) at=248n
+.meas tran ddsaff_a10_clock_start find v(charge_ddsaff_a10_clock) at=48n
+.meas tran ddsaff_a10_clock_end find v(charge_ddsaff_a10_clock) at=248n
+.meas tran ddsaff_a10_data_start find v(charge_ddsaff_a10_data) at=48n
+.meas tran ddsaff_a10_data_end find v(charge_ddsaff_a10_data) at=248n
+.meas tran ddsaff_a0_cell_start find v(charge_ddsaff_a0_cell) at=48n
+.meas tran ddsaff_a0_cell_end find v(charge_ddsaff_a0_cell) at=208n
+.meas tran ddsaff_a0_clock_start find v(charge_ddsaff_a0_clock) at=48n
+.meas tran ddsaff_a0_clock_end find v(charge_ddsaff_a0_clock) at=208n
+.meas tran ddsaff_a0_data_start find v(charge_ddsaff_a0_data) at=48n
+.meas tran ddsaff_a0_data_end find v(charge_ddsaff_a0_data) at=208n
+.meas tran kit_a100_cell_start find v(charge_kit_a100_cell) at=48n
+.meas tran kit_a100_cell_end find v(charge_kit_a100_cell) at=208n
+.meas tran kit_a100_clock_start find v(charge_kit_a100_clock) at=48n
+.meas tran kit_a100_clock_end find v(charge_kit_a100_clock) at=208n
+.meas tran kit_a100_data_start find v(charge_kit_a100_data) at=48n
+.meas tran kit_a100_data_end find v(charge_kit_a100_data) at=208n
+.meas tran kit_a50_cell_start find v(charge_kit_a50_cell) at=48n
+.meas tran kit_a50_cell_end find v(charge_kit_a50_cell) at=208n
+.meas tran kit_a50_clock_start find v(charge_kit_a50_clock) at=48n
+.meas tran kit_a50_clock_end find v(charge_kit_a50_clock) at=208n
+.meas tran kit_a50_data_start find v(charge_kit_a50_data) at=48n
+.meas tran kit_a50_data_end find v(charge_kit_a50_data) at=208n
+.meas tran kit_a25_cell_start find v(charge_kit_a25_cell) at=48n
+.meas tran kit_a25_cell_end find v(charge_kit_a25_cell) at=208n
+.meas tran kit_a25_clock_start find v(charge_kit_a25_clock) at=48n
+.meas tran kit_a25_clock_end find v(charge_kit_a25_clock) at=208n
+.meas tran kit_a25_data_start find v(charge_kit_a25_data) at=48n
+.meas tran kit_a25_data_end find v(charge_kit_a25_data) at=208n
+.meas tran kit_a12_cell_start find v(charge_kit_a12_cell) at=48n
+.meas tran kit_a12_cell_end find v(charge_kit_a12_cell) at=208n
+.meas tran kit_a12_clock_start find v(charge_kit_a12_clock) at=48n
+.meas tran kit_a12_clock_end find v(charge_kit_a12_clock) at=208n
+.meas tran kit_a12_data_start find v(charge_kit_a12_data) at=48n
+.meas tran kit_a12_data_end find v(charge_kit_a12_data) at=208n
+.meas tran kit_a10_cell_start find v(charge_kit_a10_cell) at=48n
+.meas tran kit_a10_cell_end find v(charge_kit_a10_cell) at=248n
+.meas tran kit_a10_clock_start find v(charge_kit_a10_clock) at=48n
+.meas tran kit_a10_clock_end find v(charge_kit_a10_clock) at=248n
+.meas tran kit_a10_data_start find v(charge_kit_a10_data) at=48n
+.meas tran kit_a10_data_end find v(charge_kit_a10_data) at=248n
+.meas tran kit_a0_cell_start find v(charge_kit_a0_cell) at=48n
+.meas tran kit_a0_cell_end find v(charge_kit_a0_cell) at=208n
+.meas tran kit_a0_clock_start find v(charge_kit_a0_clock) at=48n
+.meas tran kit_a0_clock_end find v(charge_kit_a0_clock) at=208n
+.meas tran kit_a0_data_start find v(charge_kit_a0_data) at=48n
+.meas tran kit_a0_data_end find v(charge_kit_a0_data) at=208n
+.meas tran bare_clock_start find v(charge_bare_clock) at=48n
+.meas tran bare_clock_end find v(charge_bare_clock) at=208n
+.meas tran bare_data_start find v(charge_bare_data) at=48n
+.meas tran bare_data_end find v(charge_bare_data) at=208n
+
+* Turn each window's charge into energy, in fJ
+.meas tran saff_a100_cell_fj param='vdd*(saff_a100_cell_end - saff_a100_cell_start)*1e3'
+.meas tran saff_a100_clock_fj param='vdd*(saff_a100_clock_end - saff_a100_clock_start)*1e3'
+.meas tran saff_a100_data_fj param='vdd*(saff_a100_data_end - saff_a100_data_start)*1e3'
+.meas tran saff_a50_cell_fj param='vdd*(saff_a50_cell_end - saff_a50_cell_start)*1e3'
+.meas tran saff_a50_clock_fj param='vdd*(saff_a50_clock_end - saff_a50_clock_start)*1e3'
+.meas tran saff_a50_data_fj param='vdd*(saff_a50_data_end - saff_a50_data_start)*1e3'
+.meas tran saff_a25_cell_fj param='vdd*(saff_a25_cell_end - saff_a25_cell_start)*1e3'
+.meas tran saff_a25_clock_fj param='vdd*(saff_a25_clock_end - saff_a25_clock_start)*1e3'
+.meas tran saff_a25_data_fj param='vdd*(saff_a25_data_end - saff_a25_data_start)*1e3'
+.meas tran saff_a12_cell_fj param='vdd*(saff_a12_cell_end - saff_a12_cell_start)*1e3'
+.meas tran saff_a12_clock_fj param='vdd*(saff_a12_clock_end - saff_a12_clock_start)*1e3'
+.meas tran saff_a12_data_fj param='vdd*(saff_a12_data_end - saff_a12_data_start)*1e3'
+.meas tran saff_a10_cell_fj param='vdd*(saff_a10_cell_end - saff_a10_cell_start)*1e3'
+.meas tran saff_a10_clock_fj param='vdd*(saff_a10_clock_end - saff_a10_clock_start)*1e3'
+.meas tran saff_a10_data_fj param='vdd*(saff_a10_data_end - saff_a10_data_start)*1e3'
+.meas tran saff_a0_cell_fj param='vdd*(saff_a0_cell_end - saff_a0_cell_start)*1e3'
+.meas tran saff_a0_clock_fj param='vdd*(saff_a0_clock_end - saff_a0_clock_start)*1e3'
+.meas tran saff_a0_data_fj param='vdd*(saff_a0_data_end - saff_a0_data_start)*1e3'
+.meas tran ddsaff_a100_cell_fj param='vdd*(ddsaff_a100_cell_end - ddsaff_a100_cell_start)*1e3'
+.meas tran ddsaff_a100_clock_fj param='vdd*(ddsaff_a100_clock_end - ddsaff_a100_clock_start)*1e3'
+.meas tran ddsaff_a100_data_fj param='vdd*(ddsaff_a100_data_end - ddsaff_a100_data_start)*1e3'
+.meas tran ddsaff_a50_cell_fj param='vdd*(ddsaff_a50_cell_end - ddsaff_a50_cell_start)*1e3'
+.meas tran ddsaff_a50_clock_fj param='vdd*(ddsaff_a50_clock_end - ddsaff_a50_clock_start)*1e3'
+.meas tran ddsaff_a50_data_fj param='vdd*(ddsaff_a50_data_end - ddsaff_a50_data_start)*1e3'
+.meas tran ddsaff_a25_cell_fj param='vdd*(ddsaff_a25_cell_end - ddsaff_a25_cell_start)*1e3'
+.meas tran ddsaff_a25_clock_fj param='vdd*(ddsaff_a25_clock_end - ddsaff_a25_clock_start)*1e3'
+.meas tran ddsaff_a25_data_fj param='vdd*(ddsaff_a25_data_end - ddsaff_a25_data_start)*1e3'
+.meas tran ddsaff_a12_cell_fj param='vdd*(ddsaff_a12_cell_end - ddsaff_a12_cell_start)*1e3'
+.meas tran ddsaff_a12_clock_fj param='vdd*(ddsaff_a12_clock_end - ddsaff_a12_clock_start)*1e3'
+.meas tran ddsaff_a12_data_fj param='vdd*(ddsaff_a12_data_end - ddsaff_a12_data_start)*1e3'
+.meas tran ddsaff_a10_cell_fj param='vdd*(ddsaff_a10_cell_end - ddsaff_a10_cell_start)*1e3'
+.meas tran ddsaff_a10_clock_fj param='vdd*(ddsaff_a10_clock_end - ddsaff_a10_clock_start)*1e3'
+.meas tran ddsaff_a10_data_fj param='vdd*(ddsaff_a10_data_end - ddsaff_a10_data_start)*1e3'
+.meas tran ddsaff_a0_cell_fj param='vdd*(ddsaff_a0_cell_end - ddsaff_a0_cell_start)*1e3'
+.meas tran ddsaff_a0_clock_fj param='vdd*(ddsaff_a0_clock_end - ddsaff_a0_clock_start)*1e3'
+.meas tran ddsaff_a0_data_fj param='vdd*(ddsaff_a0_data_end - ddsaff_a0_data_start)*1e3'
+.meas tran kit_a100_cell_fj param='vdd*(kit_a100_cell_end - kit_a100_cell_start)*1e3'
+.meas tran kit_a100_clock_fj param='vdd*(kit_a100_clock_end - kit_a100_clock_start)*1e3'
+.meas tran kit_a100_data_fj param='vdd*(kit_a100_data_end - kit_a100_data_start)*1e3'
+.meas tran kit_a50_cell_fj param='vdd*(kit_a50_cell_end - kit_a50_cell_start)*1e3'
+.meas tran kit_a50_clock_fj param='vdd*(kit_a50_clock_end - kit_a50_clock_start)*1e3'
+.meas tran kit_a50_data_fj param='vdd*(kit_a50_data_end - kit_a50_data_start)*1e3'
+.meas tran kit_a25_cell_fj param='vdd*(kit_a25_cell_end - kit_a25_cell_start)*1e3'
+.meas tran kit_a25_clock_fj param='vdd*(kit_a25_clock_end - kit_a25_clock_start)*1e3'
+.meas tran kit_a25_data_fj param='vdd*(kit_a25_data_end - kit_a25_data_start)*1e3'
+.meas tran kit_a12_cell_fj param='vdd*(kit_a12_cell_end - kit_a12_cell_start)*1e3'
+.meas tran kit_a12_clock_fj param='vdd*(kit_a12_clock_end - kit_a12_clock_start)*1e3'
+.meas tran kit_a12_data_fj param='vdd*(kit_a12_data_end - kit_a12_data_start)*1e3'
+.meas tran kit_a10_cell_fj param='vdd*(kit_a10_cell_end - kit_a10_cell_start)*1e3'
+.meas tran kit_a10_clock_fj param='vdd*(kit_a10_clock_end - kit_a10_clock_start)*1e3'
+.meas tran kit_a10_data_fj param='vdd*(kit_a10_data_end - kit_a10_data_start)*1e3'
+.meas tran kit_a0_cell_fj param='vdd*(kit_a0_cell_end - kit_a0_cell_start)*1e3'
+.meas tran kit_a0_clock_fj param='vdd*(kit_a0_clock_end - kit_a0_clock_start)*1e3'
+.meas tran kit_a0_data_fj param='vdd*(kit_a0_data_end - kit_a0_data_start)*1e3'
+.meas tran bare_clock_fj param='vdd*(bare_clock_end - bare_clock_start)*1e3'
+.meas tran bare_data_fj param='vdd*(bare_data_end - bare_data_start)*1e3'
 
 * Take the bare buffers' share from the buffer supplies
 * Over 16 cycles the bare clock buffer sees 16 cycles and the bare data buffer

@@ -33,6 +33,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
+rusage time
 wrdata proving.dat v(clk) v(d) v(xsaff.s) v(xsaff.r) v(q_saff) v(xdd.s) v(xdd.r) v(q_dd)
 .endc
 

@@ -75,8 +75,8 @@ review gives it.
        charge.
      - ovela_ddsaff_1 has no chain (``cells/ovela_ddsaff_1/ovela_ddsaff_1.tcl``).
        The activity bench (``benches/activity.sp``) measures its saving
-       against ovela_saff_1 at activity 1/10 as 6.3% at tt_1p20V_25C and
-       1.9% at tt_0p80V_25C, below the 25% row. Its sense amplifier is idle
+       against ovela_saff_1 at activity 1/10 as 5.7% at tt_1p20V_25C and
+       1.4% at tt_0p80V_25C, below the 25% row. Its sense amplifier is idle
        while D equals Q, and at activity 0 almost all of its energy is the
        charge of its 10.0 fF clock pin. Open under
        ``ovela:spec:ddsaff_saving_a10*`` until the cell is resized for its

@@ -5,11 +5,12 @@ set corners {
     fs_1p32V_m40C ss_0p80V_125C ss_0p80V_m40C sf_0p80V_m40C
 }
 
-# Read the elapsed line because ngspice-45 writes no CPU time. Both of its
-# lines are wall time (on a core shared with a busy loop, a deck that took
-# 21.7 s of CPU printed 42.5 s of analysis and 43.5 s elapsed), and only the
-# elapsed line also covers loading the models and the deck.
-set figure {Total elapsed time (seconds)}
+# Read the analysis line, which ngspice-45 writes after a plain run and after
+# `rusage time` in a control block; the elapsed line is missing after a
+# control block. Both are wall time, not CPU time: on a core shared with a
+# busy loop, a deck that took 21.7 s of CPU printed 42.5 s of analysis and
+# 43.5 s elapsed. Analysis leaves out loading the models and the deck.
+set figure {Total analysis time (seconds)}
 
 # Report one line and stop
 proc stop {message} {
@@ -30,7 +31,7 @@ proc seconds {folder} {
     set text [read $channel]
     close $channel
 
-    set lines [regexp -all -inline -line {^\s*Total elapsed time \(seconds\).*$} $text]
+    set lines [regexp -all -inline -line {^\s*Total analysis time \(seconds\).*$} $text]
     if {[llength $lines] == 0} {
         stop "$folder: run.log has no \"$figure\" line"
     }

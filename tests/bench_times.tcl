@@ -26,26 +26,26 @@ proc write {file text} {
     close $channel
 }
 
-# Write a stand-in run folder. Value is the elapsed seconds as ngspice would
+# Write a stand-in run folder. Value is the analysis seconds as ngspice would
 # print them, or missing, noline or twice.
 proc run_folder {folder value} {
     file mkdir $folder
     write [file join $folder run.sp] "* stand-in\n.end\n"
-    set analysis "Total analysis time (seconds) = 1.5\n\n"
+    set elapsed "Total elapsed time (seconds) = 1.5 \n\n"
     if {[string is double -strict $value] && ![string match -nocase *n* $value]} {
-        set analysis "Total analysis time (seconds) = [expr {$value * 0.5}]\n\n"
+        set elapsed "Total elapsed time (seconds) = [expr {$value * 2.0}] \n\n"
     }
-    set elapsed "Total elapsed time (seconds) = $value \n\n"
+    set analysis "Total analysis time (seconds) = $value\n\n"
     switch -- $value {
         missing {
             return
         }
         noline {
-            set text $analysis
+            set text $elapsed
         }
         twice {
-            set elapsed "Total elapsed time (seconds) = 5.0 \n\n"
-            set text $analysis$elapsed$elapsed
+            set analysis "Total analysis time (seconds) = 5.0\n\n"
+            set text $analysis$analysis$elapsed
         }
         default {
             set text $analysis$elapsed
@@ -110,7 +110,7 @@ proc table {name out expected} {
         report $name "stderr not empty: [string trim $stderr]"
         return
     }
-    if {[string first {"Total elapsed time (seconds)"} $stdout] < 0} {
+    if {[string first {"Total analysis time (seconds)"} $stdout] < 0} {
         report $name "the table does not name the figure it sums"
         return
     }
@@ -222,8 +222,8 @@ foreach {name first activity retention} {order_retention_first retention 0.5 4.0
 # Refuse a run whose figure cannot be read
 foreach {name value text} {
     missing_log       missing  {no run.log}
-    no_line           noline   {no "Total elapsed time (seconds)" line}
-    repeated_line     twice    {2 "Total elapsed time (seconds)" lines}
+    no_line           noline   {no "Total analysis time (seconds)" line}
+    repeated_line     twice    {2 "Total analysis time (seconds)" lines}
     garbled_nan       nan      {"nan" is not a finite number}
     garbled_inf       inf      {"inf" is not a finite number}
     garbled_text      fast     {"fast" is not a finite number}

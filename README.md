@@ -51,8 +51,8 @@ The cell holds 43 transistors in the schematic and 44 in the layout, where the t
 | sites, area | 22, 39.92 um2 | 34, 61.69 um2 | 29, 52.62 um2 |
 | clock-to-Q at tt_1p20V_25C, rise / fall | 334.6 / 263.4 ps | 333.5 / 242.7 ps | 248.6 / 223.7 ps |
 | clock-to-Q at tt_0p80V_25C, rise / fall | 1120.9 / 901.4 ps | 1089.9 / 811.1 ps | see below |
-| energy per cycle at tt_1p20V_25C, activity 1/10 / 0 | 25.0 / 22.1 fJ | 23.5 / 15.5 fJ | 32.0 / 27.2 fJ |
-| energy per cycle at tt_0p80V_25C, activity 1/10 / 0 | 10.2 / 9.0 fJ | 10.0 / 6.6 fJ | 14.0 / 12.0 fJ |
+| energy per cycle at tt_1p20V_25C, activity 1/10 / 0 | 24.9 / 22.0 fJ | 23.5 / 15.7 fJ | 32.0 / 27.5 fJ |
+| energy per cycle at tt_0p80V_25C, activity 1/10 / 0 | 10.4 / 9.1 fJ | 10.2 / 6.8 fJ | 14.2 / 12.2 fJ |
 
 The energy per cycle is the activity bench's at 100 MHz, with the clock and data pins' charge counted (see Activity bench below). Clock-to-Q is the Liberty's at a CLK slew of 0.0186 ns and a load of 0.0234 pF: for the Ovela cells from `lib/`, written by `char/char.tcl` at the commit that adds ovela_ddsaff_1, and for sg13g2_dfrbp_1 from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit has no 0.8 V Liberty; the reference characterisation at tt_0p80V_25C is part of `make reference` and is not run for this table. The data-dependent cell's rise is 0.3% and its fall 7.9% faster than ovela_saff_1's at 1.2 V, within the 5% penalty of the paper. Its price is setup: at the sharpest slews a rising D must arrive 308 ps before the clock at 1.2 V (0 ps for ovela_saff_1), because the gating NOR's pull-up, three PMOS in series, must raise N1 while the clock is still low.
 
@@ -228,28 +228,28 @@ The activity testbench (`benches/activity.sp`) clocks ovela_saff_1, ovela_ddsaff
 | its data buffer | less an unloaded sg13g2_buf_2, once for each D edge |
 | the five load inverters | not counted, because they have a supply of their own |
 
-The charge of the CLK and D pins is therefore counted, and so is the charge of the load inverters' inputs, which the flip-flop's output buffers draw from its VDD. The supplies are integrated over whole data periods after 4.8 cycles of settling: 16 cycles from 48 ns, or 20 cycles at activity 1/10, so every window holds as many rises of Q as falls. The deck also adds up the time that Q differs from D in the last 3 ns of each cycle and prints it as a count of wrong cycles (`saff_capture_errors` and its two neighbours); each was 0 in the runs below.
+The charge of the CLK and D pins is therefore counted, and so is the charge of the load inverters' inputs, which the flip-flop's output buffers draw from its VDD. The charge of each supply is integrated inside the simulation, by a current source that copies the supply current into a 1 pF capacitor, and read over whole data periods after 4.8 cycles of settling: 16 cycles from 48 ns, or 20 cycles at activity 1/10, so every window holds as many rises of Q as falls. The integrators take part in ngspice's step control. `integ` measures of the supply currents did not: in a copy of the deck with six of its stages (each cell at activity 1 and 0, run outside CI; the decks are not kept) they moved by up to 8% between step limits of 50, 20 and 5 ps at tt_1p20V_25C, while the integrators with the deck's 20 ps limit came within 1.0% of the 5 ps figures at tt_1p20V_25C and within 0.1% at tt_0p80V_25C. The deck also adds up the time that Q differs from D in the last 3 ns of each cycle and prints it as a count of wrong cycles (`saff_capture_errors` and its two neighbours); each was 0 in the runs below.
 
 | Cell | tt_1p20V_25C, activity 1 / 1/10 / 0 | tt_0p80V_25C, activity 1 / 1/10 / 0 |
 |---|---|---|
-| ovela_saff_1 | 54.8 / 25.0 / 22.1 fJ | 22.6 / 10.2 / 9.0 fJ |
-| ovela_ddsaff_1 | 94.1 / 23.5 / 15.5 fJ | 40.1 / 10.0 / 6.6 fJ |
-| sg13g2_dfrbp_1 | 74.8 / 32.0 / 27.2 fJ | 31.5 / 14.0 / 12.0 fJ |
-| saving of ovela_ddsaff_1 against ovela_saff_1 at activity 1/10 | 6.3% | 1.9% |
+| ovela_saff_1 | 53.5 / 24.9 / 22.0 fJ | 22.8 / 10.4 / 9.1 fJ |
+| ovela_ddsaff_1 | 92.4 / 23.5 / 15.7 fJ | 40.4 / 10.2 / 6.8 fJ |
+| sg13g2_dfrbp_1 | 72.3 / 32.0 / 27.5 fJ | 31.7 / 14.2 / 12.2 fJ |
+| saving of ovela_ddsaff_1 against ovela_saff_1 at activity 1/10 | 5.7% | 1.4% |
 
-These come from `signoff sim signoff/ovela.toml activity`, run once at each corner on the working tree of the commit that adds the bench. `doc/activity.md` gives every activity and the plot of energy against activity, written from the same runs by `benches/activity_report.tcl` (`make activity-report RUN="..."` after a sign-off run).
+These come from `signoff sim signoff/ovela.toml activity`, run once at each corner on the working tree of the commit that makes the bench integrate its supplies. `doc/activity.md` gives every activity and the plot of energy against activity, written from the same runs by `benches/activity_report.tcl` (`make activity-report RUN="..."` after a sign-off run).
 
-The specification requires a saving of at least 25% at activity 1/10, and ovela_ddsaff_1 as drawn does not meet it. Its sense amplifier is idle while D equals Q: at activity 0 and 1.2 V its own supply draws 0.08 fJ a cycle, and almost all of its 15.5 fJ is the charge of its 10.0 fF clock pin (15.4 fJ more than the unloaded buffer), against 16.0 fJ in the supply and 6.1 fJ on the clock pin of ovela_saff_1. A cycle at activity 1 costs 1.7 times the SAFF's, so at 0.8 V the saving is gone by activity 1/8. The row stays in `signoff/pending` until the cell is resized for its clock load.
+The specification requires a saving of at least 25% at activity 1/10, and ovela_ddsaff_1 as drawn does not meet it. Its sense amplifier is idle while D equals Q: at activity 0 and 1.2 V its own supply draws 0.01 fJ a cycle, and almost all of its 15.7 fJ is the charge of its 10.0 fF clock pin (15.7 fJ more than the unloaded buffer), against 15.8 fJ in the supply and 6.2 fJ on the clock pin of ovela_saff_1. A cycle at activity 1 costs 1.7 times the SAFF's, so at 0.8 V the saving is gone by activity 1/8. The row stays in `signoff/pending` until the cell is resized for its clock load.
 
 #### Check against the Liberty
 
 The activity 1 and activity 0 figures of ovela_saff_1 at tt_1p20V_25C were added up from `lib/ovela_tt_1p20V_25C.lib`, with the energy tables read at the sharpest CLK and D slew (0.0186 ns) and the loads of the bench (11.5 fF on Q, 2.9 fF on Q_N, from the kit's 2.87 fF input capacitance of sg13g2_inv_1). At activity 0 a cycle holds one clock rise and one clock fall that capture nothing, and the charge of the CLK pin:
 
-7.03 fJ (CLK rise, when !D&!Q) + 8.20 fJ (CLK fall) + 3.89 fF x (1.2 V)^2 = 20.8 fJ, against 22.1 fJ from the bench (6% more).
+7.03 fJ (CLK rise, when !D&!Q) + 8.20 fJ (CLK fall) + 3.89 fF x (1.2 V)^2 = 20.8 fJ, against 22.0 fJ from the bench (6% more).
 
 At activity 1 every cycle captures, with Q rising in one cycle and falling in the next. A cycle holds half of the two captures' energy on Q and Q_N, a clock fall after a capture (stated on CLK, because D then equals Q), the CLK pin, half of the load's charge, one D edge with the clock low and half of the D pin's charge:
 
-(22.25 + 23.18) / 2 fJ + 8.12 fJ + 5.60 fJ + 14.3 fF x 1.44 V^2 / 2 + (0.24 + 4.08) / 2 fJ + 3.11 fF x 1.44 V^2 / 2 = 22.72 + 8.12 + 5.60 + 10.32 + 2.16 + 2.24 = 51.2 fJ, against 54.8 fJ from the bench (7% more).
+(22.25 + 23.18) / 2 fJ + 8.12 fJ + 5.60 fJ + 14.3 fF x 1.44 V^2 / 2 + (0.24 + 4.08) / 2 fJ + 3.11 fF x 1.44 V^2 / 2 = 22.72 + 8.12 + 5.60 + 10.32 + 2.16 + 2.24 = 51.2 fJ, against 53.5 fJ from the bench (5% more).
 
 Both lie within the 15% that two different simulations were expected to meet. The bench reads higher in both, and the difference was not traced. The slew of the buffers' edges was not measured, so the 0.0186 ns column is an assumption of this sum, and the D energy with the clock low depends on the time since the last event (the listed miss tests:d_energy_clock_low).
 
@@ -285,7 +285,7 @@ Two more instances of ovela_ddsaff_1 measure the keeper race. In the first, volt
 | ss_0p80V_m40C | 2 (edges 2 and 4) | 0 | 14.5 mV | 264.7 mV | 250.2 mV |
 | sf_0p80V_m40C | 2 (edges 2 and 4) | 0 | 23.5 mV | 371.4 mV | 347.9 mV |
 
-These are the nominal runs of one `signoff sim signoff/ovela.toml capture` on the working tree of the commit that adds the bench. The specification judges `ddsaff_errors` and the keeper margin over 30 mismatch samples at tt_1p20V_25C, the typical corner that sign-off samples. In that run all 30 samples captured every edge, and the keeper margin had a mean of 573.7 mV and a standard deviation of 8.0 mV, so its three-sigma low end of 549.5 mV is far above zero. The settled level of S stays below 30 mV at every corner, sf_0p80V_m40C included, so the keeper never holds S near the latch's threshold.
+These are the nominal runs of one `signoff sim signoff/ovela.toml capture` on the working tree of the commit that adds the bench. The specification judges `ddsaff_errors` and the keeper margin over 30 mismatch samples at tt_1p20V_25C, the typical corner that sign-off samples. In that run all 30 samples captured every edge, and the keeper margin had a mean of 573.7 mV and a standard deviation of 8.0 mV, so its three-sigma low end of 549.5 mV is far above zero. Sign-off samples only tt_1p20V_25C. The same 30 samples at tt_0p80V_25C, from `signoff sim signoff/ovela.toml capture --corner tt_0p80V_25C` on the same working tree (a run outside CI), also captured every edge, with a three-sigma low end of 337.1 mV. The settled level of S stays below 30 mV at every corner, sf_0p80V_m40C included, so the keeper never holds S near the latch's threshold.
 
 Sign-off does not simulate the keeper margin again, so `tests/capture.tcl` checks it at tt_1p20V_25C with a second simulation by DC analysis on the extracted cell. An operating point with CLK and D at VDD, the latch nodes held as in the bench and N1 held at VDD gives the level of S against the keeper. N1 must be held because it is a dynamic node while CLK is high and leaks to 0 V in DC, which turns the stack off. A DC sweep of S from VDD to 0 in 1 mV steps, with CLK and D low and the latch free, gives the threshold where QI and QBI cross. The two methods gave 21.2 mV against the bench's 20.2 mV for the level (in the bench the clock edge lifts N1 to 1.31 V), 605.7 mV against 594.3 mV for the threshold (the bench reads it on a ramp of 5 mV/ns, the sweep in steps at rest) and 584.4 mV against 574.0 mV for the margin. The test requires them to agree within 3 mV, 20 mV and 20 mV.
 

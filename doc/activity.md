@@ -8,25 +8,25 @@ The saving of ovela_ddsaff_1 against another cell is 100 (1 - E(ovela_ddsaff_1) 
 
 | Activity | ovela_saff_1 (fJ) | ovela_ddsaff_1 (fJ) | sg13g2_dfrbp_1 (fJ) | Saving against ovela_saff_1 (%) | Saving against sg13g2_dfrbp_1 (%) |
 |---|--:|--:|--:|--:|--:|
-| 1 | 54.8 | 94.1 | 74.8 | -71.9 | -25.8 |
-| 1/2 | 38.3 | 55.0 | 51.2 | -43.6 | -7.5 |
-| 1/4 | 30.0 | 35.3 | 39.2 | -17.6 | 10.0 |
-| 1/8 | 25.9 | 25.4 | 33.2 | 1.7 | 23.4 |
-| 1/10 | 25.0 | 23.5 | 32.0 | 6.3 | 26.8 |
-| 0 | 22.1 | 15.5 | 27.2 | 29.8 | 43.1 |
+| 1 | 53.5 | 92.4 | 72.3 | -72.8 | -27.9 |
+| 1/2 | 37.6 | 54.2 | 49.9 | -44.1 | -8.7 |
+| 1/4 | 29.7 | 35.0 | 38.7 | -18.0 | 9.5 |
+| 1/8 | 25.7 | 25.4 | 33.1 | 1.1 | 23.3 |
+| 1/10 | 24.9 | 23.5 | 32.0 | 5.7 | 26.6 |
+| 0 | 22.0 | 15.7 | 27.5 | 28.5 | 42.7 |
 
 ## 0.8 V (tt_0p80V_25C)
 
 | Activity | ovela_saff_1 (fJ) | ovela_ddsaff_1 (fJ) | sg13g2_dfrbp_1 (fJ) | Saving against ovela_saff_1 (%) | Saving against sg13g2_dfrbp_1 (%) |
 |---|--:|--:|--:|--:|--:|
-| 1 | 22.6 | 40.1 | 31.5 | -77.8 | -27.3 |
-| 1/2 | 15.7 | 23.5 | 21.8 | -49.3 | -7.7 |
-| 1/4 | 12.3 | 15.1 | 16.9 | -22.8 | 11.0 |
-| 1/8 | 10.6 | 10.9 | 14.5 | -2.9 | 25.0 |
-| 1/10 | 10.2 | 10.0 | 14.0 | 1.9 | 28.4 |
-| 0 | 9.0 | 6.6 | 12.0 | 26.0 | 44.9 |
+| 1 | 22.8 | 40.4 | 31.7 | -76.9 | -27.4 |
+| 1/2 | 15.9 | 23.7 | 22.0 | -48.8 | -7.9 |
+| 1/4 | 12.5 | 15.3 | 17.1 | -22.7 | 10.4 |
+| 1/8 | 10.7 | 11.1 | 14.6 | -3.3 | 24.3 |
+| 1/10 | 10.4 | 10.2 | 14.2 | 1.4 | 27.6 |
+| 0 | 9.1 | 6.8 | 12.2 | 25.0 | 43.8 |
 
-The figures are from runs of signoff sim signoff/ovela.toml activity, one at each corner, on the working tree of the commit that adds the bench. This page and its plot were written from the ngspice logs by `benches/activity_report.tcl`.
+The figures are from runs of signoff sim signoff/ovela.toml activity, one at each corner, on the working tree of the commit that makes the bench integrate its supplies. This page and its plot were written from the ngspice logs by `benches/activity_report.tcl`.
 
 ## Plot
 
