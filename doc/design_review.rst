@@ -222,7 +222,11 @@ review gives it.
        684.6 s. Two later runs of the same decks printed 458.7 s and
        417.8 s for ovela_saff_1; the machine's speed moved that much. Four cells and the reference at the current cost per cell
        would still exceed 30 CPU-minutes of characterisation; the README
-       gives the figures of both runs.
+       gives the figures of both runs. The CI run of commit 7e0480a, with
+       eight workers and the counter flows beside the characterisation,
+       took 1823 s of CPU time to characterise both cells at four corners
+       and the reference, 2798 s of ngspice time in the four benches, and
+       1582 s of wall time in all.
    * - R11
      - A pulse long enough for 0.8 V outlasts the counter's carry path at
        1.2 V

@@ -186,7 +186,7 @@ These come from `signoff sim signoff/ovela.toml proving` on the working tree of 
 
 The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs the proving bench on it (the `[[fault]]` entry in `signoff/ovela.toml`). In `signoff sim` runs of the proving bench on a patched copy of the working tree of the commit that adds the bench, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
 
-One run of the proving deck takes 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). CI prints only the CPU time of the whole sign-off stage.
+One run of the proving deck takes 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). The time of each bench in CI is under Bench cost in CI below.
 
 ### Retention bench
 
@@ -237,7 +237,7 @@ The charge of the CLK and D pins is therefore counted, and so is the charge of t
 | sg13g2_dfrbp_1 | 72.3 / 32.0 / 27.5 fJ | 31.7 / 14.2 / 12.2 fJ |
 | saving of ovela_ddsaff_1 against ovela_saff_1 at activity 1/10 | 5.7% | 1.4% |
 
-These come from `signoff sim signoff/ovela.toml activity`, run once at each corner on the working tree of the commit that makes the bench integrate its supplies. `doc/activity.md` gives every activity and the plot of energy against activity, written from the same runs by `benches/activity_report.tcl` (`make activity-report RUN="..."` after a sign-off run).
+These come from `signoff sim signoff/ovela.toml activity`, run once at each corner on the working tree of commit 7e0480a, and the CI run of a clean clone of that commit printed the same figures. `doc/activity.md` gives every activity and the plot of energy against activity, written from the CI run by `benches/activity_report.tcl` (`make activity-report RUN="..."` after a sign-off run).
 
 The specification requires a saving of at least 25% at activity 1/10, and ovela_ddsaff_1 as drawn does not meet it. Its sense amplifier is idle while D equals Q: at activity 0 and 1.2 V its own supply draws 0.01 fJ a cycle, and almost all of its 15.7 fJ is the charge of its 10.0 fF clock pin (15.7 fJ more than the unloaded buffer), against 15.8 fJ in the supply and 6.2 fJ on the clock pin of ovela_saff_1. A cycle at activity 1 costs 1.7 times the SAFF's, so at 0.8 V the saving is gone by activity 1/8. The row stays in `signoff/pending` until the cell is resized for its clock load.
 
@@ -285,11 +285,24 @@ Two more instances of ovela_ddsaff_1 measure the keeper race. In the first, volt
 | ss_0p80V_m40C | 2 (edges 2 and 4) | 0 | 14.5 mV | 264.7 mV | 250.2 mV |
 | sf_0p80V_m40C | 2 (edges 2 and 4) | 0 | 23.5 mV | 371.4 mV | 347.9 mV |
 
-These are the nominal runs of one `signoff sim signoff/ovela.toml capture` on the working tree of the commit that adds the bench. The specification judges `ddsaff_errors` and the keeper margin over 30 mismatch samples at tt_1p20V_25C, the typical corner that sign-off samples. In that run all 30 samples captured every edge, and the keeper margin had a mean of 573.7 mV and a standard deviation of 8.0 mV, so its three-sigma low end of 549.5 mV is far above zero. Sign-off samples only tt_1p20V_25C. The same 30 samples at tt_0p80V_25C, from `signoff sim signoff/ovela.toml capture --corner tt_0p80V_25C` on the same working tree (a run outside CI), also captured every edge, with a three-sigma low end of 337.1 mV. The settled level of S stays below 30 mV at every corner, sf_0p80V_m40C included, so the keeper never holds S near the latch's threshold.
+These are the nominal runs of the CI run of a clean clone of commit 7e0480a. The specification judges `ddsaff_errors` and the keeper margin over 30 mismatch samples at tt_1p20V_25C, the typical corner that sign-off samples. In that run all 30 samples captured every edge, and the keeper margin had a mean of 573.7 mV and a standard deviation of 8.0 mV, so its three-sigma low end of 549.5 mV is far above zero. Sign-off samples only tt_1p20V_25C. The same 30 samples at tt_0p80V_25C, from `signoff sim signoff/ovela.toml capture --corner tt_0p80V_25C` on the working tree of commit 3d8a68c, whose capture deck is the same (a run outside CI), also captured every edge, with a three-sigma low end of 337.1 mV. The settled level of S stays below 30 mV at every corner, sf_0p80V_m40C included, so the keeper never holds S near the latch's threshold.
 
 Sign-off does not simulate the keeper margin again, so `tests/capture.tcl` checks it at tt_1p20V_25C with a second simulation by DC analysis on the extracted cell. An operating point with CLK and D at VDD, the latch nodes held as in the bench and N1 held at VDD gives the level of S against the keeper. N1 must be held because it is a dynamic node while CLK is high and leaks to 0 V in DC, which turns the stack off. A DC sweep of S from VDD to 0 in 1 mV steps, with CLK and D low and the latch free, gives the threshold where QI and QBI cross. The two methods gave 21.2 mV against the bench's 20.2 mV for the level (in the bench the clock edge lifts N1 to 1.31 V), 605.7 mV against 594.3 mV for the threshold (the bench reads it on a ramp of 5 mV/ns, the sweep in steps at rest) and 584.4 mV against 574.0 mV for the margin. The test requires them to agree within 3 mV, 20 mV and 20 mV.
 
 At four corners without Liberty, ovela_ddsaff_1 misses captures at the setup and hold of the Liberty at its supply: the hold of a falling D at sf_1p08V_125C, the setup of a falling D at fs_1p32V_m40C, and the setup of a rising D and the hold of a falling D at ss_0p80V_m40C and sf_0p80V_m40C. ovela_saff_1 captures every edge at every corner with the same choice of values. Why the DD-SAFF's constraints move further than the SAFF's at these corners was not studied. Its Liberty therefore does not cover the DD-SAFF at those corners. `tests/capture.tcl` holds this case (`capture_ddsaff_every_corner`), and it stands as the listed miss `tests:capture_ddsaff_every_corner` in `signoff/pending`.
+
+### Bench cost in CI
+
+After sign-off, `make signoff` prints the time of each bench at each corner with `scripts/bench_times.tcl`, which adds up ngspice's "Total analysis time" of every run. ngspice prints wall time there, not CPU time, so the figures equal CPU time only where each run had a core of its own, and every run is one ngspice thread. In the CI run of a clean clone of commit 7e0480a:
+
+| Bench | Runs | Seconds at each corner | Total |
+|---|---|---|---|
+| proving | 9 | 80.9 (ss_0p80V_125C) to 98.7 (ff_1p32V_m40C) | 797.1 s |
+| retention | 4 | 6.9 to 7.7 | 28.7 s |
+| activity | 2 | 450.1 (tt_1p20V_25C), 494.1 (tt_0p80V_25C) | 944.3 s |
+| capture | 9 nominal, 30 samples at tt_1p20V_25C | 26.0 to 30.8 nominal, 779.2 for the samples | 1028.4 s |
+
+The four benches took 2798.5 s. The whole sign-off stage, with the planted fault's proving runs and the other checks, took 828 s of wall time and 4147 s of CPU time, and the activity bench at tt_0p80V_25C is the longest bench run in it. The same CI run took 1582 s in all: the characterisation (633 s) and the counter flows (641 s) side by side, the project's tests 107 s and sign-off 828 s.
 
 ## Sign-off
 

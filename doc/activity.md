@@ -26,7 +26,7 @@ The saving of ovela_ddsaff_1 against another cell is 100 (1 - E(ovela_ddsaff_1) 
 | 1/10 | 10.4 | 10.2 | 14.2 | 1.4 | 27.6 |
 | 0 | 9.1 | 6.8 | 12.2 | 25.0 | 43.8 |
 
-The figures are from runs of signoff sim signoff/ovela.toml activity, one at each corner, on the working tree of the commit that makes the bench integrate its supplies. This page and its plot were written from the ngspice logs by `benches/activity_report.tcl`.
+The figures are from the CI run of a clean clone of commit 7e0480a. This page and its plot were written from the ngspice logs by `benches/activity_report.tcl`.
 
 ## Plot
 
