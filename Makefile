@@ -31,7 +31,7 @@ CHAR := char/char.tcl char/pool.tcl char/decks.tcl char/cells.tcl char/liberty.t
 STAGE := scripts/stage
 CAPTURE_LIMITS := benches/capture_limits.tcl char/liberty_read.tcl
 
-.PHONY: all views layouts lef liberty lib verilog benches characterisation reference constraint-report activity-report flows counter-report test tests signoff clean
+.PHONY: all views layouts lef liberty lib verilog characterisation reference constraint-report activity-report flows counter-report test tests signoff clean
 .DELETE_ON_ERROR:
 
 all: views flows
@@ -77,9 +77,6 @@ lib: $(LIBERTY)
 # Capture bench with the committed Liberty's setup and hold, for sign-off to compare
 $(BUILD)/benches/capture.sp: benches/capture.sp $(CORNERS:%=lib/ovela_%.lib) $(CAPTURE_LIMITS)
 	tclsh benches/capture_limits.tcl benches/capture.sp $@ $(CORNERS:%=lib/ovela_%.lib)
-
-benches: $(BUILD)/benches/capture.sp
-	cp $(BUILD)/benches/capture.sp benches/capture.sp
 
 # Specify blocks from the typical Liberty, into the committed models
 $(BUILD)/verilog/%.v: verilog/%.v $(BUILD)/lib/ovela_tt_1p20V_25C.lib char/specify.tcl char/liberty_read.tcl

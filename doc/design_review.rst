@@ -74,8 +74,9 @@ review gives it.
      - Activity bench and the saving rows, which count the clock driver's
        charge.
      - ovela_ddsaff_1 has no chain (``cells/ovela_ddsaff_1/ovela_ddsaff_1.tcl``).
-       The activity bench (``benches/activity.sp``) measures its saving
-       against ovela_saff_1 at activity 1/10 as 5.7% at tt_1p20V_25C and
+       In the CI run of a clean clone of commit 7e0480a the activity bench
+       (``benches/activity.sp``) measured its saving against ovela_saff_1 at
+       activity 1/10 as 5.7% at tt_1p20V_25C and
        1.4% at tt_0p80V_25C, below the 25% row. Its sense amplifier is idle
        while D equals Q, and at activity 0 almost all of its energy is the
        charge of its 10.0 fF clock pin. Open under
@@ -95,7 +96,8 @@ review gives it.
        on CLK (2.5074 ns) in their Liberty, which signoff's liberty check
        reads. The capture bench (``benches/capture.sp``) runs both cells with
        D and CLK slews of 2.5074 ns at the Liberty's setup and hold at every
-       corner. Every capture of ovela_saff_1 succeeds, and so does every
+       corner. In the CI run of a clean clone of commit 7e0480a every
+       capture of ovela_saff_1 succeeded, and so did every
        capture of ovela_ddsaff_1 at the four Liberty corners and
        ss_0p80V_125C, and in all 30 mismatch samples at tt_1p20V_25C. At
        sf_1p08V_125C, fs_1p32V_m40C, ss_0p80V_m40C and sf_0p80V_m40C, which
@@ -186,11 +188,13 @@ review gives it.
        the flip of the NAND latch.
      - Keeper and pulse margin rows of the capture bench.
      - The capture bench measures the DD-SAFF's margin and sign-off bounds
-       it over 30 mismatch samples at tt_1p20V_25C: mean 573.7 mV, standard
+       it over 30 mismatch samples at tt_1p20V_25C. In the CI run of a clean
+       clone of commit 7e0480a: mean 573.7 mV, standard
        deviation 8.0 mV, three-sigma low end 549.5 mV. The nominal margin is
        250.2 mV at ss_0p80V_m40C and 347.9 mV at sf_0p80V_m40C, the keeper's
        worst race. A DC analysis in ``tests/capture.tcl`` gives 584.4 mV
-       against the bench's 574.0 mV at tt_1p20V_25C. The PGDD-FF's margin is
+       against the bench's 574.0 mV at tt_1p20V_25C in the CI run of commit
+       0f17cb2. The PGDD-FF's margin is
        open under ``ovela:spec:pgddff_pulse_margin*``.
    * - R9
      - Splits below bit 8 overload one pulse generator
@@ -326,8 +330,9 @@ that are not built yet.
        capturing hold was the larger at all nine points of both hold tables
        at all four corners, so the stated holds are the capturing ones. The
        capture bench runs both cases at the largest slew (its edges 6 and 8
-       leave D equal to Q and move it at the stated hold). Q stayed put in
-       both at every corner and in every sample at tt_1p20V_25C.
+       leave D equal to Q and move it at the stated hold). In the CI run of
+       a clean clone of commit 7e0480a, Q stayed put in both at every corner
+       and in every sample at tt_1p20V_25C.
    * - Case 2. The counter's 0.8 V check never carries into the upper high bits
      - Counter, pgdd build, and its count check at 0.8 V
      - With the split at bit 8, hold is repaired only at the 1.08 V and

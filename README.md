@@ -54,7 +54,7 @@ The cell holds 43 transistors in the schematic and 44 in the layout, where the t
 | energy per cycle at tt_1p20V_25C, activity 1/10 / 0 | 24.9 / 22.0 fJ | 23.5 / 15.7 fJ | 32.0 / 27.5 fJ |
 | energy per cycle at tt_0p80V_25C, activity 1/10 / 0 | 10.4 / 9.1 fJ | 10.2 / 6.8 fJ | 14.2 / 12.2 fJ |
 
-The energy per cycle is the activity bench's at 100 MHz, with the clock and data pins' charge counted (see Activity bench below). Clock-to-Q is the Liberty's at a CLK slew of 0.0186 ns and a load of 0.0234 pF: for the Ovela cells from `lib/`, written by `char/char.tcl` at the commit that adds ovela_ddsaff_1, and for sg13g2_dfrbp_1 from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit has no 0.8 V Liberty; the reference characterisation at tt_0p80V_25C is part of `make reference` and is not run for this table. The data-dependent cell's rise is 0.3% and its fall 7.9% faster than ovela_saff_1's at 1.2 V, within the 5% penalty of the paper. Its price is setup: at the sharpest slews a rising D must arrive 308 ps before the clock at 1.2 V (0 ps for ovela_saff_1), because the gating NOR's pull-up, three PMOS in series, must raise N1 while the clock is still low.
+The energy per cycle is the activity bench's at 100 MHz, with the clock and data pins' charge counted, from the CI run of a clean clone of commit 7e0480a (see Activity bench below). Clock-to-Q is the Liberty's at a CLK slew of 0.0186 ns and a load of 0.0234 pF: for the Ovela cells from `lib/`, written by `char/char.tcl` at the commit that adds ovela_ddsaff_1, and for sg13g2_dfrbp_1 from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit has no 0.8 V Liberty; the reference characterisation at tt_0p80V_25C is part of `make reference` and is not run for this table. The data-dependent cell's rise is 0.3% and its fall 7.9% faster than ovela_saff_1's at 1.2 V, within the 5% penalty of the paper. Its price is setup: at the sharpest slews a rising D must arrive 308 ps before the clock at 1.2 V (0 ps for ovela_saff_1), because the gating NOR's pull-up, three PMOS in series, must raise N1 while the clock is still low.
 
 Hold is characterised twice at every slew pair: for a capturing edge, and for an edge where D equals Q and moves just after it, which must leave Q and Q_N within 10% of their rails through the whole high phase. The stated hold is the larger. In the characterisation that wrote `lib/`, the capturing case set all nine points of both hold tables at all four corners (the characteriser prints the count for each corner). Setup is characterised for capturing edges only. The other case, D moving to equal Q just before the edge, needs far less: in ngspice sweeps of the extracted cell at tt_1p20V_25C with the sharpest clock (run while drawing the cell; the sweep is not kept), a rising D could arrive up to 0.07 ns after the clock edge and a falling one 0.03 ns before it, and with a D slew of 2.5074 ns 0.15 ns and 0.25 ns before it, against capturing setups of 0.30 ns to 1.13 ns in the same table.
 
@@ -287,7 +287,7 @@ Two more instances of ovela_ddsaff_1 measure the keeper race. In the first, volt
 
 These are the nominal runs of the CI run of a clean clone of commit 7e0480a. The specification judges `ddsaff_errors` and the keeper margin over 30 mismatch samples at tt_1p20V_25C, the typical corner that sign-off samples. In that run all 30 samples captured every edge, and the keeper margin had a mean of 573.7 mV and a standard deviation of 8.0 mV, so its three-sigma low end of 549.5 mV is far above zero. Sign-off samples only tt_1p20V_25C. The same 30 samples at tt_0p80V_25C, from `signoff sim signoff/ovela.toml capture --corner tt_0p80V_25C` on the working tree of commit 3d8a68c, whose capture deck is the same (a run outside CI), also captured every edge, with a three-sigma low end of 337.1 mV. The settled level of S stays below 30 mV at every corner, sf_0p80V_m40C included, so the keeper never holds S near the latch's threshold.
 
-Sign-off does not simulate the keeper margin again, so `tests/capture.tcl` checks it at tt_1p20V_25C with a second simulation by DC analysis on the extracted cell. An operating point with CLK and D at VDD, the latch nodes held as in the bench and N1 held at VDD gives the level of S against the keeper. N1 must be held because it is a dynamic node while CLK is high and leaks to 0 V in DC, which turns the stack off. A DC sweep of S from VDD to 0 in 1 mV steps, with CLK and D low and the latch free, gives the threshold where QI and QBI cross. The two methods gave 21.2 mV against the bench's 20.2 mV for the level (in the bench the clock edge lifts N1 to 1.31 V), 605.7 mV against 594.3 mV for the threshold (the bench reads it on a ramp of 5 mV/ns, the sweep in steps at rest) and 584.4 mV against 574.0 mV for the margin. The test requires them to agree within 3 mV, 20 mV and 20 mV.
+Sign-off does not simulate the keeper margin again, so `tests/capture.tcl` checks it at tt_1p20V_25C with a second simulation by DC analysis on the extracted cell. An operating point with CLK and D at VDD, the latch nodes held as in the bench and N1 held at VDD gives the level of S against the keeper. N1 must be held because it is a dynamic node while CLK is high and leaks to 0 V in DC, which turns the stack off. A DC sweep of S from VDD to 0 in 1 mV steps, with CLK and D low and the latch free, gives the threshold where QI and QBI cross. In the CI run of a clean clone of commit 0f17cb2 the two methods gave 21.2 mV against the bench's 20.2 mV for the level (in the bench the clock edge lifts N1 to 1.31 V), 605.7 mV against 594.3 mV for the threshold (the bench reads it on a ramp of 5 mV/ns, the sweep in steps at rest) and 584.4 mV against 574.0 mV for the margin. The test requires them to agree within 3 mV, 20 mV and 20 mV.
 
 At four corners without Liberty, ovela_ddsaff_1 misses captures at the setup and hold of the Liberty at its supply: the hold of a falling D at sf_1p08V_125C, the setup of a falling D at fs_1p32V_m40C, and the setup of a rising D and the hold of a falling D at ss_0p80V_m40C and sf_0p80V_m40C. ovela_saff_1 captures every edge at every corner with the same choice of values. Why the DD-SAFF's constraints move further than the SAFF's at these corners was not studied. Its Liberty therefore does not cover the DD-SAFF at those corners. `tests/capture.tcl` holds this case (`capture_ddsaff_every_corner`), and it stands as the listed miss `tests:capture_ddsaff_every_corner` in `signoff/pending`.
 
