@@ -167,6 +167,7 @@ tests:
 	tclsh tests/proving.tcl
 	tclsh tests/capture.tcl
 	tclsh tests/activity.tcl
+	tclsh tests/sizing.tcl
 	tclsh tests/bench_times.tcl
 
 signoff:

@@ -7,13 +7,15 @@
 MN7 DB D VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP7 DB D VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
 * gating NORs N1 = NOR(DB, QI) and N2 = NOR(D, QBI); the CLK-gated PMOS sits at the
-* output end of each pull-up, so N1 and N2 can only fall while CLK is high
-MP15 KA DB VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MP16 KB QI KA VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP14 N1 CLK KB VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MP17 KC D VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MP18 KD QBI KC VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP21 N2 CLK KD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+* output end of each pull-up, so N1 and N2 can only fall while CLK is high. The
+* clocked PMOS is 0.30 um because the clock toggles in every cycle; the DB, D, QI
+* and QBI devices of the pull-ups are wider instead, to keep the setup time
+MP15 KA DB VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MP16 KB QI KA VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MP14 N1 CLK KB VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP17 KC D VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MP18 KD QBI KC VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MP21 N2 CLK KD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN14 N1 DB VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN15 N1 QI VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN16 N2 D VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
@@ -28,13 +30,17 @@ MN20 H2 N2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP20 H2 N2 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN21 N2 H2 J2 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN23 J2 CLK VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-* sense amplifier: precharge, cross-coupled pair, gated input pair, tail
-MP1 S CLK VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MP2 R CLK VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MP3 S R VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MP4 R S VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MN3 S R X VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
-MN4 R S Y VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+* sense amplifier: precharge, cross-coupled pair, gated input pair, tail. The tail
+* stays at 1.6 um for the cold 0.8 V corners; the precharge devices are 0.30 um,
+* because the clock drives them in every cycle and S or R needs recharging only
+* after a capture. The cross-coupled pair is narrower than in ovela_saff_1, which
+* lightens S and R and speeds a capture at ss 0.8 V -40 C
+MP1 S CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP2 R CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP3 S R VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP4 R S VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN3 S R X VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MN4 R S Y VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MN1 X N1 Z VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 MN2 Y N2 Z VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 MN5 Z CLK VSS VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1

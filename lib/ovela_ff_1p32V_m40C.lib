@@ -374,38 +374,38 @@ library (ovela_ff_1p32V_m40C) {
     }
   }
   cell (ovela_ddsaff_1) {
-    area : 61.6896;
-    cell_leakage_power : 866.93;
+    area : 58.0608;
+    cell_leakage_power : 862.226;
     leakage_power () {
-      value : 836.222;
+      value : 848.457;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 819.988;
+      value : 841.474;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 902.218;
+      value : 872.453;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 909.695;
+      value : 887.069;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 795.555;
+      value : 807.68;
       when : "CLK&D&Q";
     }
     leakage_power () {
-      value : 860.59;
+      value : 882.08;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 942.829;
+      value : 913.073;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 868.343;
+      value : 845.523;
       when : "!CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -424,44 +424,44 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.173993, 0.2233, 0.29702, 0.4988, 0.7086", \
-            "0.202543, 0.25189, 0.32582, 0.528, 0.7381", \
-            "0.227023, 0.27526, 0.34872, 0.5503, 0.7604", \
-            "0.237633, 0.28526, 0.35852, 0.5598, 0.7695", \
-            "0.229033, 0.27616, 0.34932, 0.5508, 0.7604" \
+            "0.191197, 0.24136, 0.31558, 0.5177, 0.728", \
+            "0.215247, 0.26491, 0.33904, 0.5412, 0.7517", \
+            "0.223007, 0.27167, 0.34544, 0.5473, 0.7577", \
+            "0.211417, 0.25937, 0.33274, 0.5343, 0.744", \
+            "0.158717, 0.20597, 0.27924, 0.4807, 0.6902" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01745, 0.07027, 0.17352, 0.4681, 0.7756", \
-            "0.01747, 0.0703, 0.1735, 0.4682, 0.7758", \
-            "0.01753, 0.0703, 0.1736, 0.4682, 0.7756", \
-            "0.0176, 0.0704, 0.1736, 0.4683, 0.7757", \
-            "0.0177, 0.0704, 0.1737, 0.4684, 0.7755" \
+            "0.01779, 0.07038, 0.17362, 0.4681, 0.7757", \
+            "0.01779, 0.07038, 0.1736, 0.4681, 0.7757", \
+            "0.0178, 0.0704, 0.1736, 0.4682, 0.7757", \
+            "0.0178, 0.0704, 0.1736, 0.4681, 0.7758", \
+            "0.0179, 0.0704, 0.1738, 0.4681, 0.7755" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.11719, 0.162928, 0.226316, 0.3956, 0.5716", \
-            "0.1452, 0.191128, 0.254516, 0.4238, 0.6001", \
-            "0.16772, 0.213528, 0.276316, 0.445, 0.6205", \
-            "0.17812, 0.224828, 0.287516, 0.4559, 0.6313", \
-            "0.16882, 0.217928, 0.280616, 0.4491, 0.6244" \
+            "0.12105, 0.166466, 0.229552, 0.3988, 0.5748", \
+            "0.14478, 0.190166, 0.253152, 0.4226, 0.5986", \
+            "0.15309, 0.198366, 0.261052, 0.4299, 0.6055", \
+            "0.14109, 0.187166, 0.249552, 0.4181, 0.5936", \
+            "0.08569, 0.133966, 0.196152, 0.3647, 0.54" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0152, 0.05884, 0.1391, 0.3718, 0.6167", \
-            "0.01543, 0.059, 0.1391, 0.372, 0.6168", \
-            "0.0162, 0.0593, 0.1391, 0.3713, 0.6165", \
-            "0.0177, 0.0599, 0.1391, 0.3712, 0.6152", \
-            "0.0202, 0.0612, 0.1392, 0.3712, 0.6153" \
+            "0.01527, 0.0582, 0.1387, 0.372, 0.6158", \
+            "0.01551, 0.0583, 0.1386, 0.3719, 0.6167", \
+            "0.0162, 0.0586, 0.1386, 0.3718, 0.6154", \
+            "0.0175, 0.0591, 0.1385, 0.3711, 0.6151", \
+            "0.0201, 0.0604, 0.1388, 0.3712, 0.6154" \
           );
         }
       }
@@ -471,22 +471,22 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0236405, 0.0239281, 0.0241086, 0.0241833, 0.0242163", \
-            "0.0233932, 0.0234269, 0.0235812, 0.023669, 0.0236793", \
-            "0.0256928, 0.0250527, 0.0250723, 0.0251293, 0.0251509", \
-            "0.0288324, 0.0283488, 0.0279646, 0.0277698, 0.0277871", \
-            "0.0340119, 0.0335193, 0.0333561, 0.032738, 0.032623" \
+            "0.0247946, 0.0250964, 0.0252615, 0.0253531, 0.0253858", \
+            "0.0248203, 0.0250462, 0.0252088, 0.0252887, 0.0253288", \
+            "0.0265759, 0.026373, 0.0264592, 0.0265385, 0.0265613", \
+            "0.0287184, 0.0286094, 0.0283997, 0.0282834, 0.0283078", \
+            "0.0322094, 0.032058, 0.0319977, 0.0316006, 0.0314999" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0242075, 0.0245478, 0.0247244, 0.024813, 0.0248493", \
-            "0.0242197, 0.0244902, 0.0246667, 0.0247415, 0.0247667", \
-            "0.0261746, 0.0264179, 0.0265755, 0.0266665, 0.0266913", \
-            "0.0289053, 0.0289945, 0.0291967, 0.0293291, 0.029358", \
-            "0.0338696, 0.0337875, 0.0339195, 0.0340892, 0.0341515" \
+            "0.0240021, 0.0243257, 0.0245, 0.0246047, 0.0246315", \
+            "0.0239905, 0.0242837, 0.024457, 0.0245652, 0.0245869", \
+            "0.0252291, 0.0255529, 0.025746, 0.0258544, 0.0258844", \
+            "0.0267383, 0.0272268, 0.0274249, 0.0275982, 0.0276367", \
+            "0.0302686, 0.0303876, 0.0305386, 0.0306981, 0.0307913" \
           );
         }
       }
@@ -503,44 +503,44 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.17776, 0.227728, 0.301816, 0.504, 0.7142", \
-            "0.20611, 0.255928, 0.330116, 0.5325, 0.7428", \
-            "0.22862, 0.277428, 0.351116, 0.5529, 0.7631", \
-            "0.23922, 0.287528, 0.360916, 0.5625, 0.7722", \
-            "0.23132, 0.279028, 0.352416, 0.554, 0.7637" \
+            "0.18539, 0.236366, 0.310652, 0.513, 0.7231", \
+            "0.20948, 0.260166, 0.334452, 0.5367, 0.7468", \
+            "0.21719, 0.267066, 0.341052, 0.543, 0.7531", \
+            "0.20459, 0.253866, 0.327452, 0.5291, 0.7389", \
+            "0.14979, 0.198366, 0.271852, 0.4733, 0.683" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01722, 0.07, 0.173, 0.4675, 0.7749", \
-            "0.01722, 0.07, 0.1729, 0.4675, 0.775", \
-            "0.0173, 0.0701, 0.1732, 0.4676, 0.7751", \
-            "0.0173, 0.0701, 0.173, 0.4678, 0.7754", \
-            "0.0174, 0.0702, 0.1732, 0.4679, 0.775" \
+            "0.0178, 0.0703, 0.1731, 0.4675, 0.7751", \
+            "0.01785, 0.0703, 0.1731, 0.4675, 0.7748", \
+            "0.0179, 0.0705, 0.1732, 0.4676, 0.7751", \
+            "0.0179, 0.0704, 0.1731, 0.4675, 0.775", \
+            "0.0179, 0.0705, 0.1732, 0.4674, 0.7748" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.112613, 0.15895, 0.22232, 0.3914, 0.5671", \
-            "0.140903, 0.1875, 0.25102, 0.4203, 0.5961", \
-            "0.165433, 0.21186, 0.27472, 0.4433, 0.6188", \
-            "0.175733, 0.22316, 0.28582, 0.4542, 0.6296", \
-            "0.165733, 0.21566, 0.27832, 0.4467, 0.6221" \
+            "0.127817, 0.17508, 0.23855, 0.4078, 0.5839", \
+            "0.151537, 0.19852, 0.26194, 0.4314, 0.6074", \
+            "0.159907, 0.20657, 0.26954, 0.4384, 0.614", \
+            "0.148817, 0.19617, 0.25884, 0.4274, 0.6029", \
+            "0.0954167, 0.14507, 0.20754, 0.376, 0.5514" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01484, 0.05868, 0.13862, 0.3717, 0.6161", \
-            "0.01506, 0.05877, 0.1387, 0.3713, 0.6164", \
-            "0.01599, 0.0591, 0.1387, 0.3713, 0.6162", \
-            "0.0174, 0.0596, 0.1385, 0.3706, 0.6146", \
-            "0.0199, 0.061, 0.1388, 0.3707, 0.6148" \
+            "0.01545, 0.05862, 0.13851, 0.3713, 0.6164", \
+            "0.01567, 0.05868, 0.1385, 0.3716, 0.6164", \
+            "0.01629, 0.0589, 0.1383, 0.3715, 0.6162", \
+            "0.0175, 0.0595, 0.1382, 0.3707, 0.6147", \
+            "0.0199, 0.0606, 0.1383, 0.3708, 0.6149" \
           );
         }
       }
@@ -550,22 +550,22 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0242075, 0.0245478, 0.0247244, 0.024813, 0.0248493", \
-            "0.0242197, 0.0244902, 0.0246667, 0.0247415, 0.0247667", \
-            "0.0261746, 0.0264179, 0.0265755, 0.0266665, 0.0266913", \
-            "0.0289053, 0.0289945, 0.0291967, 0.0293291, 0.029358", \
-            "0.0338696, 0.0337875, 0.0339195, 0.0340892, 0.0341515" \
+            "0.0240021, 0.0243257, 0.0245, 0.0246047, 0.0246315", \
+            "0.0239905, 0.0242837, 0.024457, 0.0245652, 0.0245869", \
+            "0.0252291, 0.0255529, 0.025746, 0.0258544, 0.0258844", \
+            "0.0267383, 0.0272268, 0.0274249, 0.0275982, 0.0276367", \
+            "0.0302686, 0.0303876, 0.0305386, 0.0306981, 0.0307913" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0236405, 0.0239281, 0.0241086, 0.0241833, 0.0242163", \
-            "0.0233932, 0.0234269, 0.0235812, 0.023669, 0.0236793", \
-            "0.0256928, 0.0250527, 0.0250723, 0.0251293, 0.0251509", \
-            "0.0288324, 0.0283488, 0.0279646, 0.0277698, 0.0277871", \
-            "0.0340119, 0.0335193, 0.0333561, 0.032738, 0.032623" \
+            "0.0247946, 0.0250964, 0.0252615, 0.0253531, 0.0253858", \
+            "0.0248203, 0.0250462, 0.0252088, 0.0252887, 0.0253288", \
+            "0.0265759, 0.026373, 0.0264592, 0.0265385, 0.0265613", \
+            "0.0287184, 0.0286094, 0.0283997, 0.0282834, 0.0283078", \
+            "0.0322094, 0.032058, 0.0319977, 0.0316006, 0.0314999" \
           );
         }
       }
@@ -573,22 +573,22 @@ library (ovela_ff_1p32V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0102857;
-      rise_capacitance : 0.0102901;
-      fall_capacitance : 0.0102813;
+      capacitance : 0.00646573;
+      rise_capacitance : 0.0064666;
+      fall_capacitance : 0.00646486;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00472105, -0.00478629, -0.00480675, -0.00481709, -0.00482629" \
+            "-0.00371147, -0.003752, -0.00376586, -0.00376979, -0.00377316" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00471668, 0.00477373, 0.00365256, 0.00294511, 0.00259323" \
+            "0.00370999, 0.00374774, 0.00293567, 0.00234801, 0.00205634" \
           );
         }
       }
@@ -597,13 +597,13 @@ library (ovela_ff_1p32V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00489737, -0.00499478, -0.00502803, -0.00503826, -0.00504838" \
+            "-0.00361126, -0.00366561, -0.00368443, -0.00369279, -0.00369808" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00498078, 0.00506197, 0.00387204, 0.00312287, 0.00274751" \
+            "0.00369608, 0.00373526, 0.00292605, 0.00234105, 0.00205179" \
           );
         }
       }
@@ -611,9 +611,9 @@ library (ovela_ff_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00578957;
-      rise_capacitance : 0.00579767;
-      fall_capacitance : 0.00578147;
+      capacitance : 0.00601964;
+      rise_capacitance : 0.00601208;
+      fall_capacitance : 0.00602719;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -622,18 +622,18 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.189493, 0.338464, 0.671932", \
-            "0.259593, 0.400396, 0.735117", \
-            "0.354481, 0.505393, 0.862437" \
+            "0.202933, 0.366484, 0.778785", \
+            "0.276415, 0.451206, 0.849634", \
+            "0.399531, 0.557213, 0.940672" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.189144, 0.311386, 0.631417", \
-            "0.287445, 0.376881, 0.689172", \
-            "0.434099, 0.551337, 0.862437" \
+            "0.181125, 0.336675, 0.752599", \
+            "0.239479, 0.391916, 0.78764", \
+            "0.410046, 0.510778, 1.01303" \
           );
         }
       }
@@ -644,18 +644,18 @@ library (ovela_ff_1p32V_m40C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0635156, 0.108308, 0.118391", \
-            "0.0451914, 0.0675138, 0.0918896", \
-            "0.206321, 0.243003, 0.197188" \
+            "0.060375, 0.0981969, 0.0353879", \
+            "0.0649132, 0.0820375, 0", \
+            "0.284326, 0.325041, 0.185478" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0282292, 0.0812312, 0.118391", \
-            "-0.0390947, 0.0169868, 0.0340869", \
-            "-0.0789271, -0.0459448, 0" \
+            "0.0415078, 0.0666336, 0", \
+            "-0.0140281, 0.0174727, -0.0464344", \
+            "-0.0399531, 0, -0.0723594" \
           );
         }
       }
@@ -664,13 +664,13 @@ library (ovela_ff_1p32V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0149326, 0.0151879, 0.0179262, 0.0220598, 0.0307093" \
+            "0.0109868, 0.0112146, 0.0139916, 0.0181184, 0.0267771" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0134801, 0.0138933, 0.0167585, 0.0210053, 0.0298861" \
+            "0.0176648, 0.0181261, 0.0209198, 0.0251477, 0.0340484" \
           );
         }
       }
@@ -679,13 +679,13 @@ library (ovela_ff_1p32V_m40C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00064083, -0.0002536, 0.00249922, 0.00666057, 0.0152813" \
+            "-0.00141479, -0.00101112, 0.00175449, 0.00589358, 0.0144869" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00694096, 0.00740688, 0.0102231, 0.0143934, 0.0230504" \
+            "0.00839729, 0.00884361, 0.0116449, 0.015793, 0.024434" \
           );
         }
       }

@@ -374,38 +374,38 @@ library (ovela_ss_1p08V_125C) {
     }
   }
   cell (ovela_ddsaff_1) {
-    area : 61.6896;
-    cell_leakage_power : 2436.48;
+    area : 58.0608;
+    cell_leakage_power : 2362.4;
     leakage_power () {
-      value : 2229.16;
+      value : 2091.88;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 2556.69;
+      value : 2315.89;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 2540.77;
+      value : 2527.34;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 2419.34;
+      value : 2514.54;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 2434.18;
+      value : 2296.91;
       when : "CLK&D&Q";
     }
     leakage_power () {
-      value : 2351.65;
+      value : 2110.86;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 2335.74;
+      value : 2322.35;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 2624.28;
+      value : 2719.46;
       when : "!CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -424,44 +424,44 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.41533, 0.53112, 0.71234, 1.2109, 1.7291", \
-            "0.474, 0.59122, 0.77294, 1.2724, 1.7913", \
-            "0.5721, 0.68852, 0.87024, 1.3701, 1.8891", \
-            "0.6469, 0.76192, 0.94304, 1.4427, 1.9617", \
-            "0.7433, 0.85652, 1.03654, 1.5345, 2.053" \
+            "0.47007, 0.58965, 0.7724, 1.2729, 1.7924", \
+            "0.52455, 0.64405, 0.8269, 1.3278, 1.8469", \
+            "0.61125, 0.72935, 0.9121, 1.413, 1.9331", \
+            "0.67085, 0.78775, 0.97, 1.4708, 1.9899", \
+            "0.73495, 0.85005, 1.031, 1.5301, 2.049" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.04041, 0.1669, 0.4179, 1.1293, 1.871", \
-            "0.04042, 0.1669, 0.4179, 1.1292, 1.871", \
-            "0.0403, 0.1669, 0.4179, 1.1291, 1.8707", \
-            "0.0405, 0.167, 0.4182, 1.1293, 1.8706", \
-            "0.0407, 0.1671, 0.4181, 1.1293, 1.8714" \
+            "0.04149, 0.1672, 0.4181, 1.1291, 1.8709", \
+            "0.0415, 0.1673, 0.4181, 1.1291, 1.8708", \
+            "0.0415, 0.1673, 0.418, 1.129, 1.8709", \
+            "0.0416, 0.1674, 0.4183, 1.1292, 1.8707", \
+            "0.0418, 0.1674, 0.4183, 1.1293, 1.8712" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.27784, 0.389156, 0.548032, 0.973, 1.414", \
-            "0.33744, 0.449656, 0.608732, 1.0343, 1.476", \
-            "0.43354, 0.545556, 0.704532, 1.1302, 1.573", \
-            "0.50444, 0.616156, 0.774332, 1.1992, 1.641", \
-            "0.59804, 0.710556, 0.867632, 1.2912, 1.731" \
+            "0.29425, 0.40551, 0.56352, 0.9881, 1.43", \
+            "0.34805, 0.45931, 0.61752, 1.043, 1.484", \
+            "0.43315, 0.54411, 0.70242, 1.128, 1.57", \
+            "0.49155, 0.60241, 0.76022, 1.185, 1.627", \
+            "0.55375, 0.66531, 0.82222, 1.246, 1.687" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0358, 0.1427, 0.3367, 0.9001, 1.491", \
-            "0.0361, 0.1426, 0.3365, 0.8995, 1.491", \
-            "0.037, 0.1429, 0.3367, 0.8999, 1.492", \
-            "0.0381, 0.1432, 0.3364, 0.9, 1.492", \
-            "0.0409, 0.1442, 0.3366, 0.899, 1.492" \
+            "0.0362, 0.1412, 0.3357, 0.9002, 1.491", \
+            "0.0364, 0.1412, 0.3356, 0.8998, 1.491", \
+            "0.0373, 0.1415, 0.336, 0.9, 1.492", \
+            "0.0384, 0.1418, 0.3357, 0.899, 1.491", \
+            "0.0407, 0.1428, 0.3361, 0.898, 1.49" \
           );
         }
       }
@@ -471,22 +471,22 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0155194, 0.0158138, 0.0159524, 0.0160071, 0.016053", \
-            "0.0152693, 0.0154017, 0.0155374, 0.0155792, 0.0156302", \
-            "0.0152521, 0.015297, 0.0153858, 0.0154349, 0.0154566", \
-            "0.0157613, 0.0154803, 0.0155546, 0.0156096, 0.0156263", \
-            "0.0168449, 0.0165662, 0.0162674, 0.0163008, 0.0163092" \
+            "0.0162178, 0.0165068, 0.0166084, 0.0166999, 0.0167029", \
+            "0.0161242, 0.0163968, 0.0164913, 0.0165422, 0.0165702", \
+            "0.0161797, 0.0163997, 0.0164998, 0.0165635, 0.0165851", \
+            "0.0165625, 0.0165956, 0.0166889, 0.0167434, 0.0167596", \
+            "0.0174109, 0.0174126, 0.0172497, 0.017298, 0.0173122" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0158787, 0.0162219, 0.016356, 0.0164172, 0.016413", \
-            "0.0157008, 0.0159668, 0.0160995, 0.0161668, 0.0162064", \
-            "0.0157809, 0.0160337, 0.0161486, 0.0162122, 0.0162557", \
-            "0.0160669, 0.0163272, 0.0164531, 0.0165249, 0.0165468", \
-            "0.0166737, 0.0170643, 0.017223, 0.0173162, 0.0173337" \
+            "0.0156709, 0.0159772, 0.0160944, 0.0161704, 0.0161853", \
+            "0.0155551, 0.0158584, 0.0159836, 0.0160347, 0.0160715", \
+            "0.0155673, 0.0158441, 0.0159696, 0.0160456, 0.0160628", \
+            "0.0156368, 0.0160161, 0.0161574, 0.0162311, 0.0162564", \
+            "0.0155603, 0.0164925, 0.0166808, 0.0167903, 0.0168148" \
           );
         }
       }
@@ -503,44 +503,44 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.42724, 0.545256, 0.727432, 1.2278, 1.747", \
-            "0.48714, 0.605856, 0.788232, 1.2891, 1.808", \
-            "0.58414, 0.702056, 0.884332, 1.3852, 1.904", \
-            "0.65544, 0.772156, 0.953832, 1.4542, 1.974", \
-            "0.75004, 0.864756, 1.04513, 1.5442, 2.062" \
+            "0.45425, 0.57591, 0.75862, 1.2586, 1.778", \
+            "0.50865, 0.63021, 0.81312, 1.314, 1.833", \
+            "0.59495, 0.71551, 0.89822, 1.399, 1.918", \
+            "0.65385, 0.77361, 0.95592, 1.457, 1.976", \
+            "0.71625, 0.83431, 1.01552, 1.515, 2.034" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0402, 0.166, 0.4164, 1.1276, 1.869", \
-            "0.0403, 0.1661, 0.4164, 1.1275, 1.87", \
-            "0.0402, 0.166, 0.4163, 1.1274, 1.869", \
-            "0.0402, 0.1663, 0.4168, 1.127, 1.869", \
-            "0.0404, 0.1662, 0.4167, 1.127, 1.869" \
+            "0.042, 0.1669, 0.4167, 1.1275, 1.869", \
+            "0.042, 0.167, 0.4167, 1.1273, 1.869", \
+            "0.042, 0.1669, 0.4166, 1.127, 1.869", \
+            "0.0421, 0.1671, 0.4169, 1.128, 1.87", \
+            "0.0423, 0.1672, 0.4168, 1.127, 1.869" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.26441, 0.37642, 0.53484, 0.9587, 1.4004", \
-            "0.32281, 0.43632, 0.59524, 1.0199, 1.4603", \
-            "0.4204, 0.53352, 0.69254, 1.1175, 1.5596", \
-            "0.4948, 0.60772, 0.76584, 1.1898, 1.6317", \
-            "0.5901, 0.70412, 0.86114, 1.2841, 1.724" \
+            "0.31315, 0.42865, 0.5878, 1.013, 1.4546", \
+            "0.36695, 0.48255, 0.6419, 1.0677, 1.5098", \
+            "0.45285, 0.56755, 0.7268, 1.1526, 1.5946", \
+            "0.51205, 0.62645, 0.785, 1.21, 1.6525", \
+            "0.57605, 0.69085, 0.8484, 1.2723, 1.713" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.03509, 0.1421, 0.3359, 0.899, 1.4905", \
-            "0.03527, 0.1421, 0.3359, 0.8986, 1.4899", \
-            "0.0361, 0.1421, 0.3357, 0.8984, 1.4909", \
-            "0.0374, 0.1425, 0.3351, 0.8983, 1.4907", \
-            "0.0403, 0.1436, 0.3354, 0.8972, 1.4887" \
+            "0.03679, 0.1419, 0.3351, 0.8988, 1.4908", \
+            "0.037, 0.142, 0.3354, 0.8985, 1.49", \
+            "0.0378, 0.1422, 0.3355, 0.8989, 1.4909", \
+            "0.0388, 0.1425, 0.3351, 0.8987, 1.4907", \
+            "0.041, 0.1433, 0.3351, 0.8977, 1.4899" \
           );
         }
       }
@@ -550,22 +550,22 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0158787, 0.0162219, 0.016356, 0.0164172, 0.016413", \
-            "0.0157008, 0.0159668, 0.0160995, 0.0161668, 0.0162064", \
-            "0.0157809, 0.0160337, 0.0161486, 0.0162122, 0.0162557", \
-            "0.0160669, 0.0163272, 0.0164531, 0.0165249, 0.0165468", \
-            "0.0166737, 0.0170643, 0.017223, 0.0173162, 0.0173337" \
+            "0.0156709, 0.0159772, 0.0160944, 0.0161704, 0.0161853", \
+            "0.0155551, 0.0158584, 0.0159836, 0.0160347, 0.0160715", \
+            "0.0155673, 0.0158441, 0.0159696, 0.0160456, 0.0160628", \
+            "0.0156368, 0.0160161, 0.0161574, 0.0162311, 0.0162564", \
+            "0.0155603, 0.0164925, 0.0166808, 0.0167903, 0.0168148" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0155194, 0.0158138, 0.0159524, 0.0160071, 0.016053", \
-            "0.0152693, 0.0154017, 0.0155374, 0.0155792, 0.0156302", \
-            "0.0152521, 0.015297, 0.0153858, 0.0154349, 0.0154566", \
-            "0.0157613, 0.0154803, 0.0155546, 0.0156096, 0.0156263", \
-            "0.0168449, 0.0165662, 0.0162674, 0.0163008, 0.0163092" \
+            "0.0162178, 0.0165068, 0.0166084, 0.0166999, 0.0167029", \
+            "0.0161242, 0.0163968, 0.0164913, 0.0165422, 0.0165702", \
+            "0.0161797, 0.0163997, 0.0164998, 0.0165635, 0.0165851", \
+            "0.0165625, 0.0165956, 0.0166889, 0.0167434, 0.0167596", \
+            "0.0174109, 0.0174126, 0.0172497, 0.017298, 0.0173122" \
           );
         }
       }
@@ -573,22 +573,22 @@ library (ovela_ss_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00980736;
-      rise_capacitance : 0.00981296;
-      fall_capacitance : 0.00980176;
+      capacitance : 0.00606051;
+      rise_capacitance : 0.00606198;
+      fall_capacitance : 0.00605905;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00300802, -0.00304925, -0.00307038, -0.00307902, -0.00308718" \
+            "-0.00241101, -0.00243262, -0.00244631, -0.00245113, -0.00245578" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00301286, 0.00304123, 0.00306319, 0.00257116, 0.00199289" \
+            "0.00242199, 0.00243294, 0.00244413, 0.00212756, 0.00162953" \
           );
         }
       }
@@ -597,13 +597,13 @@ library (ovela_ss_1p08V_125C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00310278, -0.00316288, -0.00318851, -0.00319422, -0.00319951" \
+            "-0.00232351, -0.00234591, -0.00236127, -0.00236333, -0.00236383" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00319544, 0.0032435, 0.00326529, 0.002736, 0.00212309" \
+            "0.00242243, 0.00243856, 0.00244479, 0.00212393, 0.00162843" \
           );
         }
       }
@@ -611,9 +611,9 @@ library (ovela_ss_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00552625;
-      rise_capacitance : 0.00554166;
-      fall_capacitance : 0.00551085;
+      capacitance : 0.00575078;
+      rise_capacitance : 0.00574266;
+      fall_capacitance : 0.00575891;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -622,18 +622,18 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.498547, 0.674238, 1.16788", \
-            "0.627526, 0.774623, 1.32343", \
-            "0.86265, 1.06331, 1.57509" \
+            "0.529169, 0.696499, 1.40423", \
+            "0.741949, 0.836201, 1.52907", \
+            "0.930036, 1.07601, 1.81626" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.503911, 0.632431, 1.11921", \
-            "0.628265, 0.730571, 1.26828", \
-            "0.937484, 1.02039, 1.48041" \
+            "0.477386, 0.62599, 1.30518", \
+            "0.581425, 0.767682, 1.42874", \
+            "0.871986, 0.974059, 1.62631" \
           );
         }
       }
@@ -644,18 +644,18 @@ library (ovela_ss_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.145131, 0.293593, 0.455993", \
-            "0.0246218, 0.175306, 0.330856", \
-            "0, 0.169517, 0.229689" \
+            "0.160663, 0.290712, 0.451359", \
+            "0.0615748, 0.16889, 0.269003", \
+            "0.0472989, 0.241018, 0.247672" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0650208, 0.213584, 0.389292", \
-            "-0.0909458, 0.0784529, 0.252222", \
-            "-0.243307, -0.110285, 0.0996913" \
+            "0.124214, 0.246355, 0.351057", \
+            "-0.024226, 0.122829, 0.226529", \
+            "-0.158776, -0.0566323, 0.0870255" \
           );
         }
       }
@@ -664,13 +664,13 @@ library (ovela_ss_1p08V_125C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00986001, 0.0096052, 0.00977285, 0.0101817, 0.011141" \
+            "0.00731458, 0.00703662, 0.00721422, 0.00763582, 0.00859554" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00900885, 0.00877714, 0.00899126, 0.00939382, 0.0103595" \
+            "0.0117927, 0.0116177, 0.0117876, 0.0121768, 0.0131151" \
           );
         }
       }
@@ -679,13 +679,13 @@ library (ovela_ss_1p08V_125C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000223222, -0.000395177, -0.000215547, 0.00021381, 0.00120291" \
+            "-0.000822368, -0.00101526, -0.000772615, -0.000343458, 0.000642279" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00459305, 0.00441669, 0.00459421, 0.00499825, 0.00595245" \
+            "0.00555689, 0.00530764, 0.00553323, 0.00593429, 0.00688597" \
           );
         }
       }

@@ -374,38 +374,38 @@ library (ovela_tt_0p80V_25C) {
     }
   }
   cell (ovela_ddsaff_1) {
-    area : 61.6896;
-    cell_leakage_power : 151.94;
+    area : 58.0608;
+    cell_leakage_power : 151.581;
     leakage_power () {
-      value : 141.383;
+      value : 140.008;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 161.124;
+      value : 152.51;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 161.753;
+      value : 162.197;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 143.541;
+      value : 151.659;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 151.066;
+      value : 149.691;
       when : "CLK&D&Q";
     }
     leakage_power () {
-      value : 151.438;
+      value : 142.824;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 152.068;
+      value : 152.514;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 153.149;
+      value : 161.247;
       when : "!CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -424,44 +424,44 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.890617, 1.08991, 1.39782, 2.2457, 3.126", \
-            "0.993717, 1.19421, 1.50272, 2.3511, 3.234", \
-            "1.21762, 1.41731, 1.72592, 2.575, 3.458", \
-            "1.46602, 1.66451, 1.97262, 2.822, 3.705", \
-            "1.87262, 2.06961, 2.37722, 3.226, 4.11" \
+            "1.10552, 1.31177, 1.62514, 2.4798, 3.364", \
+            "1.20502, 1.41147, 1.72544, 2.5808, 3.467", \
+            "1.41892, 1.62387, 1.93754, 2.794, 3.68", \
+            "1.65852, 1.86197, 2.17464, 3.03, 3.916", \
+            "2.05722, 2.25887, 2.57064, 3.425, 4.31" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.069, 0.2771, 0.6904, 1.862, 3.085", \
-            "0.0691, 0.2771, 0.6904, 1.8615, 3.083", \
-            "0.069, 0.2771, 0.6904, 1.8614, 3.085", \
-            "0.069, 0.2771, 0.6904, 1.862, 3.085", \
-            "0.069, 0.2772, 0.6904, 1.862, 3.084" \
+            "0.0707, 0.2778, 0.6907, 1.8611, 3.083", \
+            "0.0708, 0.2778, 0.6906, 1.8619, 3.084", \
+            "0.0708, 0.2778, 0.6905, 1.8627, 3.084", \
+            "0.0708, 0.278, 0.6906, 1.862, 3.084", \
+            "0.071, 0.2779, 0.6906, 1.862, 3.082" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.61187, 0.811098, 1.10396, 1.8776, 2.677", \
-            "0.72207, 0.921698, 1.21516, 1.9886, 2.79", \
-            "0.95197, 1.1511, 1.44456, 2.2186, 3.024", \
-            "1.20447, 1.4028, 1.69606, 2.4706, 3.274", \
-            "1.61327, 1.8119, 2.10426, 2.8786, 3.684" \
+            "0.70909, 0.907446, 1.19921, 1.9722, 2.777", \
+            "0.80599, 1.00485, 1.29731, 2.0732, 2.875", \
+            "1.01809, 1.21645, 1.50891, 2.2852, 3.087", \
+            "1.25599, 1.45345, 1.74551, 2.5212, 3.323", \
+            "1.64799, 1.84585, 2.13651, 2.9112, 3.716" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0601, 0.2615, 0.6166, 1.638, 2.715", \
-            "0.0605, 0.2615, 0.6165, 1.638, 2.715", \
-            "0.061, 0.2617, 0.6162, 1.638, 2.714", \
-            "0.0615, 0.2619, 0.6164, 1.638, 2.714", \
-            "0.0635, 0.2624, 0.617, 1.638, 2.714" \
+            "0.0621, 0.2585, 0.6143, 1.638, 2.713", \
+            "0.0625, 0.2585, 0.6144, 1.638, 2.715", \
+            "0.0632, 0.2589, 0.6151, 1.639, 2.715", \
+            "0.0637, 0.259, 0.615, 1.637, 2.715", \
+            "0.0658, 0.2598, 0.615, 1.638, 2.713" \
           );
         }
       }
@@ -471,22 +471,22 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00863683, 0.00881264, 0.00881383, 0.00885533, 0.00899161", \
-            "0.00852216, 0.00865837, 0.00876556, 0.00879954, 0.00878202", \
-            "0.00840513, 0.00854955, 0.00860237, 0.00863713, 0.00867478", \
-            "0.00842811, 0.00855525, 0.00860745, 0.0086349, 0.00864123", \
-            "0.00866199, 0.00864625, 0.00869126, 0.00871399, 0.00871962" \
+            "0.0091183, 0.00931028, 0.0094047, 0.00934641, 0.00942869", \
+            "0.00908372, 0.00923689, 0.00932312, 0.00933492, 0.0093404", \
+            "0.00905994, 0.00921918, 0.00928201, 0.00931521, 0.0093276", \
+            "0.00910909, 0.00925938, 0.00931778, 0.00934961, 0.00936099", \
+            "0.00928498, 0.00937782, 0.0094315, 0.00945937, 0.00946887" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00884, 0.00909475, 0.00903538, 0.00913208, 0.00915978", \
-            "0.00876398, 0.00897203, 0.00900991, 0.00907531, 0.00908017", \
-            "0.00871055, 0.00888957, 0.00895485, 0.00898981, 0.0090059", \
-            "0.00874635, 0.00892408, 0.00898574, 0.00902966, 0.00903767", \
-            "0.00884162, 0.00903379, 0.00910461, 0.00914405, 0.00915585" \
+            "0.00878692, 0.00893586, 0.00903724, 0.00902937, 0.00907386", \
+            "0.00874863, 0.00891991, 0.00897867, 0.00901095, 0.00903729", \
+            "0.00871009, 0.00888159, 0.00894778, 0.00899216, 0.00901086", \
+            "0.00874806, 0.00891539, 0.00898638, 0.00902826, 0.00904176", \
+            "0.00879822, 0.00901054, 0.00908552, 0.00912963, 0.00914427" \
           );
         }
       }
@@ -503,44 +503,44 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.92617, 1.13, 1.44066, 2.2936, 3.174", \
-            "1.03667, 1.2406, 1.55186, 2.4046, 3.289", \
-            "1.26707, 1.47, 1.78116, 2.6356, 3.521", \
-            "1.52007, 1.722, 2.03276, 2.8866, 3.771", \
-            "1.93067, 2.1314, 2.44126, 3.2946, 4.181" \
+            "1.04859, 1.25705, 1.56921, 2.4232, 3.307", \
+            "1.14639, 1.35525, 1.66781, 2.5232, 3.407", \
+            "1.35989, 1.56775, 1.88021, 2.7362, 3.621", \
+            "1.59879, 1.80555, 2.11751, 2.9722, 3.858", \
+            "1.99359, 2.19925, 2.50951, 3.3662, 4.25" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0687, 0.2752, 0.6874, 1.861, 3.081", \
-            "0.0687, 0.2753, 0.6873, 1.86, 3.081", \
-            "0.0686, 0.2753, 0.6873, 1.86, 3.08", \
-            "0.0687, 0.2753, 0.6873, 1.859, 3.081", \
-            "0.0688, 0.2754, 0.688, 1.859, 3.08" \
+            "0.0712, 0.2767, 0.6877, 1.86, 3.081", \
+            "0.0711, 0.2768, 0.6877, 1.86, 3.078", \
+            "0.0713, 0.2767, 0.6877, 1.859, 3.079", \
+            "0.0714, 0.2767, 0.688, 1.86, 3.078", \
+            "0.0714, 0.2769, 0.688, 1.859, 3.082" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.573717, 0.77291, 1.06442, 1.834, 2.633", \
-            "0.676617, 0.87701, 1.16912, 1.939, 2.741", \
-            "0.900217, 1.10001, 1.39212, 2.1624, 2.963", \
-            "1.14822, 1.34711, 1.63892, 2.409, 3.211", \
-            "1.55392, 1.75251, 2.04342, 2.814, 3.617" \
+            "0.772917, 0.97917, 1.27464, 2.0513, 2.854", \
+            "0.871617, 1.07827, 1.37444, 2.152, 2.957", \
+            "1.08442, 1.28987, 1.58584, 2.364, 3.169", \
+            "1.32322, 1.52747, 1.82254, 2.6, 3.405", \
+            "1.71962, 1.92357, 2.21774, 2.995, 3.797" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0588, 0.2607, 0.6152, 1.6353, 2.712", \
-            "0.059, 0.2607, 0.615, 1.635, 2.712", \
-            "0.0594, 0.2607, 0.6151, 1.635, 2.711", \
-            "0.0597, 0.2607, 0.6146, 1.635, 2.711", \
-            "0.0617, 0.2608, 0.6145, 1.635, 2.711" \
+            "0.0632, 0.2599, 0.6138, 1.6354, 2.713", \
+            "0.0635, 0.26, 0.6141, 1.6349, 2.712", \
+            "0.0642, 0.2604, 0.6142, 1.6357, 2.712", \
+            "0.0646, 0.2606, 0.6141, 1.635, 2.711", \
+            "0.0665, 0.2612, 0.6145, 1.635, 2.713" \
           );
         }
       }
@@ -550,22 +550,22 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00884, 0.00909475, 0.00903538, 0.00913208, 0.00915978", \
-            "0.00876398, 0.00897203, 0.00900991, 0.00907531, 0.00908017", \
-            "0.00871055, 0.00888957, 0.00895485, 0.00898981, 0.0090059", \
-            "0.00874635, 0.00892408, 0.00898574, 0.00902966, 0.00903767", \
-            "0.00884162, 0.00903379, 0.00910461, 0.00914405, 0.00915585" \
+            "0.00878692, 0.00893586, 0.00903724, 0.00902937, 0.00907386", \
+            "0.00874863, 0.00891991, 0.00897867, 0.00901095, 0.00903729", \
+            "0.00871009, 0.00888159, 0.00894778, 0.00899216, 0.00901086", \
+            "0.00874806, 0.00891539, 0.00898638, 0.00902826, 0.00904176", \
+            "0.00879822, 0.00901054, 0.00908552, 0.00912963, 0.00914427" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00863683, 0.00881264, 0.00881383, 0.00885533, 0.00899161", \
-            "0.00852216, 0.00865837, 0.00876556, 0.00879954, 0.00878202", \
-            "0.00840513, 0.00854955, 0.00860237, 0.00863713, 0.00867478", \
-            "0.00842811, 0.00855525, 0.00860745, 0.0086349, 0.00864123", \
-            "0.00866199, 0.00864625, 0.00869126, 0.00871399, 0.00871962" \
+            "0.0091183, 0.00931028, 0.0094047, 0.00934641, 0.00942869", \
+            "0.00908372, 0.00923689, 0.00932312, 0.00933492, 0.0093404", \
+            "0.00905994, 0.00921918, 0.00928201, 0.00931521, 0.0093276", \
+            "0.00910909, 0.00925938, 0.00931778, 0.00934961, 0.00936099", \
+            "0.00928498, 0.00937782, 0.0094315, 0.00945937, 0.00946887" \
           );
         }
       }
@@ -573,22 +573,22 @@ library (ovela_tt_0p80V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00975999;
-      rise_capacitance : 0.0097523;
-      fall_capacitance : 0.00976767;
+      capacitance : 0.00597607;
+      rise_capacitance : 0.0059832;
+      fall_capacitance : 0.00596894;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00166159, -0.00167127, -0.00167703, -0.00167985, -0.00168232" \
+            "-0.00133146, -0.00133365, -0.00134026, -0.00134324, -0.00134535" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00165481, 0.00167926, 0.0016707, 0.00167645, 0.00144576" \
+            "0.00133358, 0.00132797, 0.00134372, 0.00134194, 0.00125327" \
           );
         }
       }
@@ -597,13 +597,13 @@ library (ovela_tt_0p80V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0017067, -0.00172361, -0.0017386, -0.00174222, -0.00174312" \
+            "-0.00128295, -0.00128542, -0.00129387, -0.00129481, -0.00129381" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00176541, 0.00177549, 0.00178963, 0.00179104, 0.00154422" \
+            "0.00133544, 0.00133628, 0.00134388, 0.00134536, 0.00125406" \
           );
         }
       }
@@ -611,9 +611,9 @@ library (ovela_tt_0p80V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00552021;
-      rise_capacitance : 0.00553436;
-      fall_capacitance : 0.00550606;
+      capacitance : 0.00573916;
+      rise_capacitance : 0.00577449;
+      fall_capacitance : 0.00570384;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -622,18 +622,18 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.986662, 1.11086, 1.93566", \
-            "1.21132, 1.38567, 2.18084", \
-            "1.99883, 2.03545, 2.85997" \
+            "1.01113, 1.22086, 2.16578", \
+            "1.26208, 1.47697, 2.51757", \
+            "1.91311, 2.1242, 3.06971" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.937362, 1.10681, 1.92019", \
-            "1.16837, 1.28617, 2.16267", \
-            "1.85398, 2.03545, 2.76135" \
+            "0.875302, 1.11043, 2.09359", \
+            "1.11043, 1.31872, 2.27904", \
+            "1.73263, 1.93185, 2.82417" \
           );
         }
       }
@@ -644,18 +644,18 @@ library (ovela_tt_0p80V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.380893, 0.683512, 1.37393", \
-            "0.201443, 0.489284, 1.16312", \
-            "-0.198641, 0, 0.788958" \
+            "0.457544, 0.740283, 1.44385", \
+            "0.185071, 0.369243, 1.10144", \
+            "-0.0721927, 0.111399, 0.732193" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.236651, 0.544911, 1.25806", \
-            "0, 0.280619, 1.01773", \
-            "-0.529708, -0.218084, 0.465072" \
+            "0.405006, 0.647748, 1.33733", \
+            "0.185071, 0.441311, 1.10144", \
+            "-0.288771, -0.078674, 0.627594" \
           );
         }
       }
@@ -664,13 +664,13 @@ library (ovela_tt_0p80V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00538136, 0.00521411, 0.00514233, 0.00512051, 0.00512145" \
+            "0.00401529, 0.00383916, 0.00378554, 0.00377146, 0.00378603" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00496187, 0.00484103, 0.00479905, 0.00477851, 0.00478207" \
+            "0.00651081, 0.00640638, 0.00636026, 0.00634416, 0.00633792" \
           );
         }
       }
@@ -679,13 +679,13 @@ library (ovela_tt_0p80V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000114553, -0.00024303, -0.000298129, -0.000302843, -0.000286946" \
+            "-0.000456556, -0.000542847, -0.00061188, -0.000616836, -0.000598948" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0025666, 0.0024364, 0.00239815, 0.00238586, 0.00239684" \
+            "0.00305342, 0.00300802, 0.00291087, 0.00290205, 0.00291439" \
           );
         }
       }

@@ -374,38 +374,38 @@ library (ovela_tt_1p20V_25C) {
     }
   }
   cell (ovela_ddsaff_1) {
-    area : 61.6896;
-    cell_leakage_power : 459.664;
+    area : 58.0608;
+    cell_leakage_power : 455.464;
     leakage_power () {
-      value : 432.366;
+      value : 429.27;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 468.424;
+      value : 450.324;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 486.688;
+      value : 480.35;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 451.313;
+      value : 462.081;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 441.871;
+      value : 438.771;
       when : "CLK&D&Q";
     }
     leakage_power () {
-      value : 458.911;
+      value : 440.813;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 477.178;
+      value : 470.845;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 460.562;
+      value : 471.261;
       when : "!CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -424,44 +424,44 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.259347, 0.33346, 0.44902, 0.7671, 1.0976", \
-            "0.304527, 0.37936, 0.49532, 0.8137, 1.145", \
-            "0.363267, 0.43696, 0.55262, 0.8709, 1.2023", \
-            "0.404367, 0.47706, 0.59202, 0.9098, 1.2406", \
-            "0.450267, 0.52206, 0.63662, 0.9538, 1.2843" \
+            "0.289263, 0.3655, 0.48186, 0.8005, 1.1319", \
+            "0.330473, 0.40633, 0.52266, 0.8416, 1.1731", \
+            "0.377383, 0.45203, 0.56826, 0.8871, 1.2185", \
+            "0.400983, 0.47473, 0.59026, 0.9085, 1.2395", \
+            "0.412583, 0.48503, 0.59996, 0.9175, 1.2481" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02558, 0.10765, 0.27, 0.7302, 1.21", \
-            "0.02557, 0.10764, 0.27, 0.7301, 1.2098", \
-            "0.0256, 0.1078, 0.2701, 0.7301, 1.21", \
-            "0.0257, 0.1077, 0.27, 0.7303, 1.21", \
-            "0.0259, 0.1078, 0.27, 0.7301, 1.2098" \
+            "0.02614, 0.10787, 0.2701, 0.73, 1.2098", \
+            "0.0262, 0.1078, 0.2701, 0.73, 1.2096", \
+            "0.0262, 0.108, 0.2702, 0.73, 1.2098", \
+            "0.0263, 0.108, 0.2703, 0.7302, 1.2099", \
+            "0.0264, 0.108, 0.2702, 0.73, 1.2096" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.17391, 0.242668, 0.337896, 0.5914, 0.8553", \
-            "0.21942, 0.288668, 0.383996, 0.638, 0.9018", \
-            "0.27532, 0.344268, 0.439196, 0.6929, 0.9572", \
-            "0.31482, 0.383868, 0.478296, 0.7311, 0.994", \
-            "0.35992, 0.431068, 0.525096, 0.7775, 1.04" \
+            "0.18192, 0.250454, 0.345188, 0.5989, 0.8626", \
+            "0.22261, 0.290954, 0.385788, 0.6398, 0.904", \
+            "0.26861, 0.336854, 0.431388, 0.6852, 0.9495", \
+            "0.29191, 0.360254, 0.454488, 0.7077, 0.971", \
+            "0.30131, 0.371354, 0.464988, 0.7177, 0.981" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02245, 0.087, 0.2035, 0.5425, 0.8996", \
-            "0.0226, 0.0871, 0.2034, 0.5426, 0.8998", \
-            "0.0235, 0.0873, 0.2031, 0.5426, 0.8994", \
-            "0.0247, 0.0877, 0.2031, 0.542, 0.898", \
-            "0.0276, 0.0889, 0.2032, 0.5418, 0.898" \
+            "0.02255, 0.0861, 0.203, 0.5426, 0.8996", \
+            "0.0227, 0.0862, 0.203, 0.5427, 0.8989", \
+            "0.0235, 0.0864, 0.2026, 0.5426, 0.8997", \
+            "0.0246, 0.0867, 0.2027, 0.5418, 0.899", \
+            "0.0271, 0.0878, 0.203, 0.5417, 0.898" \
           );
         }
       }
@@ -471,22 +471,22 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0192684, 0.0196008, 0.0197503, 0.0198283, 0.0198559", \
-            "0.0189599, 0.0190476, 0.0191914, 0.0192555, 0.0192857", \
-            "0.0194286, 0.019218, 0.0193263, 0.0193821, 0.0194031", \
-            "0.0208074, 0.0203557, 0.020147, 0.0202012, 0.020209", \
-            "0.0230062, 0.0226519, 0.0224161, 0.022071, 0.0220826" \
+            "0.0201722, 0.0205229, 0.0206615, 0.0207403, 0.0207868", \
+            "0.0200717, 0.0203642, 0.0205067, 0.0205742, 0.0205979", \
+            "0.0204554, 0.0206118, 0.02074, 0.0208074, 0.0208283", \
+            "0.0215329, 0.0214794, 0.021401, 0.0214668, 0.0214841", \
+            "0.0231025, 0.0231095, 0.0229896, 0.0227704, 0.0227916" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0197236, 0.0200999, 0.0202497, 0.0203344, 0.0203613", \
-            "0.0195173, 0.01983, 0.0199867, 0.0200649, 0.0200634", \
-            "0.0199958, 0.0202671, 0.0204135, 0.0204958, 0.0205206", \
-            "0.0209067, 0.0211845, 0.0213699, 0.0214635, 0.0214843", \
-            "0.0227157, 0.0230385, 0.023199, 0.0233482, 0.0233805" \
+            "0.0195112, 0.0198751, 0.0200291, 0.0201164, 0.020141", \
+            "0.0193655, 0.0197026, 0.0198718, 0.019939, 0.0199837", \
+            "0.0196184, 0.0199454, 0.0201097, 0.0201976, 0.0202249", \
+            "0.0197676, 0.0205541, 0.0207634, 0.0208705, 0.0208983", \
+            "0.0207767, 0.0217223, 0.0219886, 0.0221638, 0.0222053" \
           );
         }
       }
@@ -503,44 +503,44 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.26555, 0.340768, 0.456796, 0.7756, 1.1064", \
-            "0.31132, 0.386868, 0.503096, 0.8221, 1.1533", \
-            "0.36772, 0.442368, 0.558196, 0.8768, 1.2087", \
-            "0.40742, 0.480968, 0.596196, 0.9143, 1.246", \
-            "0.45382, 0.526368, 0.641196, 0.9587, 1.289" \
+            "0.27971, 0.357054, 0.473488, 0.7923, 1.1232", \
+            "0.32091, 0.397954, 0.514488, 0.8336, 1.1651", \
+            "0.36751, 0.443754, 0.559888, 0.8789, 1.2104", \
+            "0.39051, 0.465854, 0.581688, 0.9001, 1.231", \
+            "0.39981, 0.474154, 0.589288, 0.9071, 1.238" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02534, 0.1071, 0.269, 0.7289, 1.2088", \
-            "0.0254, 0.1071, 0.269, 0.729, 1.2089", \
-            "0.0254, 0.1073, 0.2692, 0.729, 1.2089", \
-            "0.0254, 0.1072, 0.2692, 0.7294, 1.209", \
-            "0.0256, 0.1072, 0.2692, 0.7293, 1.209" \
+            "0.02642, 0.1077, 0.2692, 0.7289, 1.2088", \
+            "0.0265, 0.1076, 0.2693, 0.729, 1.209", \
+            "0.0264, 0.1078, 0.2693, 0.7289, 1.2086", \
+            "0.0265, 0.1077, 0.2694, 0.7292, 1.209", \
+            "0.0267, 0.1078, 0.2694, 0.7292, 1.208" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.166497, 0.236, 0.33112, 0.5844, 0.8481", \
-            "0.211477, 0.28179, 0.37722, 0.6311, 0.895", \
-            "0.269767, 0.33966, 0.43472, 0.6882, 0.9522", \
-            "0.310667, 0.38076, 0.47522, 0.7279, 0.9909", \
-            "0.355267, 0.42756, 0.52162, 0.7739, 1.0368" \
+            "0.192923, 0.26432, 0.35966, 0.6136, 0.8779", \
+            "0.233673, 0.30483, 0.40026, 0.6544, 0.9187", \
+            "0.280183, 0.35073, 0.44586, 0.6997, 0.964", \
+            "0.304083, 0.37473, 0.46926, 0.7225, 0.9859", \
+            "0.315583, 0.38773, 0.48176, 0.7344, 0.9975" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02202, 0.08678, 0.2028, 0.542, 0.8991", \
-            "0.02217, 0.08681, 0.2027, 0.5415, 0.899", \
-            "0.023, 0.0869, 0.2024, 0.5416, 0.8988", \
-            "0.0242, 0.0874, 0.2024, 0.5409, 0.8982", \
-            "0.0271, 0.0886, 0.2025, 0.5409, 0.8973" \
+            "0.02295, 0.08658, 0.2026, 0.5417, 0.8984", \
+            "0.02312, 0.0866, 0.2023, 0.5417, 0.8988", \
+            "0.0239, 0.0869, 0.2023, 0.5418, 0.8989", \
+            "0.0248, 0.0873, 0.2025, 0.5412, 0.8986", \
+            "0.0273, 0.0882, 0.2023, 0.5411, 0.8973" \
           );
         }
       }
@@ -550,22 +550,22 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0197236, 0.0200999, 0.0202497, 0.0203344, 0.0203613", \
-            "0.0195173, 0.01983, 0.0199867, 0.0200649, 0.0200634", \
-            "0.0199958, 0.0202671, 0.0204135, 0.0204958, 0.0205206", \
-            "0.0209067, 0.0211845, 0.0213699, 0.0214635, 0.0214843", \
-            "0.0227157, 0.0230385, 0.023199, 0.0233482, 0.0233805" \
+            "0.0195112, 0.0198751, 0.0200291, 0.0201164, 0.020141", \
+            "0.0193655, 0.0197026, 0.0198718, 0.019939, 0.0199837", \
+            "0.0196184, 0.0199454, 0.0201097, 0.0201976, 0.0202249", \
+            "0.0197676, 0.0205541, 0.0207634, 0.0208705, 0.0208983", \
+            "0.0207767, 0.0217223, 0.0219886, 0.0221638, 0.0222053" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0192684, 0.0196008, 0.0197503, 0.0198283, 0.0198559", \
-            "0.0189599, 0.0190476, 0.0191914, 0.0192555, 0.0192857", \
-            "0.0194286, 0.019218, 0.0193263, 0.0193821, 0.0194031", \
-            "0.0208074, 0.0203557, 0.020147, 0.0202012, 0.020209", \
-            "0.0230062, 0.0226519, 0.0224161, 0.022071, 0.0220826" \
+            "0.0201722, 0.0205229, 0.0206615, 0.0207403, 0.0207868", \
+            "0.0200717, 0.0203642, 0.0205067, 0.0205742, 0.0205979", \
+            "0.0204554, 0.0206118, 0.02074, 0.0208074, 0.0208283", \
+            "0.0215329, 0.0214794, 0.021401, 0.0214668, 0.0214841", \
+            "0.0231025, 0.0231095, 0.0229896, 0.0227704, 0.0227916" \
           );
         }
       }
@@ -573,22 +573,22 @@ library (ovela_tt_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0100354;
-      rise_capacitance : 0.0100338;
-      fall_capacitance : 0.010037;
+      capacitance : 0.00625218;
+      rise_capacitance : 0.00625231;
+      fall_capacitance : 0.00625204;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.003798, -0.0038509, -0.00386913, -0.00387775, -0.00388603" \
+            "-0.0030206, -0.00305085, -0.00306323, -0.0030678, -0.00307054" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0037944, 0.0038556, 0.00354577, 0.00266654, 0.00222586" \
+            "0.00302269, 0.00305039, 0.00291336, 0.00216814, 0.00179552" \
           );
         }
       }
@@ -597,13 +597,13 @@ library (ovela_tt_1p20V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00393446, -0.00401718, -0.00404058, -0.00404925, -0.00405723" \
+            "-0.00292744, -0.00296162, -0.00297831, -0.00298314, -0.00298764" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0040203, 0.00409415, 0.0037694, 0.00284028, 0.00237267" \
+            "0.00301917, 0.00303919, 0.00290573, 0.00216411, 0.00179388" \
           );
         }
       }
@@ -611,9 +611,9 @@ library (ovela_tt_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00565658;
-      rise_capacitance : 0.00564819;
-      fall_capacitance : 0.00566496;
+      capacitance : 0.00587705;
+      rise_capacitance : 0.00586483;
+      fall_capacitance : 0.00588927;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -622,18 +622,18 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.308437, 0.459863, 0.853854", \
-            "0.402425, 0.557975, 0.983479", \
-            "0.559669, 0.737609, 1.12648" \
+            "0.328765, 0.50603, 1.04462", \
+            "0.440026, 0.613045, 1.15017", \
+            "0.609365, 0.774319, 1.31277" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.312365, 0.443902, 0.831958", \
-            "0.402425, 0.534726, 0.899215", \
-            "0.640391, 0.737609, 1.05139" \
+            "0.29744, 0.469549, 1.0011", \
+            "0.386614, 0.553893, 1.08371", \
+            "0.568697, 0.700102, 1.21492" \
           );
         }
       }
@@ -644,18 +644,18 @@ library (ovela_tt_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0975683, 0.184445, 0.298849", \
-            "0.0128977, 0.104104, 0.196696", \
-            "0.0966031, 0.217363, 0.225297" \
+            "0.100078, 0.176336, 0.21763", \
+            "0.036997, 0.120411, 0.150022", \
+            "0.122468, 0.257434, 0.227797" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 2.5074");
           index_2 ("0.0186, 0.51636, 2.5074");
           values ( \
-            "0.0349081, 0.134142, 0.256156", \
-            "-0.0670708, 0.0305055, 0.147522", \
-            "-0.170771, -0.049174, 0.075099" \
+            "0.0667187, 0.140808, 0.174104", \
+            "-0.017601, 0.0481646, 0.100015", \
+            "-0.0870521, 0, 0" \
           );
         }
       }
@@ -664,13 +664,13 @@ library (ovela_tt_1p20V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0122178, 0.0120211, 0.0126862, 0.0138884, 0.0165284" \
+            "0.00903723, 0.00880204, 0.00951629, 0.0107203, 0.0133465" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.011061, 0.0109683, 0.0116896, 0.0129181, 0.0156361" \
+            "0.0145128, 0.0144408, 0.0151403, 0.0163432, 0.0190312" \
           );
         }
       }
@@ -679,13 +679,13 @@ library (ovela_tt_1p20V_25C) {
         rise_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000413537, -0.000534589, 0.000193148, 0.00141284, 0.00409342" \
+            "-0.00110952, -0.00119282, -0.000469451, 0.000755915, 0.00342428" \
           );
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00568408, 0.00560453, 0.00632933, 0.00755702, 0.010238" \
+            "0.00683933, 0.00677444, 0.00750758, 0.00871546, 0.0113862" \
           );
         }
       }

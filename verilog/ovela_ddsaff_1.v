@@ -29,10 +29,10 @@ module ovela_ddsaff_1 (Q, Q_N, CLK, D);
     // Cell ovela_ddsaff_1 of library ovela_tt_1p20V_25C, delays at CLK slew 0.174 ns and load 0.0234 pF
     // verilator lint_off SPECIFYIGN
     specify
-        (posedge CLK => (Q : D)) = (0.379, 0.289);
-        (posedge CLK => (Q_N : D)) = (0.387, 0.282);
-        $setuphold (posedge CLK, posedge D, 1.126, 0.299, notifier);
-        $setuphold (posedge CLK, negedge D, 1.051, 0.256, notifier);
+        (posedge CLK => (Q : D)) = (0.406, 0.291);
+        (posedge CLK => (Q_N : D)) = (0.398, 0.305);
+        $setuphold (posedge CLK, posedge D, 1.313, 0.257, notifier);
+        $setuphold (posedge CLK, negedge D, 1.215, 0.174, notifier);
     endspecify
     // verilator lint_on SPECIFYIGN
     // End of generated part
