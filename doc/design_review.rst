@@ -74,14 +74,14 @@ review gives it.
      - Activity bench and the saving rows, which count the clock driver's
        charge.
      - ovela_ddsaff_1 has no chain (``cells/ovela_ddsaff_1/ovela_ddsaff_1.tcl``).
-       In the CI run of a clean clone of commit 7e0480a the activity bench
-       (``benches/activity.sp``) measured its saving against ovela_saff_1 at
-       activity 1/10 as 5.7% at tt_1p20V_25C and
-       1.4% at tt_0p80V_25C, below the 25% row. Its sense amplifier is idle
-       while D equals Q, and at activity 0 almost all of its energy is the
-       charge of its 10.0 fF clock pin. Open under
-       ``ovela:spec:ddsaff_saving_a10*`` until the cell is resized for its
-       clock load.
+       As first drawn (commit 7e6adda) it saved only 5.7% and 1.4%, because
+       of its 10.0 fF clock pin. It was resized and redrawn with every
+       clocked device at 0.30 um and the clocked gates beside the tail
+       (``doc/ddsaff_sizing.md``). In the CI run of a clean clone of commit
+       411ae3e the activity bench (``benches/activity.sp``) measured its
+       saving against ovela_saff_1 at activity 1/10 as 30.1% at tt_1p20V_25C
+       and 26.9% at tt_0p80V_25C, so the 25% row passes at both corners. The
+       study's aim of 40% is not met.
    * - R3
      - A slow CLK edge closes a short window before evaluation
      - A window opens when CLK crosses VDD/2, but evaluation starts only when
@@ -96,7 +96,7 @@ review gives it.
        on CLK (2.5074 ns) in their Liberty, which signoff's liberty check
        reads. The capture bench (``benches/capture.sp``) runs both cells with
        D and CLK slews of 2.5074 ns at the Liberty's setup and hold at every
-       corner. In the CI run of a clean clone of commit 7e0480a every
+       corner. In the CI run of a clean clone of commit 411ae3e every
        capture of ovela_saff_1 succeeded, and so did every
        capture of ovela_ddsaff_1 at the four Liberty corners and
        ss_0p80V_125C, and in all 30 mismatch samples at tt_1p20V_25C. At
@@ -189,12 +189,12 @@ review gives it.
      - Keeper and pulse margin rows of the capture bench.
      - The capture bench measures the DD-SAFF's margin and sign-off bounds
        it over 30 mismatch samples at tt_1p20V_25C. In the CI run of a clean
-       clone of commit 7e0480a: mean 573.7 mV, standard
-       deviation 8.0 mV, three-sigma low end 549.5 mV. The nominal margin is
-       250.2 mV at ss_0p80V_m40C and 347.9 mV at sf_0p80V_m40C, the keeper's
-       worst race. A DC analysis in ``tests/capture.tcl`` gives 584.4 mV
-       against the bench's 574.0 mV at tt_1p20V_25C in the CI run of commit
-       0f17cb2. The PGDD-FF's margin is
+       clone of commit 411ae3e: mean 571.4 mV, standard
+       deviation 6.9 mV, three-sigma low end 550.8 mV. The nominal margin is
+       237.9 mV at ss_0p80V_m40C and 328.4 mV at sf_0p80V_m40C, the keeper's
+       worst race. A DC analysis in ``tests/capture.tcl`` gives 581.2 mV
+       against the bench's 569.5 mV at tt_1p20V_25C in the same run. The
+       PGDD-FF's margin is
        open under ``ovela:spec:pgddff_pulse_margin*``.
    * - R9
      - Splits below bit 8 overload one pulse generator
@@ -274,8 +274,9 @@ review gives it.
      - For ovela_saff_1 this is shown by its 22-site layout and the area of
        39.917 µm² (22 sites of 0.48 µm by 3.78 µm) from
        ``signoff run signoff/ovela.toml``. ovela_ddsaff_1 was counted in
-       sites before it was drawn and measures 61.69 µm² (34 sites, against
-       63.50 µm²) in the sign-off run of the commit that adds it. The other
+       sites before it was drawn, first at 34 sites (61.69 µm²), and
+       redrawn at 32 sites: it measures 58.06 µm² against 63.50 µm² in the
+       sign-off of the CI run of commit 411ae3e. The other
        cells are not drawn yet and are open under
        ``ovela:goals:ovela_pgddff_1.area_um2`` and
        ``ovela:goals:ovela_pgen_1.area_um2``.
@@ -326,12 +327,11 @@ that are not built yet.
      - The characteriser searches this hold at every slew pair of every
        corner (``char/constraint.tcl``), with the stand-in cases of
        ``tests/char.tcl`` for both orders of the two values. In the
-       characterisation of the commit that adds ovela_ddsaff_1, the
-       capturing hold was the larger at all nine points of both hold tables
+       characterisation of commit 411ae3e, the capturing hold was the larger at all nine points of both hold tables
        at all four corners, so the stated holds are the capturing ones. The
        capture bench runs both cases at the largest slew (its edges 6 and 8
        leave D equal to Q and move it at the stated hold). In the CI run of
-       a clean clone of commit 7e0480a, Q stayed put in both at every corner
+       a clean clone of commit 411ae3e, Q stayed put in both at every corner
        and in every sample at tt_1p20V_25C.
    * - Case 2. The counter's 0.8 V check never carries into the upper high bits
      - Counter, pgdd build, and its count check at 0.8 V

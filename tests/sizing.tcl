@@ -126,13 +126,15 @@ proc entry {table first second} {
 # Variant lists
 case variants_good {
     set variants [sizing::variants [file join $::cases variants_good.txt]]
-    if {[dict keys $variants] ne {saff extracted plain wide keeper}} { miss "variants [dict keys $variants]" }
-    foreach {name kind widths} {
-        saff saff {} extracted extracted {} plain schematic {}
-        wide schematic {MN5 5 MN3 0.15} keeper schematic {MP5 {0.15 0.80} MP6 {0.15 2} MN1 {0.8 0.13}}
+    if {[dict keys $variants] ne {saff saff_layout extracted plain wide keeper}} { miss "variants [dict keys $variants]" }
+    foreach {name kind cell widths} {
+        saff schematic ovela_saff_1 {} saff_layout extracted ovela_saff_1 {} extracted extracted ovela_ddsaff_1 {}
+        plain schematic ovela_ddsaff_1 {} wide schematic ovela_ddsaff_1 {MN5 5 MN3 0.15}
+        keeper schematic ovela_ddsaff_1 {MP5 {0.15 0.80} MP6 {0.15 2} MN1 {0.8 0.13}}
     } {
         set entry [dict get $variants $name]
         if {[dict get $entry kind] ne $kind} { miss "$name is [dict get $entry kind], not $kind" }
+        if {[dict get $entry cell] ne $cell} { miss "$name is a [dict get $entry cell], not $cell" }
         if {[dict get $entry widths] ne $widths} { miss "$name has widths [dict get $entry widths], not $widths" }
     }
     if {[dict get $variants extracted path] ne "build/extracted/ovela_ddsaff_1.spice"} {
@@ -307,6 +309,14 @@ case table_main_missing {
     lassign [tabulate [file join $::cases results_missing.txt] saff saff today] status output
     if {!$status} { miss "ran to the end" }
     if {![string match "*no keeper_race for today*" $output]} { miss "stopped with \"[string trim $output]\"" }
+}
+
+case table_groups {
+    lassign [tabulate -groups today [file join $::cases results_good.txt] saff saff today] status output
+    if {$status} { miss "stopped: [string trim $output]" }
+    if {[llength [lsearch -all -glob [split $output \n] "| today | tt_*"]] != 4} { miss "breakdown of today is not four rows in\n$output" }
+    lassign [tabulate -groups nokit [file join $::cases results_good.txt] saff saff today] status output
+    if {!$status} { miss "took a breakdown of a candidate outside the table" }
 }
 
 # Read-back limits at tt 1.2 V: 90% of VDD is 1.08 V and 10% is 0.12 V

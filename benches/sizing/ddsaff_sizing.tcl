@@ -46,10 +46,10 @@ proc sizing::variants {file} {
         set name [lindex $words 0]
         if {![regexp {^[A-Za-z0-9_]+$} $name]} { fail "$file:$number: variant name $name" }
         if {[dict exists $variants $name]} { fail "$file:$number: variant $name given twice" }
-        set entry [dict create kind schematic widths {}]
+        set entry [dict create kind schematic cell ovela_ddsaff_1 widths {}]
         foreach word [lrange $words 1 end] {
             if {$word eq "saff"} {
-                dict set entry kind saff
+                dict set entry cell ovela_saff_1
             } elseif {[regexp {^extracted=(\S+)$} $word -> path]} {
                 dict set entry kind extracted
                 dict set entry path $path
@@ -132,23 +132,18 @@ proc sizing::prepare {name entry} {
     variable out
     set folder [file join $out $name]
     file mkdir $folder
-    switch [dict get $entry kind] {
-        saff {
-            set cell ovela_saff_1
-            set text [netlist [file join $root cdl ovela_saff_1.cdl] {}]
-        }
-        extracted {
-            set cell ovela_ddsaff_1
-            set path [file normalize [dict get $entry path]]
-            if {![file readable $path]} { fail "$name: no extracted netlist $path" }
-            set channel [open $path]
-            set text [read $channel]
-            close $channel
-        }
-        schematic {
-            set cell ovela_ddsaff_1
-            set text [netlist [file join $root cdl ovela_ddsaff_1.cdl] [dict get $entry widths]]
-            pool::write [file join $folder split.spice] [netlist [file join $root cdl ovela_ddsaff_1.cdl] [dict get $entry widths] 1]
+    set cell [dict get $entry cell]
+    if {[dict get $entry kind] eq "extracted"} {
+        set path [file normalize [dict get $entry path]]
+        if {![file readable $path]} { fail "$name: no extracted netlist $path" }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+    } else {
+        set cdl [file join $root cdl $cell.cdl]
+        set text [netlist $cdl [dict get $entry widths]]
+        if {$cell eq "ovela_ddsaff_1"} {
+            pool::write [file join $folder split.spice] [netlist $cdl [dict get $entry widths] 1]
         }
     }
     pool::write [file join $folder cell.spice] $text

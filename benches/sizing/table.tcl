@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # Tables of the DD-SAFF sizing study
 #
-#   tclsh benches/sizing/table.tcl RESULTS REFERENCE NAME ...
+#   tclsh benches/sizing/table.tcl ?-groups NAME,...? RESULTS REFERENCE NAME ...
 #
-# The saving at activity 1/10 is taken against the candidate REFERENCE.
+# The saving at activity 1/10 is taken against the candidate REFERENCE, and the
+# breakdown covers the -groups candidates, or every candidate that has one.
 
 namespace eval table {}
 
@@ -59,8 +60,16 @@ proc table::phase {results name} {
 }
 
 proc table::main {arguments} {
-    if {[llength $arguments] < 3} { fail "usage: table.tcl RESULTS REFERENCE NAME ..." }
+    set breakdown ""
+    if {[lindex $arguments 0] eq "-groups"} {
+        set arguments [lassign $arguments - breakdown]
+        set breakdown [split $breakdown ,]
+    }
+    if {[llength $arguments] < 3} { fail "usage: table.tcl ?-groups NAME,...? RESULTS REFERENCE NAME ..." }
     set names [lassign $arguments file reference]
+    foreach name $breakdown {
+        if {$name ni $names} { fail "-groups names $name, which the table does not" }
+    }
     set results [read_results $file]
     set lines {}
     lappend lines "| Candidate | CLK pin fF (rise/fall) | D pin fF | clock-to-Q ps, Q rise/fall, tt 1.2 V | tt 0.8 V | ss 0.8 V -40 C, 1 ns CLK slew | setup ps, D rise/fall | idle / toggling / 1/10 fJ, tt 1.2 V | tt 0.8 V | saving at 1/10, tt 1.2 V / tt 0.8 V | 3 ns high phase | keeper race ps, sf 0.8 V -40 C |"
@@ -91,7 +100,11 @@ proc table::main {arguments} {
         lappend lines "| [join $row { | }] |"
     }
     set groups {clock gating sense latch buffers data}
-    set broken [lmap name $names {expr {[dict exists $results $name group_clock_idle_tt_1p20V_25C] ? $name : [continue]}}]
+    if {$breakdown eq ""} {
+        set broken [lmap name $names {expr {[dict exists $results $name group_clock_idle_tt_1p20V_25C] ? $name : [continue]}}]
+    } else {
+        set broken $breakdown
+    }
     if {[llength $broken]} {
         lappend lines "" "| Candidate | corner | cycle | [join $groups { | }] | sum |" "|---|---|---|[string repeat ---| [llength $groups]]---|"
         foreach name $broken {

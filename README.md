@@ -9,7 +9,7 @@ Every layout is drawn by a Tcl script that drives Magic with the kit's technolog
 | Cell | Pins | Function | State |
 |---|---|---|---|
 | ovela_saff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop: a precharged sense amplifier with an always-on series bridge (MN6A, MN6B), a NAND SR latch and buffered outputs | drawn, 22 sites, clean in DRC, LVS and abutment; Liberty at four corners (`signoff run signoff/ovela.toml`) |
-| ovela_ddsaff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop whose sense amplifier stays idle while D equals Q: legs gated by clocked NOR gates with half latches, keepers on S and R, the latch and buffers of ovela_saff_1 | drawn, 34 sites, clean in DRC, LVS and abutment; Liberty at four corners |
+| ovela_ddsaff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop whose sense amplifier stays idle while D equals Q: legs gated by clocked NOR gates with half latches, keepers on S and R, a NAND latch and the buffers of ovela_saff_1 | drawn, 32 sites, clean in DRC, LVS and abutment; Liberty at four corners |
 | ovela_pgen_1 | CLK, P | One high pulse on P for every rising edge of CLK, shared by up to eight PGDD-FFs | planned |
 | ovela_pgddff_1 | D, P, Q, Q_N | D flip-flop that samples on the pulse from ovela_pgen_1 | planned |
 
@@ -33,30 +33,43 @@ The cell holds 25 transistors, all sg13_lv_nmos and sg13_lv_pmos at 0.13 um leng
 
 | Pin | Direction | Description |
 |---|---|---|
-| D | input | data, captured on the rising edge of CLK |
-| CLK | input | clock; S and R are precharged while it is low. The pin is the cell's Metal2 clock trunk, not Metal1 |
+| D | input | data, captured on the rising edge of CLK. The pin is a Metal2 strip, not Metal1 |
+| CLK | input | clock; S and R are precharged while it is low. The pin is the cell's Metal2 clock link, not Metal1 |
 | Q | output | stored value, buffered |
 | Q_N | output | complement of Q, buffered |
 | VDD, VSS | supply | rails on Metal1 |
 
-The sense amplifier, latch and buffers are those of ovela_saff_1, without the bridge. The input legs are gated instead of driven by D: MN1's gate is N1 = NOR(DB, QI) and MN2's gate is N2 = NOR(D, QBI), where QI and QBI are the NAND latch's own nodes. While D equals Q both legs are off, so S and R stay precharged and only the clocked gates inside the cell switch. Each NOR's pull-up ends in a PMOS gated by CLK at its output, so N1 and N2 follow D·QB and DB·Q while CLK is low and can only fall while CLK is high: a D edge after the clock edge can no longer start a late evaluation, which the paper's plain AND gates allow ("Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications", section 2.2; finding R1 of the design review).
+The sense amplifier, latch and buffers follow ovela_saff_1, without the bridge. The input legs are gated instead of driven by D: MN1's gate is N1 = NOR(DB, QI) and MN2's gate is N2 = NOR(D, QBI), where QI and QBI are the NAND latch's own nodes. While D equals Q both legs are off, so S and R stay precharged and only the clocked gates inside the cell switch. Each NOR's pull-up ends in a PMOS gated by CLK at its output, so N1 and N2 follow D·QB and DB·Q while CLK is low and can only fall while CLK is high: a D edge after the clock edge can no longer start a late evaluation, which the paper's plain AND gates allow ("Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications", section 2.2; finding R1 of the design review).
 
 While CLK is high, a gate output that was low floats once D moves. A half latch holds it: an inverter (outputs H1 and H2) drives an NMOS from the gate output to a second NMOS gated by CLK. The foot conducts only while CLK is high, so it never fights the pull-up while CLK is low, and the half latch draws no static current beyond leakage (the Liberty's leakage states include it). Two PMOS keepers of 0.15 um by 0.58 um hold S high while Q is 0 and R high while Q is 1, the nodes whose fall would corrupt the stored value with the clock stopped high. They are sized at sf_0p80V_m40C, where the stack's race against the keeper is slowest; the reason is written beside them in `cdl/ovela_ddsaff_1.cdl`. There is no delay chain and no window.
 
-The cell holds 43 transistors in the schematic and 44 in the layout, where the tail is drawn as two fingers of 0.8 um. The evaluation stack is 0.8 um wide and the latch 0.8 um (NMOS) and 1.0 um (PMOS), because QI and QBI also drive the gating NORs and the keepers. The floor plan was counted in sites before drawing: 34 sites (61.69 um2), against the 35 that the specification allows. S, R, N1 and N2 are labelled in the layout. Inner wiring uses Metal1, poly and Metal2, and QI and QBI run to the gating NORs on Metal3 along the top and the bottom of the cell; the LEF blocks both layers where they are used.
+The cell holds 43 transistors in the schematic and 44 in the layout, where the tail is drawn as two fingers of 0.8 um. Its sizes come from the study in `doc/ddsaff_sizing.md`. Every device that the clock drives is small, because the clock toggles in every cycle, captured or not: the precharge PMOS, the clocked PMOS of each NOR and the half-latch feet are 0.30 um. The tail stays at 1.6 um for the cold 0.8 V corners. The NOR pull-ups are wider instead (0.80 um on DB and D, 0.64 um on QI and QBI), to keep the setup time, and the cross-coupled pair is narrower than in ovela_saff_1 (0.30 um PMOS, 0.60 um NMOS), which lightens S and R. The latch is 0.8 um (NMOS) and 1.0 um (PMOS), because QI and QBI also drive the gating NORs and the keepers.
+
+The layout is 32 sites (58.06 um2), against the 35 that the specification allows. From left to right it holds the half-latch and input inverters, the gating of N1, the sense amplifier, the gating of N2 with its half-latch inverter, the latch and the buffers. Each gating block ends in its clocked PMOS and its half-latch foot, right beside a tail finger and a precharge device, so the four clocked gates on each side share one poly bar, and the clock reaches the two bars on a 4.6 um Metal2 link, which is the pin. The long nets stay off that link: S, R, D and QI run on Metal3 and QBI on Metal2 along the top. The clock's wiring is 2.62 fF in the netlist that `signoff extract` writes (the sum of its coupling capacitances), against 5.43 fF for the layout of commit 7e6adda, where a 9.5 um trunk ran between the Metal2 tracks of D and N1 and 2.9 fF of it coupled to those two nets. S, R, N1 and N2 are labelled in the layout. The LEF blocks Metal2 and Metal3 where they are used.
 
 | Figure | ovela_saff_1 | ovela_ddsaff_1 | sg13g2_dfrbp_1 |
 |---|---|---|---|
 | transistors | 25 | 43 | 34 |
-| sites, area | 22, 39.92 um2 | 34, 61.69 um2 | 29, 52.62 um2 |
-| clock-to-Q at tt_1p20V_25C, rise / fall | 334.6 / 263.4 ps | 333.5 / 242.7 ps | 248.6 / 223.7 ps |
-| clock-to-Q at tt_0p80V_25C, rise / fall | 1120.9 / 901.4 ps | 1089.9 / 811.1 ps | see below |
-| energy per cycle at tt_1p20V_25C, activity 1/10 / 0 | 24.9 / 22.0 fJ | 23.5 / 15.7 fJ | 32.0 / 27.5 fJ |
-| energy per cycle at tt_0p80V_25C, activity 1/10 / 0 | 10.4 / 9.1 fJ | 10.2 / 6.8 fJ | 14.2 / 12.2 fJ |
+| sites, area | 22, 39.92 um2 | 32, 58.06 um2 | 29, 52.62 um2 |
+| CLK pin at tt_1p20V_25C | 3.89 fF | 6.25 fF | 2.8 fF |
+| clock-to-Q at tt_1p20V_25C, rise / fall | 334.6 / 263.4 ps | 365.5 / 250.5 ps | 248.6 / 223.7 ps |
+| clock-to-Q at tt_0p80V_25C, rise / fall | 1120.9 / 901.4 ps | 1311.8 / 907.4 ps | see below |
+| energy per cycle at tt_1p20V_25C, activity 1/10 / 0 | 24.9 / 22.0 fJ | 17.4 / 10.0 fJ | 32.0 / 27.5 fJ |
+| energy per cycle at tt_0p80V_25C, activity 1/10 / 0 | 10.4 / 9.1 fJ | 7.6 / 4.3 fJ | 14.2 / 12.2 fJ |
 
-The energy per cycle is the activity bench's at 100 MHz, with the clock and data pins' charge counted, from the CI run of a clean clone of commit 7e0480a (see Activity bench below). Clock-to-Q is the Liberty's at a CLK slew of 0.0186 ns and a load of 0.0234 pF: for the Ovela cells from `lib/`, written by `char/char.tcl` at the commit that adds ovela_ddsaff_1, and for sg13g2_dfrbp_1 from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit has no 0.8 V Liberty; the reference characterisation at tt_0p80V_25C is part of `make reference` and is not run for this table. The data-dependent cell's rise is 0.3% and its fall 7.9% faster than ovela_saff_1's at 1.2 V, within the 5% penalty of the paper. Its price is setup: at the sharpest slews a rising D must arrive 308 ps before the clock at 1.2 V (0 ps for ovela_saff_1), because the gating NOR's pull-up, three PMOS in series, must raise N1 while the clock is still low.
+The energy per cycle is the activity bench's at 100 MHz, with the clock and data pins' charge counted, from the CI run of a clean clone of commit 411ae3e (see Activity bench below). Pin capacitance and clock-to-Q are the Liberty's, clock-to-Q at a CLK slew of 0.0186 ns and a load of 0.0234 pF: for the Ovela cells from `lib/`, written by `char/char.tcl` at commit 411ae3e, and for sg13g2_dfrbp_1 from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit has no 0.8 V Liberty; the reference characterisation at tt_0p80V_25C is part of `make reference` and is not run for this table. At 1.2 V the data-dependent cell's rise is 9.2% slower and its fall 4.9% faster than ovela_saff_1's, so the rise lies outside the 5% penalty of the paper. Its price is also setup: at the sharpest slews a rising D must arrive 329 ps before the clock at 1.2 V (0 ps for ovela_saff_1), because the gating NOR's pull-up, three PMOS in series with the clocked one at 0.30 um, must raise N1 while the clock is still low. `doc/ddsaff_sizing.md` gives these figures against the study's targets.
 
-Hold is characterised twice at every slew pair: for a capturing edge, and for an edge where D equals Q and moves just after it, which must leave Q and Q_N within 10% of their rails through the whole high phase. The stated hold is the larger. In the characterisation that wrote `lib/`, the capturing case set all nine points of both hold tables at all four corners (the characteriser prints the count for each corner). Setup is characterised for capturing edges only. The other case, D moving to equal Q just before the edge, needs far less: in ngspice sweeps of the extracted cell at tt_1p20V_25C with the sharpest clock (run while drawing the cell; the sweep is not kept), a rising D could arrive up to 0.07 ns after the clock edge and a falling one 0.03 ns before it, and with a D slew of 2.5074 ns 0.15 ns and 0.25 ns before it, against capturing setups of 0.30 ns to 1.13 ns in the same table.
+The cell was resized for its clock load by the study in `doc/ddsaff_sizing.md`, which set targets beyond the specification. It meets the specification's 25% saving and three of the targets: at most 32 sites, and clock-to-Q within 1.10 times ovela_saff_1's at tt_1p20V_25C and 1.20 times at tt_0p80V_25C. It misses the others, for reasons that the study's runs show:
+
+| Target | Chosen cell | Why |
+|---|---|---|
+| saving of 40% at activity 1/10 | 30.1% and 26.9% | the 1.6 um tail that the cold corners need keeps the clock pin near 5 fF in the schematic alone, and a capture costs 1.6 times a cycle of ovela_saff_1 |
+| CLK pin of at most 4.5 fF | 6.25 fF | the clocked gates are 4.9 fF in the schematic, with the tail and every other clocked device at the 0.30 um that the row allows, and the wiring adds 1.3 fF |
+| clock-to-Q at ss_0p80V_m40C with a 1 ns CLK slew, at most 10% over the cell of commit 7e6adda | 44% over (rise), 23% over (fall) | 11% of it is the schematic; the rest is the wiring of S, R and QI, which run 5.6 um to 12 um to the latch beyond the gating of N2 |
+| capture within a 3 ns high phase at every locked corner | misses ss_0p80V_m40C | the same slow capture of 1 |
+| setup of at most 308 ps (D rising) and 312 ps (D falling) at tt_1p20V_25C | 329 ps and 297 ps | the clocked PMOS of N1's pull-up is 0.30 um, and N1 carries 2.7 fF of wiring |
+
+Hold is characterised twice at every slew pair: for a capturing edge, and for an edge where D equals Q and moves just after it, which must leave Q and Q_N within 10% of their rails through the whole high phase. The stated hold is the larger. In the characterisation that wrote `lib/`, the capturing case set all nine points of both hold tables at all four corners (the characteriser prints the count for each corner). Setup is characterised for capturing edges only. The other case, D moving to equal Q just before the edge, needs far less: in ngspice sweeps of the extracted cell at tt_1p20V_25C with the sharpest clock (run on the layout of the commit that adds the cell and not repeated for the redrawn one; the sweep is not kept), a rising D could arrive up to 0.07 ns after the clock edge and a falling one 0.03 ns before it, and with a D slew of 2.5074 ns 0.15 ns and 0.25 ns before it, against capturing setups of 0.30 ns to 1.13 ns in the same table.
 
 The cell's first clock edge after power-up captures only once its latch has fallen to one state: from a DC operating point that leaves the latch balanced, both gated legs are off at the first edge. `signoff/ovela.toml` therefore starts the cell holding 0 (`start`), and the characteriser starts every transient of this cell from the same state.
 
@@ -179,12 +192,12 @@ The clock period is 20 ns at every corner. D is captured as 1 at the third edge 
 |---|---|---|
 | ovela_saff_1 crossings while D is held | 256 | 256 |
 | ovela_ddsaff_1 crossings while D is held | 0 | 0 |
-| lowest S or R of ovela_ddsaff_1 while D is held | 1.136 V | 0.759 V |
+| lowest S or R of ovela_ddsaff_1 while D is held | 1.131 V | 0.730 V |
 | wrong captures, ovela_saff_1 and ovela_ddsaff_1 | 0 and 0 | 0 and 0 |
 
-These come from `signoff sim signoff/ovela.toml proving` on the working tree of the commit that adds the bench. At all nine corners the DD-SAFF counted 0 crossings, the SAFF 256 and both cells 0 wrong captures. The SAFF's 256 is the expected two crossings for each of the 128 held cycles, because one of S and R falls at every rising edge and recovers when the clock falls. As a second count, `tests/proving.tcl` runs the extracted ovela_saff_1 over five held cycles at tt_1p20V_25C with one ngspice `meas` for each crossing of S and R. The measures find 10 crossings, and the script counts 10 in the waveform of the same run.
+These come from the CI run of a clean clone of commit 411ae3e. At all nine corners the DD-SAFF counted 0 crossings, the SAFF 256 and both cells 0 wrong captures. The SAFF's 256 is the expected two crossings for each of the 128 held cycles, because one of S and R falls at every rising edge and recovers when the clock falls. As a second count, `tests/proving.tcl` runs the extracted ovela_saff_1 over five held cycles at tt_1p20V_25C with one ngspice `meas` for each crossing of S and R. The measures find 10 crossings, and the script counts 10 in the waveform of the same run.
 
-The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs the proving bench on it (the `[[fault]]` entry in `signoff/ovela.toml`). In `signoff sim` runs of the proving bench on a patched copy of the working tree of the commit that adds the bench, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
+The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs the proving bench on it (the `[[fault]]` entry in `signoff/ovela.toml`). In the fault check of that CI run, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
 
 One run of the proving deck takes 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). The time of each bench in CI is under Bench cost in CI below.
 
@@ -198,7 +211,7 @@ signoff sim signoff/ovela.toml retention --corner tt_1p20V_25C
 
 One run takes 4 to 7 s of CPU time. The hold is simulated with a maximum step of 100 ns and Gear integration, because the default trapezoidal method leaves the supply currents ringing at such steps and put the kit's figure at tt_0p80V_25C 24% too high. A check with a 5 ns maximum step agreed within 0.04% at all five corners.
 
-No hold flipped, for any cell, at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss_0p80V_125C or tt_0p80V_25C. The table lists the leakage from runs of the testbench at tt_1p20V_25C and tt_0p80V_25C on the layouts of commit 3d91bdb, beside the Liberty's leakage_power of the same state from `lib/`. D is the complement of Q in every state, as it is after the hold.
+No hold flipped, for any cell, at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss_0p80V_125C or tt_0p80V_25C. The table lists the leakage from runs of the testbench at tt_1p20V_25C and tt_0p80V_25C, beside the Liberty's leakage_power of the same state from `lib/`: for ovela_saff_1 and sg13g2_dfrbp_1 on the layouts of commit 3d91bdb, for ovela_ddsaff_1 from `signoff sim` on the working tree of commit 411ae3e (runs outside CI). D is the complement of Q in every state, as it is after the hold.
 
 | Cell | CLK | Q | Liberty state | tt_1p20V_25C (nW) | Liberty at tt_1p20V_25C (nW) | tt_0p80V_25C (nW) | Liberty at tt_0p80V_25C (nW) |
 |---|---|---|---|---|---|---|---|
@@ -206,16 +219,16 @@ No hold flipped, for any cell, at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss
 | ovela_saff_1 | 0 | 1 | !CLK&!D&Q | 0.306 | 0.304 | 0.103 | 0.101 |
 | ovela_saff_1 | 1 | 0 | CLK&D&!Q | 0.412 | 0.415 | 0.134 | 0.135 |
 | ovela_saff_1 | 1 | 1 | CLK&!D&Q | 0.416 | 0.419 | 0.126 | 0.128 |
-| ovela_ddsaff_1 | 0 | 0 | !CLK&D&!Q | 0.486 | 0.487 | 0.162 | 0.162 |
-| ovela_ddsaff_1 | 0 | 1 | !CLK&!D&Q | 0.477 | 0.477 | 0.152 | 0.152 |
-| ovela_ddsaff_1 | 1 | 0 | CLK&D&!Q | 0.463 | 0.468 | 0.158 | 0.161 |
-| ovela_ddsaff_1 | 1 | 1 | CLK&!D&Q | 0.454 | 0.459 | 0.149 | 0.151 |
+| ovela_ddsaff_1 | 0 | 0 | !CLK&D&!Q | 0.480 | 0.480 | 0.162 | 0.162 |
+| ovela_ddsaff_1 | 0 | 1 | !CLK&!D&Q | 0.471 | 0.471 | 0.153 | 0.153 |
+| ovela_ddsaff_1 | 1 | 0 | CLK&D&!Q | 0.451 | 0.450 | 0.150 | 0.153 |
+| ovela_ddsaff_1 | 1 | 1 | CLK&!D&Q | 0.443 | 0.441 | 0.141 | 0.143 |
 | sg13g2_dfrbp_1 | 0 | 0 | | 0.562 | | 0.189 | |
 | sg13g2_dfrbp_1 | 0 | 1 | | 0.594 | | 0.199 | |
 | sg13g2_dfrbp_1 | 1 | 0 | | 0.502 | | 0.167 | |
 | sg13g2_dfrbp_1 | 1 | 1 | | 0.551 | | 0.186 | |
 
-The testbench and the Liberty agree within 2% for both Ovela cells. The Liberty takes each state from a DC operating point, whereas the testbench averages a transient in which some inner nodes are still settling. With the clock low, the leakage of ovela_saff_1 at tt_1p20V_25C still falls by 1.2% to 1.4% between 10 us and 20 us, so its figures read slightly high. With the clock stopped high, the S (Q = 1) or R (Q = 0) of ovela_ddsaff_1 is driven by nothing. At tt_1p20V_25C the clock edge leaves it 78 mV (S) or 54 mV (R) above VDD, and it then leaks back down, by 52 to 77 mV in the first half of the hold and by 16 mV in the second. The leakage of these two states rises by 1.5% to 1.8% from the average over 1 to 10 us to that over 10 to 20 us, so their figures read slightly low. At the three hot corners the node settles within the first 10 us and these figures move by less than 0.7%. The node never comes near VDD/2. For sg13g2_dfrbp_1 the testbench reads 9% to 17% below the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which comes from a characterisation outside this project, and the difference was not traced.
+The testbench and the Liberty agree within 2% for both Ovela cells. The Liberty takes each state from a DC operating point, whereas the testbench averages a transient in which some inner nodes are still settling. With the clock low, the leakage of ovela_saff_1 at tt_1p20V_25C still falls by 1.2% to 1.4% between 10 us and 20 us, so its figures read slightly high. With the clock stopped high, the S (Q = 1) or R (Q = 0) of ovela_ddsaff_1 is driven by nothing. On the layout of commit 3d91bdb at tt_1p20V_25C the clock edge left it 78 mV (S) or 54 mV (R) above VDD, and it then leaked back down, by 52 to 77 mV in the first half of the hold and by 16 mV in the second, so the leakage of these two states read slightly low; at the three hot corners the node settled within the first 10 us. These levels were not measured again for the redrawn cell, whose testbench figures lie within 2% of its Liberty as well. For sg13g2_dfrbp_1 the testbench reads 9% to 17% below the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which comes from a characterisation outside this project, and the difference was not traced.
 
 ### Activity bench
 
@@ -233,13 +246,13 @@ The charge of the CLK and D pins is therefore counted, and so is the charge of t
 | Cell | tt_1p20V_25C, activity 1 / 1/10 / 0 | tt_0p80V_25C, activity 1 / 1/10 / 0 |
 |---|---|---|
 | ovela_saff_1 | 53.5 / 24.9 / 22.0 fJ | 22.8 / 10.4 / 9.1 fJ |
-| ovela_ddsaff_1 | 92.4 / 23.5 / 15.7 fJ | 40.4 / 10.2 / 6.8 fJ |
+| ovela_ddsaff_1 | 83.7 / 17.4 / 10.0 fJ | 36.7 / 7.6 / 4.3 fJ |
 | sg13g2_dfrbp_1 | 72.3 / 32.0 / 27.5 fJ | 31.7 / 14.2 / 12.2 fJ |
-| saving of ovela_ddsaff_1 against ovela_saff_1 at activity 1/10 | 5.7% | 1.4% |
+| saving of ovela_ddsaff_1 against ovela_saff_1 at activity 1/10 | 30.1% | 26.9% |
 
-These come from `signoff sim signoff/ovela.toml activity`, run once at each corner on the working tree of commit 7e0480a, and the CI run of a clean clone of that commit printed the same figures. `doc/activity.md` gives every activity and the plot of energy against activity, written from the CI run by `benches/activity_report.tcl` (`make activity-report RUN="..."` after a sign-off run).
+These come from the CI run of a clean clone of commit 411ae3e. The figures of ovela_saff_1 and sg13g2_dfrbp_1 are the same as in the CI run of commit 7e0480a, before ovela_ddsaff_1 was redrawn. `doc/activity.md` gives every activity and the plot of energy against activity, written from the CI run by `benches/activity_report.tcl` (`make activity-report RUN="..."` after a sign-off run).
 
-The specification requires a saving of at least 25% at activity 1/10, and ovela_ddsaff_1 as drawn does not meet it. Its sense amplifier is idle while D equals Q: at activity 0 and 1.2 V its own supply draws 0.01 fJ a cycle, and almost all of its 15.7 fJ is the charge of its 10.0 fF clock pin (15.7 fJ more than the unloaded buffer), against 15.8 fJ in the supply and 6.2 fJ on the clock pin of ovela_saff_1. A cycle at activity 1 costs 1.7 times the SAFF's, so at 0.8 V the saving is gone by activity 1/8. The row stays in `signoff/pending` until the cell is resized for its clock load.
+The specification requires a saving of at least 25% at activity 1/10, and ovela_ddsaff_1 meets it at both corners, with 1.9 percentage points to spare at 0.8 V. The layout of commit 7e6adda saved 5.7% and 1.4%. Its sense amplifier is idle while D equals Q: at activity 0 and 1.2 V its own supply draws 0.05 fJ a cycle, and almost all of its 10.0 fJ is the charge of its 6.25 fF clock pin (9.9 fJ more than the unloaded buffer), against 15.8 fJ in the supply and 6.2 fJ on the clock pin of ovela_saff_1. A cycle at activity 1 costs 1.6 times the SAFF's, so at 0.8 V the saving is gone by activity 1/4. The study's aim of 40% is not met; `doc/ddsaff_sizing.md` shows why.
 
 #### Check against the Liberty
 
@@ -275,21 +288,21 @@ Two more instances of ovela_ddsaff_1 measure the keeper race. In the first, volt
 
 | Corner | ovela_ddsaff_1 errors | ovela_saff_1 errors | S against the keeper | latch threshold | keeper margin |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | 0 | 0 | 20.2 mV | 594.3 mV | 574.0 mV |
-| ss_1p08V_125C | 0 | 0 | 15.3 mV | 528.7 mV | 513.4 mV |
-| ff_1p32V_m40C | 0 | 0 | 27.6 mV | 663.9 mV | 636.3 mV |
-| tt_0p80V_25C | 0 | 0 | 14.0 mV | 371.4 mV | 357.4 mV |
-| sf_1p08V_125C | 1 (edge 4) | 0 | 20.1 mV | 573.4 mV | 553.3 mV |
-| fs_1p32V_m40C | 1 (edge 3) | 0 | 24.1 mV | 626.0 mV | 601.9 mV |
-| ss_0p80V_125C | 0 | 0 | 11.6 mV | 374.4 mV | 362.8 mV |
-| ss_0p80V_m40C | 2 (edges 2 and 4) | 0 | 14.5 mV | 264.7 mV | 250.2 mV |
-| sf_0p80V_m40C | 2 (edges 2 and 4) | 0 | 23.5 mV | 371.4 mV | 347.9 mV |
+| tt_1p20V_25C | 0 | 0 | 24.9 mV | 594.4 mV | 569.5 mV |
+| ss_1p08V_125C | 0 | 0 | 19.8 mV | 528.9 mV | 509.1 mV |
+| ff_1p32V_m40C | 0 | 0 | 32.6 mV | 664.0 mV | 631.4 mV |
+| tt_0p80V_25C | 0 | 0 | 22.0 mV | 371.7 mV | 349.7 mV |
+| sf_1p08V_125C | 1 (edge 4) | 0 | 24.3 mV | 573.5 mV | 549.2 mV |
+| fs_1p32V_m40C | 1 (edge 2) | 0 | 29.3 mV | 626.2 mV | 596.9 mV |
+| ss_0p80V_125C | 0 | 0 | 17.6 mV | 374.8 mV | 357.1 mV |
+| ss_0p80V_m40C | 2 (edges 2 and 4) | 0 | 27.3 mV | 265.2 mV | 237.9 mV |
+| sf_0p80V_m40C | 2 (edges 2 and 4) | 0 | 43.4 mV | 371.9 mV | 328.4 mV |
 
-These are the nominal runs of the CI run of a clean clone of commit 7e0480a. The specification judges `ddsaff_errors` and the keeper margin over 30 mismatch samples at tt_1p20V_25C, the typical corner that sign-off samples. In that run all 30 samples captured every edge, and the keeper margin had a mean of 573.7 mV and a standard deviation of 8.0 mV, so its three-sigma low end of 549.5 mV is far above zero. Sign-off samples only tt_1p20V_25C. The same 30 samples at tt_0p80V_25C, from `signoff sim signoff/ovela.toml capture --corner tt_0p80V_25C` on the working tree of commit 3d8a68c, whose capture deck is the same (a run outside CI), also captured every edge, with a three-sigma low end of 337.1 mV. The settled level of S stays below 30 mV at every corner, sf_0p80V_m40C included, so the keeper never holds S near the latch's threshold.
+These are the nominal runs of the CI run of a clean clone of commit 411ae3e. The specification judges `ddsaff_errors` and the keeper margin over 30 mismatch samples at tt_1p20V_25C, the typical corner that sign-off samples. In that run all 30 samples captured every edge, and the keeper margin had a mean of 571.4 mV and a standard deviation of 6.9 mV, so its three-sigma low end of 550.8 mV is far above zero. Sign-off samples only tt_1p20V_25C. For the layout of commit 3d8a68c, the same 30 samples at tt_0p80V_25C (`signoff sim signoff/ovela.toml capture --corner tt_0p80V_25C`, a run outside CI) also captured every edge, with a three-sigma low end of 337.1 mV; this was not run again for the redrawn cell. The settled level of S stays below 50 mV at every corner, sf_0p80V_m40C included, so the keeper never holds S near the latch's threshold.
 
-Sign-off does not simulate the keeper margin again, so `tests/capture.tcl` checks it at tt_1p20V_25C with a second simulation by DC analysis on the extracted cell. An operating point with CLK and D at VDD, the latch nodes held as in the bench and N1 held at VDD gives the level of S against the keeper. N1 must be held because it is a dynamic node while CLK is high and leaks to 0 V in DC, which turns the stack off. A DC sweep of S from VDD to 0 in 1 mV steps, with CLK and D low and the latch free, gives the threshold where QI and QBI cross. In the CI run of a clean clone of commit 0f17cb2 the two methods gave 21.2 mV against the bench's 20.2 mV for the level (in the bench the clock edge lifts N1 to 1.31 V), 605.7 mV against 594.3 mV for the threshold (the bench reads it on a ramp of 5 mV/ns, the sweep in steps at rest) and 584.4 mV against 574.0 mV for the margin. The test requires them to agree within 3 mV, 20 mV and 20 mV.
+Sign-off does not simulate the keeper margin again, so `tests/capture.tcl` checks it at tt_1p20V_25C with a second simulation by DC analysis on the extracted cell. An operating point with CLK and D at VDD, the latch nodes held as in the bench and N1 held at VDD gives the level of S against the keeper. N1 must be held because it is a dynamic node while CLK is high and leaks to 0 V in DC, which turns the stack off. A DC sweep of S from VDD to 0 in 1 mV steps, with CLK and D low and the latch free, gives the threshold where QI and QBI cross. In the CI run of a clean clone of commit 411ae3e the two methods gave 24.4 mV against the bench's 24.9 mV for the level, 605.7 mV against 594.4 mV for the threshold (the bench reads it on a ramp of 5 mV/ns, the sweep in steps at rest) and 581.2 mV against 569.5 mV for the margin. The test requires them to agree within 3 mV, 20 mV and 20 mV.
 
-At four corners without Liberty, ovela_ddsaff_1 misses captures at the setup and hold of the Liberty at its supply: the hold of a falling D at sf_1p08V_125C, the setup of a falling D at fs_1p32V_m40C, and the setup of a rising D and the hold of a falling D at ss_0p80V_m40C and sf_0p80V_m40C. ovela_saff_1 captures every edge at every corner with the same choice of values. Why the DD-SAFF's constraints move further than the SAFF's at these corners was not studied. Its Liberty therefore does not cover the DD-SAFF at those corners. `tests/capture.tcl` holds this case (`capture_ddsaff_every_corner`), and it stands as the listed miss `tests:capture_ddsaff_every_corner` in `signoff/pending`.
+At four corners without Liberty, ovela_ddsaff_1 misses captures at the setup and hold of the Liberty at its supply: the hold of a falling D at sf_1p08V_125C, the setup of a rising D at fs_1p32V_m40C, and the setup of a rising D and the hold of a falling D at ss_0p80V_m40C and sf_0p80V_m40C. ovela_saff_1 captures every edge at every corner with the same choice of values. Why the DD-SAFF's constraints move further than the SAFF's at these corners was not studied. Its Liberty therefore does not cover the DD-SAFF at those corners. `tests/capture.tcl` holds this case (`capture_ddsaff_every_corner`), and it stands as the listed miss `tests:capture_ddsaff_every_corner` in `signoff/pending`.
 
 ### Bench cost in CI
 
@@ -324,7 +337,7 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | `pin NAME DIRECTION USE X1 Y1 X2 Y2 ?LAYER?` | labels a pin on its Metal1, or its Metal2 with LAYER `m2`, and refuses a box that leaves the metal of that layer |
 | `netlabel NAME X Y` | names an inner net, such as S and R, on its Metal1 |
 
-`finish` also gives every cell the full-width pSD band of the row (1.86 um to 3.60 um), because Magic grows pSD only around the devices and would leave notches against a neighbour. The band is the cell property `MASKHINTS_PSD`, which the kit's GDS output rule adds to pSD; Magic loses the property when the `.mag` is read back, so `finish` sets it just before `gds write` and the band is in the GDS only. The LEF is written by Magic from the same layout, without poly. Only the labelled metal of each pin is a pin in the LEF (`lef write -pinonly`); the rest of the pin's net is an obstruction. With the whole net as a pin, the router of the counter bank reached ovela_ddsaff_1's CLK on an inner Metal1 pad and put its own Via1 beside the cell's, which the bank's DRC refused. With only the Metal1 strip over the clock's gate contact labelled, the router found no access point on it (DRT-0073 for all eight DD-SAFFs of the bank): the cell's own Via1 sits in the middle of the strip, and the D trunk on Metal2 above and a Metal1 bar below leave no room for a second. That cell's CLK pin is therefore its Metal2 clock trunk, 9.5 um long, which the router reaches from Metal3. With only the left 3.3 um of the trunk labelled, where D's Metal2 runs 0.21 um above it, one DD-SAFF of the dd build still had no access point; the whole trunk gave it one (OpenROAD's pin_access on that build's placed block).
+`finish` also gives every cell the full-width pSD band of the row (1.86 um to 3.60 um), because Magic grows pSD only around the devices and would leave notches against a neighbour. The band is the cell property `MASKHINTS_PSD`, which the kit's GDS output rule adds to pSD; Magic loses the property when the `.mag` is read back, so `finish` sets it just before `gds write` and the band is in the GDS only. The LEF is written by Magic from the same layout, without poly. Only the labelled metal of each pin is a pin in the LEF (`lef write -pinonly`); the rest of the pin's net is an obstruction. With the whole net as a pin, the router of the counter bank reached ovela_ddsaff_1's CLK on an inner Metal1 pad and put its own Via1 beside the cell's, which the bank's DRC refused. With only the Metal1 strip over the clock's gate contact labelled, the router found no access point on it (DRT-0073 for all eight DD-SAFFs of the bank), because the cell's own Via1 sat in the middle of the strip. The same happened to D in the redrawn cell, whose Metal1 pin held the Via1 of its Metal3 run (DRT-0073 for all eight DD-SAFFs of the dd build, in a flow run on the working tree while the cell was redrawn). Both pins of ovela_ddsaff_1 are therefore Metal2: CLK is the 4.6 um link between the two clock bars and D a 0.9 um strip above the Via1, and the router reaches both from Metal3.
 
 ## Layout of the repository
 
@@ -336,7 +349,7 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | char/ | the characteriser, the specify generator, the comparison with the kit and the setup and hold agreement table |
 | counter/ | the counter RTL, one flow configuration for each build, the testbench and the timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| benches/ | the ngspice benches that sign-off runs, their post scripts, the generator of the capture bench's setup and hold, and the activity report |
+| benches/ | the ngspice benches that sign-off runs, their post scripts, the generator of the capture bench's setup and hold, the activity report, and the sizing study of ovela_ddsaff_1 (benches/sizing/) |
 | tests/ | the project's own tests, with their inputs under tests/cases/ and the planted faults under tests/faults/ |
-| doc/ | the design review, the reference report, the counter timing, the setup and hold comparison, and the energy against activity |
+| doc/ | the design review, the reference report, the counter timing, the setup and hold comparison, the energy against activity, and the sizing study of ovela_ddsaff_1 |
 | scripts/ | the stage timer used by `make test`, and the table of each bench's ngspice time that `make signoff` prints |

@@ -8,25 +8,25 @@ The saving of ovela_ddsaff_1 against another cell is 100 (1 - E(ovela_ddsaff_1) 
 
 | Activity | ovela_saff_1 (fJ) | ovela_ddsaff_1 (fJ) | sg13g2_dfrbp_1 (fJ) | Saving against ovela_saff_1 (%) | Saving against sg13g2_dfrbp_1 (%) |
 |---|--:|--:|--:|--:|--:|
-| 1 | 53.5 | 92.4 | 72.3 | -72.8 | -27.9 |
-| 1/2 | 37.6 | 54.2 | 49.9 | -44.1 | -8.7 |
-| 1/4 | 29.7 | 35.0 | 38.7 | -18.0 | 9.5 |
-| 1/8 | 25.7 | 25.4 | 33.1 | 1.1 | 23.3 |
-| 1/10 | 24.9 | 23.5 | 32.0 | 5.7 | 26.6 |
-| 0 | 22.0 | 15.7 | 27.5 | 28.5 | 42.7 |
+| 1 | 53.5 | 83.7 | 72.3 | -56.4 | -15.8 |
+| 1/2 | 37.6 | 47.0 | 49.9 | -24.9 | 5.9 |
+| 1/4 | 29.7 | 28.5 | 38.7 | 3.9 | 26.4 |
+| 1/8 | 25.7 | 19.3 | 33.1 | 25.0 | 41.9 |
+| 1/10 | 24.9 | 17.4 | 32.0 | 30.1 | 45.6 |
+| 0 | 22.0 | 10.0 | 27.5 | 54.7 | 63.7 |
 
 ## 0.8 V (tt_0p80V_25C)
 
 | Activity | ovela_saff_1 (fJ) | ovela_ddsaff_1 (fJ) | sg13g2_dfrbp_1 (fJ) | Saving against ovela_saff_1 (%) | Saving against sg13g2_dfrbp_1 (%) |
 |---|--:|--:|--:|--:|--:|
-| 1 | 22.8 | 40.4 | 31.7 | -76.9 | -27.4 |
-| 1/2 | 15.9 | 23.7 | 22.0 | -48.8 | -7.9 |
-| 1/4 | 12.5 | 15.3 | 17.1 | -22.7 | 10.4 |
-| 1/8 | 10.7 | 11.1 | 14.6 | -3.3 | 24.3 |
-| 1/10 | 10.4 | 10.2 | 14.2 | 1.4 | 27.6 |
-| 0 | 9.1 | 6.8 | 12.2 | 25.0 | 43.8 |
+| 1 | 22.8 | 36.7 | 31.7 | -60.6 | -15.7 |
+| 1/2 | 15.9 | 20.6 | 22.0 | -29.3 | 6.2 |
+| 1/4 | 12.5 | 12.5 | 17.1 | -0.1 | 26.9 |
+| 1/8 | 10.7 | 8.4 | 14.6 | 21.6 | 42.6 |
+| 1/10 | 10.4 | 7.6 | 14.2 | 26.9 | 46.4 |
+| 0 | 9.1 | 4.3 | 12.2 | 52.7 | 64.6 |
 
-The figures are from the CI run of a clean clone of commit 7e0480a. This page and its plot were written from the ngspice logs by `benches/activity_report.tcl`.
+The figures are from the CI run of a clean clone of commit 411ae3e. This page and its plot were written from the ngspice logs by `benches/activity_report.tcl`.
 
 ## Plot
 
