@@ -7,7 +7,6 @@ set schematic [file join $root cdl ovela_ddsaff_1.cdl]
 set extracted [file join $root build extracted ovela_ddsaff_1.spice]
 set standin [file join $cases standin.spice]
 set table_script [file join $root benches sizing table.tcl]
-set delay_names {rise_clk rise_q fall_clk fall_q clk_rise clk_fall d_rise d_fall}
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 file delete -force $scratch
 file mkdir $scratch
@@ -420,7 +419,7 @@ case hand_pins {
     set sizing::results {}
     simulate {
         pool::submit [file join $::scratch hand pins] [sizing::delay_deck tt_1p20V_25C ovela_standin $::standin 0.174 1.0 0.001] \
-            $::delay_names {sizing::delay_back hand tt_1p20V_25C pins}
+            [sizing::delay_names] {sizing::delay_back hand tt_1p20V_25C pins}
     }
     set wrong {}
     foreach figure {cap_clk_rise cap_clk_fall cap_d_rise cap_d_fall} wanted {5.0 5.0 3.0 3.0} {
@@ -490,7 +489,7 @@ case liberty_clock_to_q {
     set sizing::results {}
     simulate {
         pool::submit [file join $::scratch liberty delay] [sizing::delay_deck tt_1p20V_25C ovela_ddsaff_1 $::extracted 0.0186 1.0 0.0234] \
-            $::delay_names {sizing::delay_back extracted tt_1p20V_25C tt_1p20V_25C}
+            [sizing::delay_names] {sizing::delay_back extracted tt_1p20V_25C tt_1p20V_25C}
     }
     set wrong {}
     foreach edge {rise fall} {

@@ -207,8 +207,7 @@ proc sizing::energy_deck {corner cell netlist} {
                 ".meas tran ${act}_${supply}_e find v(q_${act}_$supply) at=$end"
         }
         # Q against D at the end of each window's last cycle
-        lappend lines ".meas tran ${act}_q find v(q_$act) at=[string map {n {}} $end]n" \
-            ".meas tran ${act}_d find v(d_$act) at=[string map {n {}} $end]n"
+        lappend lines ".meas tran ${act}_q find v(q_$act) at=$end" ".meas tran ${act}_d find v(d_$act) at=$end"
     }
     foreach bare {clock data} {
         lappend lines ".meas tran bare_${bare}_s find v(q_bare_$bare) at=48n" ".meas tran bare_${bare}_e find v(q_bare_$bare) at=208n"
@@ -276,6 +275,10 @@ proc sizing::delay_deck {corner cell netlist slew half {load 0.0234}} {
     return [join $lines \n]\n
 }
 
+proc sizing::delay_names {} {
+    return {rise_clk rise_q fall_clk fall_q clk_rise clk_fall d_rise d_fall}
+}
+
 proc sizing::delay_back {name corner tag values} {
     variable corners
     set vdd [dict get $corners $corner vdd]
@@ -332,8 +335,6 @@ proc sizing::setup_back {key offset values} {
     dict set searching $key last [list $offset $values]
 }
 
-# Bisection of the setup times of every search side by side, in rounds:
-#   the latest D edge whose clock-to-Q stays within 1.05 times the figure with D 1 ns early
 # Queue one setup deck of a search, D moving offset ns before the clock
 proc sizing::setup_submit {corner key offset} {
     variable searching
@@ -344,6 +345,8 @@ proc sizing::setup_submit {corner key offset} {
         [list sizing::setup_back $key $offset]
 }
 
+# Bisection of the setup times of every search side by side, in rounds:
+#   the latest D edge whose clock-to-Q stays within 1.05 times the figure with D 1 ns early
 proc sizing::setup_searches {searches} {
     variable searching {}
     set corner tt_1p20V_25C
@@ -557,13 +560,13 @@ proc sizing::main {arguments} {
             # half a clock period: D moves half of it before the capturing edge
             set half [expr {$corner eq "tt_1p20V_25C" ? 1.0 : 3.0}]
             pool::submit [file join $folder delay_$corner] [delay_deck $corner $cell $netlist 0.0186 $half] \
-                {rise_clk rise_q fall_clk fall_q clk_rise clk_fall d_rise d_fall} [list sizing::delay_back $name $corner $corner]
+                [delay_names] [list sizing::delay_back $name $corner $corner]
         }
         # the pin capacitances at the Liberty's point: CLK slew 0.174 ns, 0.001 pF
         pool::submit [file join $folder pins] [delay_deck tt_1p20V_25C $cell $netlist 0.174 1.0 0.001] \
-            {rise_clk rise_q fall_clk fall_q clk_rise clk_fall d_rise d_fall} [list sizing::delay_back $name tt_1p20V_25C pins]
+            [delay_names] [list sizing::delay_back $name tt_1p20V_25C pins]
         pool::submit [file join $folder delay_slow] [delay_deck ss_0p80V_m40C $cell $netlist 1.0 8.0] \
-            {rise_clk rise_q fall_clk fall_q clk_rise clk_fall d_rise d_fall} [list sizing::delay_back $name ss_0p80V_m40C ss_0p80V_m40C_1ns]
+            [delay_names] [list sizing::delay_back $name ss_0p80V_m40C ss_0p80V_m40C_1ns]
         if {$cell eq "ovela_ddsaff_1"} {
             foreach corner [dict keys $corners] {
                 pool::submit [file join $folder phase_$corner] [phase_deck $corner $cell $netlist] {q_one qn_one q_zero qn_zero} \

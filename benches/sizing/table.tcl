@@ -77,13 +77,8 @@ proc table::main {arguments} {
     foreach name $names {
         set row [list $name]
         set r $results
-        if {$name eq $reference} {
-            lappend row "[get $r $name cap_clk_rise] / [get $r $name cap_clk_fall]" \
-                "[get $r $name cap_d_rise] / [get $r $name cap_d_fall]"
-        } else {
-            lappend row "[get $r $name cap_clk_rise] / [get $r $name cap_clk_fall]" \
-                "[get $r $name cap_d_rise] / [get $r $name cap_d_fall]"
-        }
+        lappend row "[get $r $name cap_clk_rise] / [get $r $name cap_clk_fall]" \
+            "[get $r $name cap_d_rise] / [get $r $name cap_d_fall]"
         foreach tag {tt_1p20V_25C tt_0p80V_25C ss_0p80V_m40C_1ns} {
             lappend row "[get $r $name ckq_rise_$tag] / [get $r $name ckq_fall_$tag]"
         }

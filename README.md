@@ -45,7 +45,7 @@ While CLK is high, a gate output that was low floats once D moves. A half latch 
 
 The cell holds 43 transistors in the schematic and 44 in the layout, where the tail is drawn as two fingers of 0.8 um. Its sizes come from the study in `doc/ddsaff_sizing.md`. Every device that the clock drives is small, because the clock toggles in every cycle, captured or not: the precharge PMOS, the clocked PMOS of each NOR and the half-latch feet are 0.30 um. The tail stays at 1.6 um for the cold 0.8 V corners. The NOR pull-ups are wider instead (0.80 um on DB and D, 0.64 um on QI and QBI), to keep the setup time, and the cross-coupled pair is narrower than in ovela_saff_1 (0.30 um PMOS, 0.60 um NMOS), which lightens S and R. The latch is 0.8 um (NMOS) and 1.0 um (PMOS), because QI and QBI also drive the gating NORs and the keepers.
 
-The layout is 32 sites (58.06 um2), against the 35 that the specification allows. From left to right it holds the half-latch and input inverters, the gating of N1, the sense amplifier, the gating of N2 with its half-latch inverter, the latch and the buffers. Each gating block ends in its clocked PMOS and its half-latch foot, right beside a tail finger and a precharge device, so the four clocked gates on each side share one poly bar, and the clock reaches the two bars on a 4.6 um Metal2 link, which is the pin. The long nets stay off that link: S, R, D and QI run on Metal3 and QBI on Metal2 along the top. The clock's wiring is 2.62 fF in the netlist that `signoff extract` writes (the sum of its coupling capacitances), against 5.43 fF for the layout of commit 7e6adda, where a 9.5 um trunk ran between the Metal2 tracks of D and N1 and 2.9 fF of it coupled to those two nets. S, R, N1 and N2 are labelled in the layout. The LEF blocks Metal2 and Metal3 where they are used.
+The layout is 32 sites (58.06 um2), against the 35 that the specification allows. From left to right it holds the half-latch and input inverters, the gating of N1, the sense amplifier, the gating of N2 with its half-latch inverter, the latch and the buffers. Each gating block ends in its clocked PMOS and its half-latch foot, right beside a tail finger and a precharge device, so the four clocked gates on each side share one poly bar, and the clock reaches the two bars on a 4.6 um Metal2 link, which is the pin. The long nets stay off that link: S, R, D and QI run on Metal3 and QBI on Metal2 along the top. The clock's wiring is 2.62 fF in the netlist that `signoff extract` writes for commit 411ae3e (the sum of its coupling capacitances), against 5.43 fF for the layout of commit 7e6adda, where a 9.5 um trunk ran between the Metal2 tracks of D and N1 and 2.9 fF of it coupled to those two nets. S, R, N1 and N2 are labelled in the layout. The LEF blocks Metal2 and Metal3 where they are used.
 
 | Figure | ovela_saff_1 | ovela_ddsaff_1 | sg13g2_dfrbp_1 |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The cell was resized for its clock load by the study in `doc/ddsaff_sizing.md`, 
 | Target | Chosen cell | Why |
 |---|---|---|
 | saving of 40% at activity 1/10 | 30.1% and 26.9% | the 1.6 um tail that the cold corners need keeps the clock pin near 5 fF in the schematic alone, and a capture costs 1.6 times a cycle of ovela_saff_1 |
-| CLK pin of at most 4.5 fF | 6.25 fF | the clocked gates are 4.9 fF in the schematic, with the tail and every other clocked device at the 0.30 um that the row allows, and the wiring adds 1.3 fF |
+| CLK pin of at most 4.5 fF | 6.25 fF | the clocked gates are 4.9 fF in the schematic, with the tail and every other clocked device at the 0.30 um that the row allows, and the layout adds 1.3 fF (the study's schematic and extracted runs) |
 | clock-to-Q at ss_0p80V_m40C with a 1 ns CLK slew, at most 10% over the cell of commit 7e6adda | 44% over (rise), 23% over (fall) | 11% of it is the schematic; the rest is the wiring of S, R and QI, which run 5.6 um to 12 um to the latch beyond the gating of N2 |
 | capture within a 3 ns high phase at every locked corner | misses ss_0p80V_m40C | the same slow capture of 1 |
 | setup of at most 308 ps (D rising) and 312 ps (D falling) at tt_1p20V_25C | 329 ps and 297 ps | the clocked PMOS of N1's pull-up is 0.30 um, and N1 carries 2.7 fF of wiring |
