@@ -3,7 +3,9 @@
 SHELL := /bin/bash
 .SECONDEXPANSION:
 
-CELLS := ovela_saff_1 ovela_ddsaff_1
+CELLS := ovela_saff_1 ovela_ddsaff_1 ovela_pgen_1 ovela_pgddff_1
+# cells with Liberty and Verilog so far; the pulse-clocked pair is drawn and proved by benches
+CHAR_CELLS := ovela_saff_1 ovela_ddsaff_1
 CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p80V_25C
 REFERENCE := sg13g2_dfrbp_1
 # make test characterises the reference at the typical corner only; make reference at all four
@@ -26,7 +28,7 @@ BUILD := build
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/ovela_%.lib)
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/char.tcl char/pool.tcl char/decks.tcl char/cells.tcl char/liberty.tcl char/constraint.tcl
 STAGE := scripts/stage
 CAPTURE_LIMITS := benches/capture_limits.tcl char/liberty_read.tcl
@@ -63,8 +65,8 @@ $(BUILD)/extracted/$(REFERENCE).spice: | $(BUILD)
 	signoff extract signoff/ovela.toml $(REFERENCE) > $(BUILD)/$(REFERENCE).extract.log 2>&1 || { cat $(BUILD)/$(REFERENCE).extract.log; exit 1; }
 
 # Liberty at every corner from one pool of ngspice workers
-$(LIBERTY) &: $(EXTRACTED) $(CHAR) signoff/ovela.limits.toml
-	@$(STAGE) liberty tclsh char/char.tcl -corners "$(CORNERS)" -out $(BUILD)/lib -work $(BUILD)/char -jobs $(CHAR_JOBS) $(CELLS)
+$(LIBERTY) &: $(CHAR_CELLS:%=$(BUILD)/extracted/%.spice) $(CHAR) signoff/ovela.limits.toml
+	@$(STAGE) liberty tclsh char/char.tcl -corners "$(CORNERS)" -out $(BUILD)/lib -work $(BUILD)/char -jobs $(CHAR_JOBS) $(CHAR_CELLS)
 
 liberty: $(LIBERTY)
 
@@ -165,6 +167,7 @@ tests:
 	tclsh tests/char.tcl
 	tclsh tests/counter.tcl
 	tclsh tests/proving.tcl
+	tclsh tests/pulse.tcl
 	tclsh tests/capture.tcl
 	tclsh tests/activity.tcl
 	tclsh tests/sizing.tcl

@@ -392,3 +392,119 @@ proc ovela::finish {build} {
     puts -nonewline $handle "# $cell abstract, written by Magic from cells/$cell/$cell.tcl (make views)\n$text"
     close $handle
 }
+
+# Metal1 around a via, large enough for the minimum area
+proc ovela::landing {x y {caps vertical}} {
+    if {$caps eq "vertical"} {
+        rect m1 [expr {$x - 0.105}] [expr {$y - 0.225}] [expr {$x + 0.105}] [expr {$y + 0.225}]
+    } elseif {$caps eq "horizontal"} {
+        rect m1 [expr {$x - 0.225}] [expr {$y - 0.105}] [expr {$x + 0.225}] [expr {$y + 0.105}]
+    } else {
+        fail "landing caps must be horizontal or vertical, not $caps"
+    }
+}
+
+# Via1 and Via2 stacked, from Metal1 to Metal3, with the minimum areas; the
+# Metal2 pad lies along shape (tall or flat)
+proc ovela::stack {x y {shape tall}} {
+    via $x $y
+    landing $x $y
+    if {$shape eq "tall"} {
+        rect m2 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
+    } elseif {$shape eq "flat"} {
+        rect m2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]
+    } else {
+        fail "stack shape must be tall or flat, not $shape"
+    }
+    rect v2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+# A gate column's poly across the channel, from y1 to y2
+proc ovela::column {slot y1 y2} {
+    rect poly [expr {[x $slot] - 0.065}] $y1 [expr {[x $slot] + 0.065}] $y2
+}
+
+# NAND SR latch and output buffers of the data-dependent cells, over the 15
+# slots from first. S, R, QI and QBI are left for the cell to bring in; the
+# result holds where: s (stack of S), r (stack of R), qi (the two stacks of
+# QI, latch and Q_N buffer), qbi (the latch's QBI column) and the boxes of the
+# Q and Q_N pins.
+proc ovela::latch {first} {
+    variable height
+    variable nbase
+    variable ptop
+    set nlatch 0.80
+    set platch 1.00
+    set nout 0.74
+    set pout 1.12
+    set nc 0.70
+    set pc 3.13
+    set t1 1.0
+    set cross 1.58
+    set t3 2.06
+    set output 1.70
+    foreach slot {0 1 2 3 4 5 6 7 8 10 11 12 13 14} { set l($slot) [x [expr {$first + $slot}]] }
+
+    # devices
+    strip n $first [list {o QI} [list g S $nlatch] {d} [list g QBI $nlatch] {o VSS} [list g QI $nlatch] {d} [list g R $nlatch] {o QBI}]
+    strip p $first [list {o VDD} [list g S $platch] {o QI} [list g QBI $platch] {o VDD} [list g QI $platch] {o QBI} [list g R $platch] {o VDD}]
+    strip n [expr {$first + 10}] [list {c Q} [list g QBI $nout] {c VSS} [list g QI $nout] {c Q_N}]
+    strip p [expr {$first + 10}] [list {c Q} [list g QBI $pout] {c VDD} [list g QI $pout] {c Q_N}]
+
+    # supplies, gate columns and the latch's cross-over
+    wire [list $l(4) $nc $l(4) 0]
+    foreach slot {0 4 8} { wire [list $l($slot) $pc $l($slot) $height] }
+    foreach slot {1 3 5 7 11 13} { column [expr {$first + $slot}] 1.0 2.8 }
+    wire [list $l(0) $nc $l(0) $t1 $l(2) $t1 $l(2) $pc]
+    wire [list $l(8) $nc $l(8) $cross $l(6) $cross $l(6) $pc]
+    set offset [expr {$l(3) + 0.095}]
+    rect poly $l(3) [expr {$cross - 0.15}] [expr {$offset + 0.15}] [expr {$cross + 0.15}]
+    polycontact $offset $cross vertical
+    wire [list $offset $cross $l(6) $cross]
+    set offset [expr {$l(5) - 0.095}]
+    rect poly [expr {$offset - 0.15}] [expr {$t3 - 0.15}] $l(5) [expr {$t3 + 0.15}]
+    polycontact $offset $t3 vertical
+    wire [list $l(2) $t3 $offset $t3]
+
+    # S: contact set off its column, its stack on the free middle of the first slot
+    set offset [expr {$l(1) - 0.095}]
+    rect poly [expr {$offset - 0.15}] 1.65 $l(1) 1.95
+    polycontact $offset 1.80 vertical
+
+    # R: contact and landing off its column
+    set offset [expr {$l(7) + 0.095}]
+    rect poly $l(7) [expr {$t3 - 0.15}] [expr {$offset + 0.15}] [expr {$t3 + 0.15}]
+    polycontact $offset $t3 vertical
+    rect m1 [expr {$l(7) + 0.015}] [expr {$t3 - 0.145}] [expr {$l(7) + 0.22}] [expr {$t3 + 0.30}]
+
+    # QBI to the Q buffer, on poly under the Q bar
+    set offset [expr {$l(8) + 0.14}]
+    polycontact $offset $cross vertical
+    path poly 0.13 [list $offset $cross $l(11) $cross]
+    rect m1 [expr {$l(8) - 0.105}] 1.15 [expr {$offset + 0.08}] [expr {$cross + 0.08}]
+
+    # QI to the Q_N buffer: contact set off its column to clear the QBI gate
+    set offset [expr {$l(13) - 0.095}]
+    rect poly [expr {$offset - 0.15}] [expr {$output - 0.15}] $l(13) [expr {$output + 0.15}]
+    polycontact $offset $output vertical
+    rect m1 [expr {$l(12) - 0.105}] [expr {$output - 0.145}] [expr {$offset + 0.08}] [expr {$output + 0.145}]
+
+    # buffered outputs and their supplies
+    set nbuf [expr {$nbase + $nout - 0.49}]
+    set pbuf [expr {$ptop - $pout + 0.15}]
+    wire [list $l(12) $nbuf $l(12) 0]
+    wire [list $l(12) $pbuf $l(12) $height]
+    set bottom [expr {$nbuf - 0.13}]
+    set top [expr {$pbuf + 0.68 + 0.13}]
+    rect m1 [expr {$l(10) - 0.08}] $bottom [expr {$l(10) + 0.08}] $top
+    rect m1 [expr {$l(14) - 0.08}] $bottom [expr {$l(14) + 0.08}] $top
+
+    return [dict create \
+        s [list $l(0) 1.70] \
+        r [list [expr {$l(7) + 0.115}] [expr {$t3 + 0.05}]] \
+        qi [list $l(2) 2.30 $l(12) $output] \
+        qbi $l(6) \
+        q [list [expr {$l(10) - 0.08}] $bottom [expr {$l(10) + 0.08}] $top] \
+        q_n [list [expr {$l(14) - 0.08}] $bottom [expr {$l(14) + 0.08}] $top]]
+}

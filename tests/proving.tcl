@@ -45,7 +45,7 @@ proc write {file text} {
 # sampling time (Q).
 proc waveform {changes} {
     set vdd 1.2
-    set lines [list "time v(clk) v(d) v(xsaff.s) v(xsaff.r) v(q_saff) v(xdd.s) v(xdd.r) v(q_dd)"]
+    set lines [list "time v(clk) v(d) v(xsaff.s) v(xsaff.r) v(q_saff) v(xdd.s) v(xdd.r) v(q_dd) v(xpg.s) v(xpg.r) v(q_pg)"]
     for {set step 0} {$step < 12280} {incr step} {
         set t [expr {$step * 0.25}]
 
@@ -78,14 +78,17 @@ proc waveform {changes} {
         set dr $vdd
         set qs [expr {$q * $vdd}]
         set qd [expr {$q * $vdd}]
+        set ps $vdd
+        set pr $vdd
+        set qp [expr {$q * $vdd}]
         foreach {key level} $changes {
             lassign $key column at
             set centre [expr {10.0 + ($at - 1) * 20.0}]
-            if {$column in {ds dr} && $t > $centre && $t < $centre + 5.0} { set $column $level }
-            if {$column in {qs qd} && abs($t - ($centre + 19.0)) < 0.6} { set $column $level }
+            if {$column in {ds dr ps pr} && $t > $centre && $t < $centre + 5.0} { set $column $level }
+            if {$column in {qs qd qp} && abs($t - ($centre + 19.0)) < 0.6} { set $column $level }
         }
-        lappend lines [format "%.4e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f" \
-            [expr {$t * 1e-9}] $clk [expr {$d * $vdd}] $s $r $qs $ds $dr $qd]
+        lappend lines [format "%.4e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f" \
+            [expr {$t * 1e-9}] $clk [expr {$d * $vdd}] $s $r $qs $ds $dr $qd $ps $pr $qp]
     }
     return [join $lines \n]\n
 }
@@ -128,6 +131,9 @@ case clean_counts {
     expect $found held_cycles 128
     expect $found ddsaff_held_lowest_v 1.2
     expect $found saff_held_lowest_v 0
+    expect $found pgddff_held_crossings 0
+    expect $found pgddff_capture_errors 0
+    expect $found pgddff_held_lowest_v 1.2
 }
 
 # Run the script on a stand-in waveform with changes and compare its figures
@@ -142,6 +148,10 @@ proc counted {name changes wanted} {
 # A dip of S just past VDD/2 in one held cycle crosses twice, one just short never
 case dip_just_past_half {
     counted past [list {ds 30} 0.599] {ddsaff_held_crossings 2 saff_held_crossings 256}
+}
+
+case pgddff_dip_just_past_half {
+    counted pg_past [list {pr 45} 0.599] {pgddff_held_crossings 2 ddsaff_held_crossings 0}
 }
 
 case dip_just_short_of_half {
@@ -163,6 +173,10 @@ case q_wrong_after_edge {
         {ddsaff_capture_errors 1 saff_capture_errors 1}
 }
 
+case pgddff_q_wrong_after_edge {
+    counted pg_wrong [list {qp 150} [expr {(1 - [data_at 150]) * 1.2}]] {pgddff_capture_errors 1 ddsaff_capture_errors 0}
+}
+
 case q_just_inside_rail {
     counted inside [list {qs 50} 1.09 {qd 80} 0.11] {saff_capture_errors 0 ddsaff_capture_errors 0}
 }
@@ -182,7 +196,7 @@ case truncated_mid_line {
     set text [waveform {}]
     set file [file join $::scratch cut.dat]
     write $file [string range $text 0 [expr {[string length $text] / 2 + 17}]]
-    refused $file "*values for 9 columns*"
+    refused $file "*values for 12 columns*"
 }
 
 case truncated_at_line {

@@ -14,10 +14,6 @@ set ns 0.80
 set ncross 0.60
 set pcross 0.30
 set pre 0.30
-set nlatch 0.80
-set platch 1.00
-set nout 0.74
-set pout 1.12
 
 # Metal1 levels of the contact rows
 set nc 0.70
@@ -34,34 +30,6 @@ set rtrack 1.22
 set dtrack 2.25
 set qitrack 3.25
 set keep 2.78
-
-# Metal1 around a via, large enough for the minimum area
-proc landing {x y {caps vertical}} {
-    if {$caps eq "vertical"} {
-        rect m1 [expr {$x - 0.105}] [expr {$y - 0.225}] [expr {$x + 0.105}] [expr {$y + 0.225}]
-    } else {
-        rect m1 [expr {$x - 0.225}] [expr {$y - 0.105}] [expr {$x + 0.225}] [expr {$y + 0.105}]
-    }
-}
-
-# Via1 and Via2 stacked, from Metal1 to Metal3, with the minimum areas; the
-# Metal2 pad lies along shape (tall or flat)
-proc stack {x y {shape tall}} {
-    via $x $y
-    landing $x $y
-    if {$shape eq "tall"} {
-        rect m2 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
-    } else {
-        rect m2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]
-    }
-    rect v2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-}
-
-# a gate column's poly across the channel, from y1 to y2
-proc column {slot y1 y2} {
-    rect poly [expr {[x $slot] - 0.065}] $y1 [expr {[x $slot] + 0.065}] $y2
-}
 
 # ---------------------------------------------------------------- devices
 
@@ -98,10 +66,7 @@ strip p 34 [list {c N2} [list g CLK $small] {d} [list g QBI $pgate] {d} [list g 
 strip n 36 [list {c VSS} [list g QBI $small] {c N2} [list g D $small] {c VSS} [list g N2 $small] {c H2}]
 
 # NAND latch and output buffers
-strip n 44 [list {o QI} [list g S $nlatch] {d} [list g QBI $nlatch] {o VSS} [list g QI $nlatch] {d} [list g R $nlatch] {o QBI}]
-strip p 44 [list {o VDD} [list g S $platch] {o QI} [list g QBI $platch] {o VDD} [list g QI $platch] {o QBI} [list g R $platch] {o VDD}]
-strip n 54 [list {c Q} [list g QBI $nout] {c VSS} [list g QI $nout] {c Q_N}]
-strip p 54 [list {c Q} [list g QBI $pout] {c VDD} [list g QI $pout] {c Q_N}]
+set latch [latch 44]
 
 # ---------------------------------------------------------------- supplies
 
@@ -219,70 +184,17 @@ foreach slot {16 30} {
     polycontact [x $slot] $keep vertical
 }
 
-# ---------------------------------------------------------------- latch and buffers
-
-set t1 1.0
-set cross 1.58
-set t3 2.06
-wire [list [x 48] $nc [x 48] 0]
-foreach slot {44 48 52} { wire [list [x $slot] $pc [x $slot] $height] }
-foreach slot {45 47 49 51 55 57} { column $slot 1.0 2.8 }
-wire [list [x 44] $nc [x 44] $t1 [x 46] $t1 [x 46] $pc]
-wire [list [x 52] $nc [x 52] $cross [x 50] $cross [x 50] $pc]
-set offset [expr {[x 47] + 0.095}]
-rect poly [x 47] [expr {$cross - 0.15}] [expr {$offset + 0.15}] [expr {$cross + 0.15}]
-polycontact $offset $cross vertical
-wire [list $offset $cross [x 50] $cross]
-set offset [expr {[x 49] - 0.095}]
-rect poly [expr {$offset - 0.15}] [expr {$t3 - 0.15}] [x 49] [expr {$t3 + 0.15}]
-polycontact $offset $t3 vertical
-wire [list [x 46] $t3 $offset $t3]
-
-# S on to the latch: contact set off column 45, its stack on the free middle of column 44
-set offset [expr {[x 45] - 0.095}]
-rect poly [expr {$offset - 0.15}] 1.65 [x 45] 1.95
-polycontact $offset 1.80 vertical
-set slanding [x 44]
-
-# R on to the latch: contact and landing off column 51
-set offset [expr {[x 51] + 0.095}]
-rect poly [x 51] [expr {$t3 - 0.15}] [expr {$offset + 0.15}] [expr {$t3 + 0.15}]
-polycontact $offset $t3 vertical
-set rlanding [expr {[x 51] + 0.115}]
-rect m1 [expr {[x 51] + 0.015}] [expr {$t3 - 0.145}] [expr {[x 51] + 0.22}] [expr {$t3 + 0.30}]
-
-# QBI to the Q buffer, on poly under the Q bar
-set offset [expr {[x 52] + 0.14}]
-polycontact $offset $cross vertical
-path poly 0.13 [list $offset $cross [x 55] $cross]
-rect m1 [expr {[x 52] - 0.105}] 1.15 [expr {$offset + 0.08}] [expr {$cross + 0.08}]
-
-# QI to the Q_N buffer: contact set off column 57 to clear the QBI gate
-set output 1.70
-set offset [expr {[x 57] - 0.095}]
-rect poly [expr {$offset - 0.15}] [expr {$output - 0.15}] [x 57] [expr {$output + 0.15}]
-polycontact $offset $output vertical
-rect m1 [expr {[x 56] - 0.105}] [expr {$output - 0.145}] [expr {$offset + 0.08}] [expr {$output + 0.145}]
-
-# buffered outputs and their supplies
-set nbuf [expr {$ovela::nbase + $nout - 0.49}]
-set pbuf [expr {$ovela::ptop - $pout + 0.15}]
-wire [list [x 56] $nbuf [x 56] 0]
-wire [list [x 56] $pbuf [x 56] $height]
-set bottom [expr {$nbuf - 0.13}]
-set top [expr {$pbuf + 0.68 + 0.13}]
-rect m1 [expr {[x 54] - 0.08}] $bottom [expr {[x 54] + 0.08}] $top
-rect m1 [expr {[x 58] - 0.08}] $bottom [expr {[x 58] + 0.08}] $top
-
 # ---------------------------------------------------------------- long nets
 
 # S and R to the latch over Metal3, clear of the clock link
+lassign [dict get $latch s] sx sy
 stack [x 22] $strack
-stack $slanding 1.70
-path m3 0.20 [list [x 22] $strack $slanding $strack $slanding 1.70]
+stack $sx $sy
+path m3 0.20 [list [x 22] $strack $sx $strack $sx $sy]
+lassign [dict get $latch r] rx ry
 stack [x 24] $rtrack
-stack $rlanding [expr {$t3 + 0.05}]
-path m3 0.20 [list [x 24] $rtrack $rlanding $rtrack $rlanding [expr {$t3 + 0.05}]]
+stack $rx $ry
+path m3 0.20 [list [x 24] $rtrack $rx $rtrack $rx $ry]
 
 # D: the pin beside the inverter gate, over Metal3 to the NOR gate of column 39
 set offset [expr {[x 3] - 0.11}]
@@ -301,23 +213,24 @@ path m3 0.20 [list $offset $dtrack [x 39] $dtrack]
 # stacks on the rails, which the flow does not keep from a cell's obstructions.
 polycontact [x 9] 2.25 vertical
 rect m1 [expr {[x 9] - 0.08}] 2.12 [expr {[x 9] + 0.08}] 2.72
-foreach {x y shape} [list [x 9] 2.72 tall [x 16] $keep flat [x 46] 2.30 flat [x 56] $output flat] {
+lassign [dict get $latch qi] latchx latchy bufferx buffery
+foreach {x y shape} [list [x 9] 2.72 tall [x 16] $keep flat $latchx $latchy flat $bufferx $buffery flat] {
     stack $x $y $shape
     path m3 0.20 [list $x $y $x $qitrack]
 }
-path m3 0.20 [list [x 9] $qitrack [x 56] $qitrack]
+path m3 0.20 [list [x 9] $qitrack $bufferx $qitrack]
 
 # QBI: R keeper, NOR gate of column 37 and latch, over Metal2 along the top
 polycontact [x 37] 2.25 vertical
 rect m1 [expr {[x 37] - 0.105}] 2.12 [expr {[x 37] + 0.105}] [expr {$qbitrack + 0.145}]
-foreach x [list [x 30] [x 37] [x 50]] { via $x $qbitrack }
+foreach x [list [x 30] [x 37] [dict get $latch qbi]] { via $x $qbitrack }
 rect m1 [expr {[x 30] - 0.105}] 2.50 [expr {[x 30] + 0.105}] [expr {$qbitrack + 0.145}]
-path m2 0.20 [list [x 30] $qbitrack [x 50] $qbitrack]
+path m2 0.20 [list [x 30] $qbitrack [dict get $latch qbi] $qbitrack]
 
 # ---------------------------------------------------------------- pins and labels
 
-pin Q output signal [expr {[x 54] - 0.08}] $bottom [expr {[x 54] + 0.08}] $top
-pin Q_N output signal [expr {[x 58] - 0.08}] $bottom [expr {[x 58] + 0.08}] $top
+pin Q output signal {*}[dict get $latch q]
+pin Q_N output signal {*}[dict get $latch q_n]
 pin CLK input clock [x 14] [expr {$bar - 0.10}] [x 32] [expr {$bar + 0.10}] m2
 pin D input signal [expr {[x 3] - 0.255}] 2.40 [expr {[x 3] + 0.035}] 3.30 m2
 pin VDD inout power 0 [expr {$height - $ovela::rail / 2}] $width [expr {$height + $ovela::rail / 2}]
