@@ -12,13 +12,14 @@ page tracks the failing cases raised against the plan ("Ovela architecture")
 by "Design review of the Ovela plan". For each case you can see what the
 design does about it and which test, bench or run shows that the fix holds.
 
-Today ovela_saff_1 and ovela_ddsaff_1 are built. Each is drawn by a Magic Tcl
-script and characterised at four corners by ``char/char.tcl``, and
-``signoff run signoff/ovela.toml`` checks their DRC, LVS, extraction, LEF,
-logic, Liberty and arcs. The counter's saff, kit and dd builds are placed and
-routed. The proving, retention, activity and capture benches run on the
-extracted cells. The pulse bench, the PGDD-FF and the pulse generator are not
-built yet.
+Today all four cells are drawn by Magic Tcl scripts, and
+``signoff run signoff/ovela.toml`` checks their DRC, LVS, abutment,
+extraction and LEF. ovela_saff_1 and ovela_ddsaff_1 are characterised at four
+corners by ``char/char.tcl``, and sign-off checks their logic, Liberty and
+arcs. The Liberty and Verilog of ovela_pgen_1 and ovela_pgddff_1 are not
+written yet. The counter's saff, kit and dd builds are placed and routed. The
+proving, retention, pulse, activity and capture benches run on the extracted
+cells, and the PGDD-FF is not yet in the activity and capture benches.
 Where the covering test comes with later work, the state column says so and
 names the row of the sign-off pending list that stands for it. A pending row
 is dropped when its item passes.
@@ -118,10 +119,14 @@ review gives it.
      - Pulse bench at one load and at eight loads plus wire, each at the
        sharpest and the largest CLK slew. A project check compares the routed
        P net with max_capacitance.
-     - Not built yet. Open under ``parts:cell:ovela_pgen_1``,
-       ``ovela:spec:pulse_capture_errors_load1*``,
-       ``ovela:spec:pulse_capture_errors_load8*`` and
-       ``parts:block:counter_pgdd``.
+     - P comes from a NAND of CLK and CLKDB followed by an inverter of
+       2.40 µm and 3.36 µm. The pulse bench runs ovela_pgen_1 with one
+       ovela_pgddff_1 and with eight behind 45 fF of wire, at both CLK
+       slews and all nine corners. In a ``signoff run signoff/ovela.toml`` outside CI on the cells and benches of commit 75b0f96, every capture was right,
+       and P's lowest peak with eight loads was 0.805 V at sf_0p80V_m40C
+       and 1.208 V at tt_1p20V_25C, the rails within 1%. The check of the
+       routed P net against max_capacitance comes with the pgdd build and
+       is open under ``parts:block:counter_pgdd``.
    * - R5
      - STA cannot see the pulse hold race
      - A SAFF on CLK feeds a PGDD-FF on P through logic shorter than the
@@ -134,8 +139,10 @@ review gives it.
        cell is dont_use in synthesis.
      - A project OpenSTA test on two flip-flops that must fail on the short
        path, and the counter's count check.
-     - Not built yet. Open under ``parts:cell:ovela_pgen_1``,
-       ``parts:block:counter_pgdd`` and ``parts:measure:counter_power``.
+     - Not built yet. The arcs come with the pulse generator's Liberty
+       (open under ``ovela:liberty:ovela_pgen_1/*``), and the OpenSTA test
+       and the count check with the pgdd build (open under
+       ``parts:block:counter_pgdd`` and ``parts:measure:counter_power``).
    * - R6
      - Cold 0.8 V corners are missing
      - Below about 1 V the devices are slowest when cold. A design that
@@ -145,13 +152,15 @@ review gives it.
      - ss_0p80V_m40C and sf_0p80V_m40C are locked corners. The keeper and
        the pulse chain are sized there.
      - Every capture, proving and pulse row.
-     - Both corners are in the locked specification. The proving bench runs
-       at both and its SAFF and DD-SAFF rows pass there. The other rows are
-       not built yet and are open under
-       ``ovela:spec:pgddff_capture_errors*``,
-       ``ovela:spec:pulse_capture_errors_load1*``,
-       ``ovela:spec:pulse_capture_errors_load8*``,
-       ``ovela:spec:ddsaff_keeper_margin*`` and
+     - Both corners are in the locked specification. The proving and pulse
+       benches run at both, and their rows for all three flip-flops pass
+       there. The pulse chain was sized at the cold 0.8 V corners: on the
+       extracted cells, a first capture after power-up was lost at
+       ss_0p80V_m40C with eight loads until the chain's second stage was
+       weakened, and in a ``signoff run signoff/ovela.toml`` outside CI on the cells and benches of commit 75b0f96 the end of P came 477.7 ps after the
+       latch's flip there and 480.1 ps at sf_0p80V_m40C. The capture
+       bench's rows for the PGDD-FF are open under
+       ``ovela:spec:pgddff_constraint_errors*`` and
        ``ovela:spec:pgddff_pulse_margin*``.
    * - R7
      - Failed measurements and unbracketed searches pass silently
@@ -174,8 +183,11 @@ review gives it.
        ``benches/proving.tcl``, which prints 0 when nothing crosses.
        ``tests/proving.tcl`` gives it a waveform with no crossing, a dip just
        past VDD/2 and one just short of it, and a missing, a truncated and a
-       garbled file, which must stop it. The PGDD-FF's row is open under
-       ``ovela:spec:pgddff_held_crossings*``.
+       garbled file, which must stop it. The same bench counts 0 crossings
+       for ovela_pgddff_1 at all nine corners. The pulse bench's widths and
+       margins also come from a post script, ``benches/pulse.tcl``, which
+       prints a width of 0 where no pulse crosses VDD/2 and is tested in
+       ``tests/pulse.tcl``.
    * - R8
      - 0 errors in 30 samples cannot show a low failure rate
      - A cell that fails 2% of captures passes a 30-sample, zero-error row
@@ -194,8 +206,11 @@ review gives it.
        237.9 mV at ss_0p80V_m40C and 328.4 mV at sf_0p80V_m40C, the keeper's
        worst race. A DC analysis in ``tests/capture.tcl`` gives 581.2 mV
        against the bench's 569.5 mV at tt_1p20V_25C in the same run. The
-       PGDD-FF's margin is
-       open under ``ovela:spec:pgddff_pulse_margin*``.
+       PGDD-FF's margin, the end of P less the flip of the latch, is printed
+       for the nominal cells at every corner by the pulse bench. In
+       a ``signoff run signoff/ovela.toml`` outside CI on the cells and benches of commit 75b0f96 its least was 334.1 ps, at ff_1p32V_m40C with eight
+       loads. Its bound at three sigma over mismatch needs the capture
+       bench and is open under ``ovela:spec:pgddff_pulse_margin*``.
    * - R9
      - Splits below bit 8 overload one pulse generator
      - A split at bit 4 puts twelve PGDD-FFs on one ovela_pgen_1, beyond its
@@ -204,8 +219,10 @@ review gives it.
      - moderate
      - One pulse generator drives each group of at most eight flip-flops.
      - Counter split study.
-     - Not built yet. Open under ``parts:measure:counter_split_study`` and
-       ``parts:cell:ovela_pgen_1``.
+     - ovela_pgen_1 is drawn, and the pulse bench proves it with eight
+       loads and 45 fF of wire, the fan-out that its max_capacitance will
+       state. The split study is not built yet and is open under
+       ``parts:measure:counter_split_study``.
    * - R10
      - CI time: characterisation and benches need several times their wall
        budget
@@ -243,7 +260,12 @@ review gives it.
        end of P at the slow and fast corners and reports the cost. At 0.8 V
        the counter's count check is the proof.
      - Routed timing report of the pgdd build and the counter's count check.
-     - Not built yet. Open under ``parts:cell:ovela_pgen_1``,
+     - The chain was sized with eight loads and wire at tt_0p80V_25C and
+       the cold 0.8 V corners. It gives a wider pulse than the review's
+       0.35 ns at 1.2 V: in a ``signoff run signoff/ovela.toml`` outside CI on the cells and benches of commit 75b0f96 the widest pulse was 763.6 ps at
+       tt_1p20V_25C and 496.0 ps at ff_1p32V_m40C (559.5 ps at
+       fs_1p32V_m40C), the hold window of the PGDD-FFs against the end of
+       P. The hold repair of the pgdd build and its report are open under
        ``parts:block:counter_pgdd`` and ``parts:measure:counter_power``.
    * - R12
      - The PGDD-FF's saving depends on leaving the clock charge out
@@ -276,10 +298,10 @@ review gives it.
        ``signoff run signoff/ovela.toml``. ovela_ddsaff_1 was counted in
        sites before it was drawn, first at 34 sites (61.69 µm²), and
        redrawn at 32 sites: it measures 58.06 µm² against 63.50 µm² in the
-       sign-off of the CI run of commit 411ae3e. The other
-       cells are not drawn yet and are open under
-       ``ovela:goals:ovela_pgddff_1.area_um2`` and
-       ``ovela:goals:ovela_pgen_1.area_um2``.
+       sign-off of the CI run of commit 411ae3e. ovela_pgen_1 was counted at
+       15 sites with its three-stage chain and measures 27.22 µm² against
+       29.03 µm², and ovela_pgddff_1 at 23 sites, 41.73 µm² against
+       52.62 µm² (a ``signoff run signoff/ovela.toml`` outside CI on the cells and benches of commit 75b0f96).
    * - R14
      - The counter's second power estimate leaves out the clock tree and
        wires

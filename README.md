@@ -2,7 +2,7 @@
 
 Ovela is a library of sense-amplifier flip-flops for the IHP SG13G2 process. The cells sit on the 0.48 um by 3.78 um CoreSite of sg13g2_stdcell, share its rails and wells, and abut its cells on either side. The circuits follow "Data-Dependant Sense-Amplifier Flip-Flop for Low Power Applications". A 16-bit synchronous counter, placed and routed with the kit's cells, is built with ovela_saff_1, with ovela_saff_1 and ovela_ddsaff_1 side by side, and with sg13g2_dfrbp_1. With the counter's power bench still to come it will show where the data-dependent cells save power against an all-SAFF build and against the kit flip-flop.
 
-Every layout is drawn by a Tcl script that drives Magic with the kit's technology file. Every cell ships with a CDL netlist, a LEF abstract, Verilog with a specify block and Liberty from the project's own ngspice runs on the extracted netlist. The one-page datasheets are not written yet.
+Every layout is drawn by a Tcl script that drives Magic with the kit's technology file. Every cell ships with a CDL netlist and a LEF abstract. ovela_saff_1 and ovela_ddsaff_1 also have Verilog with a specify block and Liberty from the project's own ngspice runs on the extracted netlist; the pulse generator ovela_pgen_1 and the pulse-clocked ovela_pgddff_1 are drawn and proved by the benches, and their Liberty and Verilog are not written yet. The one-page datasheets are not written yet.
 
 ## Cells
 
@@ -10,8 +10,8 @@ Every layout is drawn by a Tcl script that drives Magic with the kit's technolog
 |---|---|---|---|
 | ovela_saff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop: a precharged sense amplifier with an always-on series bridge (MN6A, MN6B), a NAND SR latch and buffered outputs | drawn, 22 sites, clean in DRC, LVS and abutment; Liberty at four corners (`signoff run signoff/ovela.toml`) |
 | ovela_ddsaff_1 | D, CLK, Q, Q_N | Rising-edge D flip-flop whose sense amplifier stays idle while D equals Q: legs gated by clocked NOR gates with half latches, keepers on S and R, a NAND latch and the buffers of ovela_saff_1 | drawn, 32 sites, clean in DRC, LVS and abutment; Liberty at four corners |
-| ovela_pgen_1 | CLK, P | One high pulse on P for every rising edge of CLK, shared by up to eight PGDD-FFs | planned |
-| ovela_pgddff_1 | D, P, Q, Q_N | D flip-flop that samples on the pulse from ovela_pgen_1 | planned |
+| ovela_pgen_1 | CLK, P | One high pulse on P for every rising edge of CLK, shared by up to eight PGDD-FFs: a delay chain, a NAND of CLK and the delayed, inverted clock, and an output inverter | drawn, 15 sites, clean in DRC, LVS and abutment; proved by the pulse bench; Liberty and Verilog not written yet |
+| ovela_pgddff_1 | D, P, Q, Q_N | D flip-flop that samples D while P is high: the sense amplifier and latch of ovela_ddsaff_1 with P on the precharge devices and the tail, and static gating NORs | drawn, 23 sites, clean in DRC, LVS and abutment; proved by the pulse, proving and retention benches; Liberty and Verilog not written yet |
 
 None of the cells has a reset. The counter clears synchronously through kit gates. A dual-edge SAFF and a scan DD-SAFF follow the first four cells.
 
@@ -72,6 +72,51 @@ The cell was resized for its clock load by the study in `doc/ddsaff_sizing.md`, 
 Hold is characterised twice at every slew pair: for a capturing edge, and for an edge where D equals Q and moves just after it, which must leave Q and Q_N within 10% of their rails through the whole high phase. The stated hold is the larger. In the characterisation that wrote `lib/`, the capturing case set all nine points of both hold tables at all four corners (the characteriser prints the count for each corner). Setup is characterised for capturing edges only. The other case, D moving to equal Q just before the edge, needs far less: in ngspice sweeps of the extracted cell at tt_1p20V_25C with the sharpest clock (run on the layout of the commit that adds the cell and not repeated for the redrawn one; the sweep is not kept), a rising D could arrive up to 0.07 ns after the clock edge and a falling one 0.03 ns before it, and with a D slew of 2.5074 ns 0.15 ns and 0.25 ns before it, against capturing setups of 0.30 ns to 1.13 ns in the same table.
 
 The cell's first clock edge after power-up captures only once its latch has fallen to one state: from a DC operating point that leaves the latch balanced, both gated legs are off at the first edge. `signoff/ovela.toml` therefore starts the cell holding 0 (`start`), and the characteriser starts every transient of this cell from the same state.
+
+### ovela_pgen_1
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | clock; every rising edge starts one pulse on P. The pin is a Metal2 strip, not Metal1 |
+| P | output | the pulse, for the P pins of up to eight ovela_pgddff_1 |
+| VDD, VSS | supply | rails on Metal1 |
+
+CLK runs through a chain of three inverters to CLKDB, the delayed and inverted clock. PB = NAND(CLK, CLKDB) falls at the rising edge of CLK and rises again when CLKDB has fallen, and an inverter turns PB into P. P comes from this restoring stage and never through a transmission gate, so it reaches the rails whatever the load and the clock slew (finding R4 of the design review). The first stage of the chain is a small inverter of 0.13 um length. The second and third have 0.58 um gates, and the devices that set the pulse's end are narrow: the PMOS that raises C2 is 0.20 um and the NMOS that lowers CLKDB is 0.15 um. The NAND is 0.89 um (NMOS, in series) and 0.90 um (PMOS), and the output inverter 2.40 um and 3.36 um in three fingers. The output stage is sized for the stated max_capacitance of P, eight P pins of ovela_pgddff_1 and 45 fF of wire. Its widest PMOS finger is 1.12 um: with 1.20 um fingers, the pSD that Magic grows around the devices reached below the row's pSD band at the cell's right edge, and the abutment check found pSD notches against neighbours.
+
+The cell holds 12 transistors in the schematic and 16 in the layout, where the output inverter is drawn as three fingers. It is 15 sites (27.22 um2), against the 16 that the specification allows. From left to right it holds the first two stages, the third stage, the NAND and the output inverter. CLK reaches the first stage and the NAND on a 3.9 um Metal2 strip, which is the pin, and PB crosses from one NAND pull-up to the other on Metal2. CLKDB is labelled in the layout.
+
+### ovela_pgddff_1
+
+| Pin | Direction | Description |
+|---|---|---|
+| D | input | data, sampled while P is high. The pin is a Metal2 strip, not Metal1 |
+| P | input | the pulse from ovela_pgen_1; S and R are precharged while it is low. The pin is the cell's Metal2 link between the two P bars, not Metal1 |
+| Q | output | stored value, buffered |
+| Q_N | output | complement of Q, buffered |
+| VDD, VSS | supply | rails on Metal1 |
+
+The cell is the sense amplifier, latch and buffers of ovela_ddsaff_1 with P in place of CLK on the two precharge PMOS and on the tail. MN1's gate is N1 = NOR(DB, QI) and MN2's gate is N2 = NOR(D, QBI), both static gates with no clocked device. S and R are precharged whenever P is low, so the pulse itself is the window: the cell has no keepers and no half latches, and nothing in it floats outside the pulse. While D equals Q both legs are off, and a pulse leaves S and R precharged. The price is that D must be still while P is high. P drives only three devices (two 0.30 um precharge PMOS and a 1.6 um tail in two fingers), because one ovela_pgen_1 drives eight P pins.
+
+The cell holds 31 transistors in the schematic and 32 in the layout. It is 23 sites (41.73 um2), against the 29 that the specification allows and the 26 that the plan aimed at. From left to right it holds the input inverter with the gating of N1, the sense amplifier, the gating of N2, the latch and the buffers. The sense amplifier is mirrored about its middle. Each precharge PMOS sits over the leg beside a tail finger, so P needs a short poly bar on each side and one 2.6 um Metal2 link between them, which is the pin. S, R, D and QI run on Metal3, QBI on Metal2 and the tail node Z on Metal2. S, R, N1 and N2 are labelled in the layout.
+
+| Figure | ovela_pgen_1 | ovela_pgddff_1 |
+|---|---|---|
+| transistors, schematic / layout | 12 / 16 | 31 / 32 |
+| sites, area | 15, 27.22 um2 | 23, 41.73 um2 |
+| input pin at tt_1p20V_25C | CLK: 4.02 fF | P: 4.04 fF |
+
+The pin capacitances are the pulse bench's (charge over swing on a 50 ps ramp) from a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96. The plan aimed at 3 fF for P, and the cell misses it by 1.04 fF. Most of the pin is the gate of the 1.6 um tail, kept for the cold 0.8 V corners as in ovela_ddsaff_1. As a hand check, the oxide capacitance of the three gates, with the kit's toxo of 2.24 nm for sg13_lv_nmos and 1.97 nm for sg13_lv_pmos (15.4 fF/um2 and 17.5 fF/um2), is 3.2 fF for the tail (1.6 um by 0.13 um) and 1.4 fF for the two precharge devices (0.6 um by 0.13 um), 4.6 fF in all. That lies within a factor of 1.15 of the measured figure, so a tail finger or a precharge device left off or doubled would show.
+
+The generator and the flip-flop were sized together at the schematic level, with the chain's length and widths chosen in ngspice sweeps of ovela_pgen_1 driving one and eight ovela_pgddff_1 (the eight behind 45 fF of wire) at tt_1p20V_25C, tt_0p80V_25C, ff_1p32V_m40C, ss_0p80V_m40C and sf_0p80V_m40C, at both stated CLK slews. The sweep script was a scratch file and is not kept. Its main findings follow.
+
+| Candidate | Outcome in the schematic sweeps |
+|---|---|
+| 5 to 13 inverters of 0.13 um length, output 1.6 um / 2.4 um | P stayed below VDD at tt_0p80V_25C with eight loads up to 11 stages (0.79 V at 11), and nine or more such stages do not fit in 16 sites beside the NAND and the output stage |
+| 3 stages (0.13, 0.58, 0.58 um), output 1.6 um / 2.4 um, NAND 0.8 um / 0.6 um | at ss_0p80V_m40C with eight loads P peaked at 0.62 V and the captures failed |
+| the same chain, output 2.4 um / 3.6 um, NAND 1.2 um / 0.9 um | every capture succeeded, with 96 ps from the latch's flip to the end of P at ss_0p80V_m40C |
+| the same chain with the second stage's PMOS at 0.30 um and the third stage's NMOS at 0.15 um, output 2.4 um / 3.6 um, NAND 0.89 um / 0.90 um | every capture succeeded, 209 ps at ss_0p80V_m40C |
+
+The last candidate was drawn, with its output PMOS at 3.36 um for the pSD reason above, and on the extracted cells the pulse bench then found the first capture after power-up lost at ss_0p80V_m40C with eight loads and the sharp clock: the tail node Z had charged to 0.62 V through the enabled leg while P was low, the evaluation took longer, and QI reached only 0.56 V before P fell. The second stage's PMOS was therefore cut from 0.30 um to 0.20 um, which widens the pulse at every corner. The table under Pulse bench gives the margins of the drawn pair at every corner. The widest pulse at ff_1p32V_m40C, with the largest CLK slew and one load, is 496.0 ps (559.5 ps at fs_1p32V_m40C), and it sets the hold window of the PGDD-FFs against the end of P (finding R11): a path from CLK to D of a PGDD-FF shorter than that must be repaired in the block.
 
 ## Set-up
 
@@ -179,8 +224,9 @@ The benches are plain ngspice decks under `benches/`. `signoff run` runs each of
 
 | Bench | What it holds | Corners |
 |---|---|---|
-| proving | ovela_saff_1 and ovela_ddsaff_1 side by side, each clocked through its own sg13g2_buf_2, with D held for 64 cycles at each value and then toggled every cycle | all nine |
-| retention | every stored state of ovela_saff_1, ovela_ddsaff_1 and sg13g2_dfrbp_1 with the clock stopped low and high for 20 us | tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss_0p80V_125C |
+| proving | ovela_saff_1, ovela_ddsaff_1 and ovela_pgddff_1 side by side, each clocked through its own sg13g2_buf_2 (the PGDD-FF behind its own ovela_pgen_1), with D held for 64 cycles at each value and then toggled every cycle | all nine |
+| pulse | ovela_pgen_1 driving one ovela_pgddff_1, and eight at the end of 45 fF of wire, at the sharpest and the largest CLK slew | all nine |
+| retention | every stored state of ovela_saff_1, ovela_ddsaff_1, ovela_pgddff_1 (behind ovela_pgen_1) and sg13g2_dfrbp_1 with the clock stopped low and high for 20 us | tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss_0p80V_125C |
 | activity | ovela_saff_1, ovela_ddsaff_1 and sg13g2_dfrbp_1 at 100 MHz with data activity 1, 1/2, 1/4, 1/8, 1/10 and 0, each clock and data input driven by its own sg13g2_buf_2 | tt_1p20V_25C, tt_0p80V_25C |
 | capture | ovela_ddsaff_1 and ovela_saff_1 at the Liberty's setup and hold with D and CLK slews of 2.5074 ns, and the keeper race of ovela_ddsaff_1 | all nine, with 30 mismatch samples at tt_1p20V_25C |
 
@@ -195,11 +241,35 @@ The clock period is 20 ns at every corner. D is captured as 1 at the third edge 
 | lowest S or R of ovela_ddsaff_1 while D is held | 1.131 V | 0.730 V |
 | wrong captures, ovela_saff_1 and ovela_ddsaff_1 | 0 and 0 | 0 and 0 |
 
-These come from the CI run of a clean clone of commit 411ae3e. At all nine corners the DD-SAFF counted 0 crossings, the SAFF 256 and both cells 0 wrong captures. The SAFF's 256 is the expected two crossings for each of the 128 held cycles, because one of S and R falls at every rising edge and recovers when the clock falls. As a second count, `tests/proving.tcl` runs the extracted ovela_saff_1 over five held cycles at tt_1p20V_25C with one ngspice `meas` for each crossing of S and R. The measures find 10 crossings, and the script counts 10 in the waveform of the same run.
+These come from the CI run of a clean clone of commit 411ae3e. At all nine corners the DD-SAFF counted 0 crossings, the SAFF 256 and both cells 0 wrong captures. ovela_pgddff_1, clocked by its own ovela_pgen_1 from the same buffered clock, was added to the bench later. In a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96 it counted 0 crossings and 0 wrong captures at all nine corners, and its S and R stayed above 1.159 V at tt_1p20V_25C and above 0.754 V at tt_0p80V_25C while D was held. The SAFF's 256 is the expected two crossings for each of the 128 held cycles, because one of S and R falls at every rising edge and recovers when the clock falls. As a second count, `tests/proving.tcl` runs the extracted ovela_saff_1 over five held cycles at tt_1p20V_25C with one ngspice `meas` for each crossing of S and R. The measures find 10 crossings, and the script counts 10 in the waveform of the same run.
 
 The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs the proving bench on it (the `[[fault]]` entry in `signoff/ovela.toml`). In the fault check of that CI run, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
 
 One run of the proving deck takes 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). The time of each bench in CI is under Bench cost in CI below.
+
+### Pulse bench
+
+The pulse testbench (`benches/pulse.sp`) drives four ovela_pgen_1 from two clocks, one with the sharpest stated CLK slew (0.0186 ns) and one with the largest (2.5074 ns), both 20% to 80%. At each slew one generator drives a single ovela_pgddff_1 on its P pin, and one drives eight ovela_pgddff_1 at the far end of 45 fF and 120 ohm of wire in three sections. The clock rises through VDD/2 at 5 ns and every 10 ns after, for eight edges. D is 0, 1, 1, 0, 0, 1, 0, 1 at the eight edges and moves 2.5 ns after each falling clock edge, while P is low, and every second flip-flop of the eight takes its inverse, so every flip-flop captures 0 and 1 and holds both. Every latch starts holding 0.
+
+The post script `benches/pulse.tcl` reads the waveform that the deck writes. For each edge it takes the first rising crossing of VDD/2 at the farthest P pin after the edge and the falling crossing after that, and it prints the least width over the edges and both slews (`width_load1_ps`, `width_load8_ps`), the greatest delay from the clock's crossing to P's (`delay_load8_ps`), the greatest width of any pulse (`widest_ps`) and the lowest peak of P. A Q that lies more than 10% of VDD from the flip-flop's data at the edge, read 9 ns after it, is a wrong capture. At each edge where the first flip-flop of a run captures, the margin is the fall of P through VDD/2 less the rise of the latch node that captures (QI for a 1, QBI for a 0), and the script prints the least. An edge with no pulse gives a width of 0, and a capture whose latch does not flip gives a margin of minus the edge's window. The script stops with an error when the file is missing, truncated or garbled, or when a clock does not give the deck's eight edges. `tests/pulse.tcl` runs it on stand-in waveforms, with no pulse, pulses peaking just short of and just past VDD/2, unequal widths, delays and margins in both orders, a latch that does not flip, and broken files. As a second measurement, the deck measures the second pulse of the eight-load run at the sharpest slew with an ngspice `meas` (`check_width_load8_sharp_2`, in seconds). In a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96 it read 679.65 ps at tt_1p20V_25C, and the script's `width_load8_sharp_2_ps` read 679.7 ps.
+
+The deck also measures the pin capacitance of P on one ovela_pgddff_1 and of CLK on one ovela_pgen_1, as the charge drawn on a 50 ps ramp over the swing.
+
+The table gives the figures of every corner from a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96. Widths are the least over the edges and both slews, the delay the greatest, and the margins the least.
+
+| Corner | width, one load (ps) | width, eight loads (ps) | widest (ps) | delay, eight loads (ps) | margin, one load (ps) | margin, eight loads (ps) | lowest peak of P, eight loads (V) | wrong captures | P pin (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 686.5 | 679.7 | 763.6 | 497.0 | 547.2 | 510.8 | 1.208 | 0 | 4.04 |
+| ss_1p08V_125C | 1162.6 | 1155.2 | 1269.6 | 712.8 | 933.0 | 876.0 | 1.088 | 0 | 3.87 |
+| ff_1p32V_m40C | 445.2 | 441.2 | 496.0 | 355.3 | 352.2 | 334.1 | 1.325 | 0 | 4.22 |
+| tt_0p80V_25C | 1472.9 | 1459.2 | 1558.5 | 1438.0 | 959.6 | 811.9 | 0.809 | 0 | 3.74 |
+| sf_1p08V_125C | 950.4 | 956.4 | 1056.6 | 674.2 | 768.0 | 740.7 | 1.086 | 0 | 3.95 |
+| fs_1p32V_m40C | 507.1 | 493.6 | 559.5 | 342.3 | 393.3 | 363.2 | 1.327 | 0 | 4.13 |
+| ss_0p80V_125C | 2092.1 | 2074.7 | 2202.2 | 1514.7 | 1480.7 | 1307.1 | 0.809 | 0 | 3.66 |
+| ss_0p80V_m40C | 1866.3 | 1836.4 | 1948.9 | 2134.7 | 797.7 | 477.7 | 0.813 | 0 | 3.61 |
+| sf_0p80V_m40C | 1269.2 | 1307.2 | 1395.9 | 1783.9 | 588.3 | 480.1 | 0.805 | 0 | 3.68 |
+
+Runs of `signoff sim` at four corners, outside CI on the cells of commit 75b0f96, took 2.5 to 2.7 minutes each, extraction included.
 
 ### Retention bench
 
@@ -223,12 +293,16 @@ No hold flipped, for any cell, at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss
 | ovela_ddsaff_1 | 0 | 1 | !CLK&!D&Q | 0.471 | 0.471 | 0.153 | 0.153 |
 | ovela_ddsaff_1 | 1 | 0 | CLK&D&!Q | 0.451 | 0.450 | 0.150 | 0.153 |
 | ovela_ddsaff_1 | 1 | 1 | CLK&!D&Q | 0.443 | 0.441 | 0.141 | 0.143 |
+| ovela_pgddff_1 | 0 | 0 | | 0.425 | | | |
+| ovela_pgddff_1 | 0 | 1 | | 0.420 | | | |
+| ovela_pgddff_1 | 1 | 0 | | 0.425 | | | |
+| ovela_pgddff_1 | 1 | 1 | | 0.420 | | | |
 | sg13g2_dfrbp_1 | 0 | 0 | | 0.562 | | 0.189 | |
 | sg13g2_dfrbp_1 | 0 | 1 | | 0.594 | | 0.199 | |
 | sg13g2_dfrbp_1 | 1 | 0 | | 0.502 | | 0.167 | |
 | sg13g2_dfrbp_1 | 1 | 1 | | 0.551 | | 0.186 | |
 
-The testbench and the Liberty agree within 2% for both Ovela cells. The Liberty takes each state from a DC operating point, whereas the testbench averages a transient in which some inner nodes are still settling. With the clock low, the leakage of ovela_saff_1 at tt_1p20V_25C still falls by 1.2% to 1.4% between 10 us and 20 us, so its figures read slightly high. With the clock stopped high, the S (Q = 1) or R (Q = 0) of ovela_ddsaff_1 is driven by nothing. On the layout of commit 3d91bdb at tt_1p20V_25C the clock edge left it 78 mV (S) or 54 mV (R) above VDD, and it then leaked back down, by 52 to 77 mV in the first half of the hold and by 16 mV in the second, so the leakage of these two states read slightly low; at the three hot corners the node settled within the first 10 us. These levels were not measured again for the redrawn cell, whose testbench figures lie within 2% of its Liberty as well. For sg13g2_dfrbp_1 the testbench reads 9% to 17% below the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which comes from a characterisation outside this project, and the difference was not traced.
+For ovela_pgddff_1 the clock column is the CLK of its ovela_pgen_1, which has a supply of its own, so the figure is the flip-flop's alone. P is low whichever level CLK stops at, so the two clock levels give the same leakage. Its figures come from a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96, where no hold flipped at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C or ss_0p80V_125C (1.365 nW and 1.244 nW at ss_0p80V_125C with Q at 0 and 1); it has no Liberty yet and was not run at tt_0p80V_25C. The testbench and the Liberty agree within 2% for both Ovela cells. The Liberty takes each state from a DC operating point, whereas the testbench averages a transient in which some inner nodes are still settling. With the clock low, the leakage of ovela_saff_1 at tt_1p20V_25C still falls by 1.2% to 1.4% between 10 us and 20 us, so its figures read slightly high. With the clock stopped high, the S (Q = 1) or R (Q = 0) of ovela_ddsaff_1 is driven by nothing. On the layout of commit 3d91bdb at tt_1p20V_25C the clock edge left it 78 mV (S) or 54 mV (R) above VDD, and it then leaked back down, by 52 to 77 mV in the first half of the hold and by 16 mV in the second, so the leakage of these two states read slightly low; at the three hot corners the node settled within the first 10 us. These levels were not measured again for the redrawn cell, whose testbench figures lie within 2% of its Liberty as well. For sg13g2_dfrbp_1 the testbench reads 9% to 17% below the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which comes from a characterisation outside this project, and the difference was not traced.
 
 ### Activity bench
 
@@ -336,6 +410,8 @@ A cell script calls the procedures in `layout/ovela.tcl`, and `layout/draw.tcl` 
 | `polycontact X Y ?CAPS?`, `via X Y ?CAPS?` | contacts with the Metal1 end caps left and right or above and below |
 | `pin NAME DIRECTION USE X1 Y1 X2 Y2 ?LAYER?` | labels a pin on its Metal1, or its Metal2 with LAYER `m2`, and refuses a box that leaves the metal of that layer |
 | `netlabel NAME X Y` | names an inner net, such as S and R, on its Metal1 |
+| `landing X Y ?CAPS?`, `stack X Y ?SHAPE?`, `column SLOT Y1 Y2` | Metal1 of the minimum area around a via; Via1 and Via2 from Metal1 to Metal3; a gate column's poly between the rows |
+| `latch FIRST` | the NAND SR latch and output buffers of ovela_ddsaff_1 and ovela_pgddff_1 over 15 slots, returning where S, R, QI and QBI reach them and the boxes of Q and Q_N |
 
 `finish` also gives every cell the full-width pSD band of the row (1.86 um to 3.60 um), because Magic grows pSD only around the devices and would leave notches against a neighbour. The band is the cell property `MASKHINTS_PSD`, which the kit's GDS output rule adds to pSD; Magic loses the property when the `.mag` is read back, so `finish` sets it just before `gds write` and the band is in the GDS only. The LEF is written by Magic from the same layout, without poly. Only the labelled metal of each pin is a pin in the LEF (`lef write -pinonly`); the rest of the pin's net is an obstruction. With the whole net as a pin, the router of the counter bank reached ovela_ddsaff_1's CLK on an inner Metal1 pad and put its own Via1 beside the cell's, which the bank's DRC refused. With only the Metal1 strip over the clock's gate contact labelled, the router found no access point on it (DRT-0073 for all eight DD-SAFFs of the bank), because the cell's own Via1 sat in the middle of the strip. The same happened to D in the redrawn cell, whose Metal1 pin held the Via1 of its Metal3 run (DRT-0073 for all eight DD-SAFFs of the dd build, in a flow run on the working tree while the cell was redrawn). Both pins of ovela_ddsaff_1 are therefore Metal2: CLK is the 4.6 um link between the two clock bars and D a 0.9 um strip above the Via1, and the router reaches both from Metal3.
 
