@@ -133,8 +133,12 @@ xgenpin pgenpin clkpin vdd vss ovela_pgen_1
 .meas tran p_pin_ff integ par('-1e15*i(vpin)/vdd') from=1.9n to=5n
 .meas tran clk_pin_ff integ par('-1e15*i(vclkpin)/vdd') from=1.9n to=5n
 
-* the second pulse at eight loads and the sharpest slew, in seconds, beside the script's width_load8_sharp_2_ps
+* the second pulse at eight loads and the sharpest slew, beside the script's
+* figures of the same pulse (times in seconds); the first flip-flop captures 1 there
 .meas tran check_width_load8_sharp_2 trig v(p_8f) val='vdd/2' rise=2 targ v(p_8f) val='vdd/2' fall=2
+.meas tran check_delay_load8_sharp_2 trig v(clk_f) val='vdd/2' rise=2 targ v(p_8f) val='vdd/2' rise=2
+.meas tran check_margin_load8_sharp_2 trig v(xff_8f_1.qi) val='vdd/2' rise=1 targ v(p_8f) val='vdd/2' fall=2
+.meas tran check_peak_load8_sharp_2 max v(p_8f) from=15n to=25n
 
 .control
 set wr_singlescale

@@ -62,6 +62,7 @@ proc judge {names rows run windows period vdd} {
     set delays {}
     set peaks {}
     set margins {}
+    set at_edge {}
     set errors 0
     set longest 0.0
     set held 0
@@ -72,13 +73,16 @@ proc judge {names rows run windows period vdd} {
 
         # measure the pulse
         set rise [first $rises $edge $end]
+        set delay ""
+        set margin ""
         if {$rise eq ""} {
             lappend widths 0.0
         } else {
             set fall [first $falls $rise $end]
             if {$fall eq ""} { set fall $end }
             lappend widths [expr {$fall - $rise}]
-            lappend delays [expr {$rise - $edge}]
+            set delay [expr {$rise - $edge}]
+            lappend delays $delay
         }
         set peak [highest $rows $pulse $edge $end]
         if {$peak eq ""} { fail "no sample of [dict get $columns pulse] after the edge at [format %.4g $edge] s" }
@@ -98,18 +102,21 @@ proc judge {names rows run windows period vdd} {
         if {$value != $held} {
             set flip [first [dict get $flips $value] $edge $end]
             if {$rise eq "" || $flip eq ""} {
-                lappend margins [expr {-$length}]
+                set margin [expr {-$length}]
             } else {
-                lappend margins [expr {$fall - $flip}]
+                set margin [expr {$fall - $flip}]
             }
+            lappend margins $margin
         }
         set held $value
+        if {$delay eq ""} { set delay $length }
+        lappend at_edge [list $delay $margin $peak]
     }
 
     # A run without a single pulse reads as late as its longest window.
     if {[llength $delays] == 0} { set delays [list $longest] }
     if {[llength $margins] == 0} { fail "the data of [dict get $columns qi] never changes at an edge" }
-    return [dict create widths $widths delays $delays peaks $peaks margins $margins errors $errors]
+    return [dict create widths $widths delays $delays peaks $peaks margins $margins errors $errors at_edge $at_edge]
 }
 
 # Gather one measure of several runs
@@ -177,7 +184,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach {run name} {1f load1_sharp 1s load1_slow 8f load8_sharp 8s load8_slow} {
         lappend figures width_${name}_ps [ps [least [gather $results widths $run]]]
     }
+    # the second pulse of the eight loads at the sharp slew, which the deck also measures
     lappend figures width_load8_sharp_2_ps [ps [lindex [dict get $results 8f widths] 1]]
+    lassign [lindex [dict get $results 8f at_edge] 1] delay margin peak
+    if {$margin eq ""} { fail "[dict get [run_columns 8f] qi] captures nothing at the second edge" }
+    lappend figures delay_load8_sharp_2_ps [ps $delay]
+    lappend figures margin_load8_sharp_2_ps [ps $margin]
+    lappend figures peak_load8_sharp_2_v [format %.4f $peak]
     lappend figures widest_ps [ps [greatest [gather $results widths $runs]]]
     lappend figures delay_load8_ps [ps [greatest [gather $results delays {8f 8s}]]]
     lappend figures delay_load8_sharp_ps [ps [greatest [gather $results delays 8f]]]

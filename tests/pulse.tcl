@@ -249,6 +249,9 @@ case clean_figures {
     expect $found width_load1_ps [dict get $stand(1f) width] 1.0
     expect $found width_load8_ps [dict get $stand(8f) width] 1.0
     expect $found width_load8_sharp_2_ps [dict get $stand(8f) width] 1.0
+    expect $found delay_load8_sharp_2_ps [dict get $stand(8f) delay] 1.0
+    expect $found margin_load8_sharp_2_ps [dict get $stand(8f) margin] 1.0
+    expect $found peak_load8_sharp_2_v 1.15
     expect $found widest_ps [dict get $stand(8s) width] 1.0
     expect $found delay_load8_sharp_ps [dict get $stand(8f) delay] 1.0
     expect $found delay_load8_slow_ps [dict get $stand(8s) delay] 1.0
@@ -279,6 +282,8 @@ case pulse_missing {
     expect $found width_load8_ps 0
     expect $found width_load8_sharp_ps 0
     expect $found width_load8_sharp_2_ps 0
+    expect $found delay_load8_sharp_2_ps 10000 1.0
+    expect $found margin_load8_sharp_2_ps -10000 1.0
     expect $found capture_errors_load8 8
     expect $found capture_errors_load1 0
     expect $found margin_load8_sharp_ps -10000 1.0
@@ -381,6 +386,8 @@ case width_by_hand {
     set found [measured hand {{pulse 8f 2} {delay 0.30 width 0.40 height 0.90 rise 0.15 fall 0.25}}]
     expect $found width_load8_sharp_2_ps 383.3 0.5
     expect $found delay_load8_sharp_ps 400.0 0.5
+    expect $found delay_load8_sharp_2_ps 400.0 0.5
+    expect $found peak_load8_sharp_2_v 0.9
 }
 
 # Inputs that must stop the script
