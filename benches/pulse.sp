@@ -129,23 +129,31 @@ xgenpin pgenpin clkpin vdd vss ovela_pgen_1
 * the stop falls short of the ninth edge at 85 ns
 .tran 10p 84.5n 0 25p
 
-* pin capacitances in fF
-.meas tran p_pin_ff integ par('-1e15*i(vpin)/vdd') from=1.9n to=5n
-.meas tran clk_pin_ff integ par('-1e15*i(vclkpin)/vdd') from=1.9n to=5n
-
-* the second pulse at eight loads and the sharpest slew, beside the script's
-* figures of the same pulse (times in seconds); the first flip-flop captures 1 there
-.meas tran check_width_load8_sharp_2 trig v(p_8f) val='vdd/2' rise=2 targ v(p_8f) val='vdd/2' fall=2
-.meas tran check_delay_load8_sharp_2 trig v(clk_f) val='vdd/2' rise=2 targ v(p_8f) val='vdd/2' rise=2
-.meas tran check_margin_load8_sharp_2 trig v(xff_8f_1.qi) val='vdd/2' rise=1 targ v(p_8f) val='vdd/2' fall=2
-.meas tran check_peak_load8_sharp_2 max v(p_8f) from=15n to=25n
-
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
 rusage time
+
+* Measures run here, after the one run: .meas lines in the netlist make batch
+* ngspice run the transient a second time.
+let half = v(vdd)[0] / 2
+
+* pin capacitances in fF
+meas tran p_pin_charge integ i(vpin) from=1.9n to=5n
+meas tran clk_pin_charge integ i(vclkpin) from=1.9n to=5n
+let p_pin_ff = -1e15 * p_pin_charge / v(vdd)[0]
+let clk_pin_ff = -1e15 * clk_pin_charge / v(vdd)[0]
+print p_pin_ff clk_pin_ff
+
+* the second pulse at eight loads and the sharpest slew, beside the script's
+* figures of the same pulse (times in seconds); the first flip-flop captures 1 there
+meas tran check_width_load8_sharp_2 trig v(p_8f) val=$&half rise=2 targ v(p_8f) val=$&half fall=2
+meas tran check_delay_load8_sharp_2 trig v(clk_f) val=$&half rise=2 targ v(p_8f) val=$&half rise=2
+meas tran check_margin_load8_sharp_2 trig v(xff_8f_1.qi) val=$&half rise=1 targ v(p_8f) val=$&half fall=2
+meas tran check_peak_load8_sharp_2 max v(p_8f) from=15n to=25n
+
 wrdata pulse.dat v(d) v(dn) v(clk_f) v(clk_s) v(p_1f) v(xff_1f.qi) v(xff_1f.qbi) v(q_1f) v(p_1s) v(xff_1s.qi) v(xff_1s.qbi) v(q_1s) v(p_8f) v(xff_8f_1.qi) v(xff_8f_1.qbi) v(q_8f_1) v(q_8f_2) v(q_8f_3) v(q_8f_4) v(q_8f_5) v(q_8f_6) v(q_8f_7) v(q_8f_8) v(p_8s) v(xff_8s_1.qi) v(xff_8s_1.qbi) v(q_8s_1) v(q_8s_2) v(q_8s_3) v(q_8s_4) v(q_8s_5) v(q_8s_6) v(q_8s_7) v(q_8s_8)
 .endc
 
