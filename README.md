@@ -251,7 +251,14 @@ One run of the proving deck takes 61 s to 74 s of CPU time at each corner, 622 s
 
 The pulse testbench (`benches/pulse.sp`) drives four ovela_pgen_1 from two clocks, one with the sharpest stated CLK slew (0.0186 ns) and one with the largest (2.5074 ns), both 20% to 80%. At each slew one generator drives a single ovela_pgddff_1 on its P pin, and one drives eight ovela_pgddff_1 at the far end of 45 fF and 120 ohm of wire in three sections. The clock rises through VDD/2 at 5 ns and every 10 ns after, for eight edges. D is 0, 1, 1, 0, 0, 1, 0, 1 at the eight edges and moves 2.5 ns after each falling clock edge, while P is low, and every second flip-flop of the eight takes its inverse, so every flip-flop captures 0 and 1 and holds both. Every latch starts holding 0.
 
-The post script `benches/pulse.tcl` reads the waveform that the deck writes. For each edge it takes the first rising crossing of VDD/2 at the farthest P pin after the edge and the falling crossing after that, and it prints the least width over the edges and both slews (`width_load1_ps`, `width_load8_ps`), the greatest delay from the clock's crossing to P's (`delay_load8_ps`), the greatest width of any pulse (`widest_ps`) and the lowest peak of P. A Q that lies more than 10% of VDD from the flip-flop's data at the edge, read 9 ns after it, is a wrong capture. At each edge where the first flip-flop of a run captures, the margin is the fall of P through VDD/2 less the rise of the latch node that captures (QI for a 1, QBI for a 0), and the script prints the least. An edge with no pulse gives a width of 0, and a capture whose latch does not flip gives a margin of minus the edge's window. The script stops with an error when the file is missing, truncated or garbled, or when a clock does not give the deck's eight edges. `tests/pulse.tcl` runs it on stand-in waveforms, with no pulse, pulses peaking just short of and just past VDD/2, unequal widths, delays and margins in both orders, a latch that does not flip, and broken files. As a second measurement, the deck measures the second pulse of the eight-load run at the sharpest slew with an ngspice `meas` (`check_width_load8_sharp_2`, in seconds). In a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96 it read 679.65 ps at tt_1p20V_25C, and the script's `width_load8_sharp_2_ps` read 679.7 ps.
+The post script `benches/pulse.tcl` reads the waveform that the deck writes. For each edge it takes the first rising crossing of VDD/2 at the farthest P pin after the edge and the falling crossing after that, and it prints the least width over the edges and both slews (`width_load1_ps`, `width_load8_ps`), the greatest delay from the clock's crossing to P's (`delay_load8_ps`), the greatest width of any pulse (`widest_ps`) and the lowest peak of P. A Q that lies more than 10% of VDD from the flip-flop's data at the edge, read 9 ns after it, is a wrong capture. At each edge where the first flip-flop of a run captures, the margin is the fall of P through VDD/2 less the rise of the latch node that captures (QI for a 1, QBI for a 0), and the script prints the least. An edge with no pulse gives a width of 0, and a capture whose latch does not flip gives a margin of minus the edge's window. The script stops with an error when the file is missing, truncated or garbled, or when a clock does not give the deck's eight edges. `tests/pulse.tcl` runs it on stand-in waveforms, with no pulse, pulses peaking just short of and just past VDD/2, unequal widths, delays and margins in both orders, a latch that does not flip, and broken files. As a second measurement, the deck measures the second pulse of the eight-load run at the sharpest slew with ngspice `meas` lines (`check_width_load8_sharp_2`, `check_delay_load8_sharp_2`, `check_margin_load8_sharp_2`, in seconds, and `check_peak_load8_sharp_2`), and the script prints its own figures of the same pulse. In `signoff sim signoff/ovela.toml pulse --corner tt_1p20V_25C`, run outside CI on the bench of commit a57d5c9, the two agreed:
+
+| Figure of the second pulse, eight loads, sharpest slew | ngspice `meas` | `benches/pulse.tcl` |
+|---|---|---|
+| width | 679.65 ps | 679.7 ps |
+| delay from CLK to P | 156.56 ps | 156.6 ps |
+| margin, end of P less the rise of QI | 510.82 ps | 510.8 ps |
+| peak of P | 1.2076 V | 1.2076 V |
 
 The deck also measures the pin capacitance of P on one ovela_pgddff_1 and of CLK on one ovela_pgen_1, as the charge drawn on a 50 ps ramp over the swing.
 
@@ -269,7 +276,7 @@ The table gives the figures of every corner from a `signoff run signoff/ovela.to
 | ss_0p80V_m40C | 1866.3 | 1836.4 | 1948.9 | 2134.7 | 797.7 | 477.7 | 0.813 | 0 | 3.61 |
 | sf_0p80V_m40C | 1269.2 | 1307.2 | 1395.9 | 1783.9 | 588.3 | 480.1 | 0.805 | 0 | 3.68 |
 
-Runs of `signoff sim` at four corners, outside CI on the cells of commit 75b0f96, took 2.5 to 2.7 minutes each, extraction included.
+A run of `signoff sim signoff/ovela.toml pulse --corner tt_1p20V_25C` outside CI on commit a57d5c9 took 107 s, extraction included. Before that commit the deck held its measures as `.meas` lines, and batch ngspice then ran the transient twice.
 
 ### Retention bench
 
