@@ -309,7 +309,7 @@ No hold flipped, for any cell, at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss
 | sg13g2_dfrbp_1 | 1 | 0 | | 0.502 | | 0.167 | |
 | sg13g2_dfrbp_1 | 1 | 1 | | 0.551 | | 0.186 | |
 
-For ovela_pgddff_1 the clock column is the CLK of its ovela_pgen_1, which has a supply of its own, so the figure is the flip-flop's alone. P is low whichever level CLK stops at, so the two clock levels give the same leakage. Its figures come from a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96, where no hold flipped at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C or ss_0p80V_125C (1.365 nW and 1.244 nW at ss_0p80V_125C with Q at 0 and 1); it has no Liberty yet and was not run at tt_0p80V_25C. The testbench and the Liberty agree within 2% for both Ovela cells. The Liberty takes each state from a DC operating point, whereas the testbench averages a transient in which some inner nodes are still settling. With the clock low, the leakage of ovela_saff_1 at tt_1p20V_25C still falls by 1.2% to 1.4% between 10 us and 20 us, so its figures read slightly high. With the clock stopped high, the S (Q = 1) or R (Q = 0) of ovela_ddsaff_1 is driven by nothing. On the layout of commit 3d91bdb at tt_1p20V_25C the clock edge left it 78 mV (S) or 54 mV (R) above VDD, and it then leaked back down, by 52 to 77 mV in the first half of the hold and by 16 mV in the second, so the leakage of these two states read slightly low; at the three hot corners the node settled within the first 10 us. These levels were not measured again for the redrawn cell, whose testbench figures lie within 2% of its Liberty as well. For sg13g2_dfrbp_1 the testbench reads 9% to 17% below the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which comes from a characterisation outside this project, and the difference was not traced.
+For ovela_pgddff_1 the clock column is the CLK of its ovela_pgen_1, which has a supply of its own, so the figure is the flip-flop's alone. P is low whichever level CLK stops at, so the two clock levels give the same leakage. Its figures come from a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96, where no hold flipped at tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C or ss_0p80V_125C (1.365 nW and 1.244 nW at ss_0p80V_125C with Q at 0 and 1); it has no Liberty yet and was not run at tt_0p80V_25C. The testbench and the Liberty agree within 2% for ovela_saff_1 and ovela_ddsaff_1. The Liberty takes each state from a DC operating point, whereas the testbench averages a transient in which some inner nodes are still settling. With the clock low, the leakage of ovela_saff_1 at tt_1p20V_25C still falls by 1.2% to 1.4% between 10 us and 20 us, so its figures read slightly high. With the clock stopped high, the S (Q = 1) or R (Q = 0) of ovela_ddsaff_1 is driven by nothing. On the layout of commit 3d91bdb at tt_1p20V_25C the clock edge left it 78 mV (S) or 54 mV (R) above VDD, and it then leaked back down, by 52 to 77 mV in the first half of the hold and by 16 mV in the second, so the leakage of these two states read slightly low; at the three hot corners the node settled within the first 10 us. These levels were not measured again for the redrawn cell, whose testbench figures lie within 2% of its Liberty as well. For sg13g2_dfrbp_1 the testbench reads 9% to 17% below the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which comes from a characterisation outside this project, and the difference was not traced.
 
 ### Activity bench
 
