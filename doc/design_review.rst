@@ -155,9 +155,9 @@ review gives it.
      - Both corners are in the locked specification. The proving and pulse
        benches run at both, and their rows for all three flip-flops pass
        there. The pulse chain was sized at the cold 0.8 V corners: on the
-       extracted cells, a first capture after power-up was lost at
-       ss_0p80V_m40C with eight loads until the chain's second stage was
-       weakened, and in a ``signoff run signoff/ovela.toml`` outside CI on the cells and benches of commit 75b0f96 the end of P came 477.7 ps after the
+       extracted cells, ``signoff sim`` of the pulse bench (outside CI) lost
+       a first capture after power-up at ss_0p80V_m40C with eight loads
+       until the chain's second stage was weakened, and in a ``signoff run signoff/ovela.toml`` outside CI on the cells and benches of commit 75b0f96 the end of P came 477.7 ps after the
        latch's flip there and 480.1 ps at sf_0p80V_m40C. The capture
        bench's rows for the PGDD-FF are open under
        ``ovela:spec:pgddff_constraint_errors*`` and

@@ -116,7 +116,7 @@ The generator and the flip-flop were sized together at the schematic level, with
 | the same chain, output 2.4 um / 3.6 um, NAND 1.2 um / 0.9 um | every capture succeeded, with 96 ps from the latch's flip to the end of P at ss_0p80V_m40C |
 | the same chain with the second stage's PMOS at 0.30 um and the third stage's NMOS at 0.15 um, output 2.4 um / 3.6 um, NAND 0.89 um / 0.90 um | every capture succeeded, 209 ps at ss_0p80V_m40C |
 
-The last candidate was drawn, with its output PMOS at 3.36 um for the pSD reason above, and on the extracted cells the pulse bench then found the first capture after power-up lost at ss_0p80V_m40C with eight loads and the sharp clock: the tail node Z had charged to 0.62 V through the enabled leg while P was low, the evaluation took longer, and QI reached only 0.56 V before P fell. The second stage's PMOS was therefore cut from 0.30 um to 0.20 um, which widens the pulse at every corner. The table under Pulse bench gives the margins of the drawn pair at every corner. The widest pulse at ff_1p32V_m40C, with the largest CLK slew and one load, is 496.0 ps (559.5 ps at fs_1p32V_m40C), and it sets the hold window of the PGDD-FFs against the end of P (finding R11): a path from CLK to D of a PGDD-FF shorter than that must be repaired in the block.
+The last candidate was drawn, with its output PMOS at 3.36 um for the pSD reason above. On the extracted cells, `signoff sim` of the pulse bench at ss_0p80V_m40C (outside CI) then found the first capture after power-up lost with eight loads and the sharp clock. A rerun of that run's deck with probes on the even flip-flop's inner nodes (outside CI, not kept) showed why: the tail node Z had charged to 0.62 V through the enabled leg while P was low, the evaluation took longer, and QI reached only 0.56 V before P fell. The second stage's PMOS was therefore cut from 0.30 um to 0.20 um, which widens the pulse at every corner. The table under Pulse bench gives the margins of the drawn pair at every corner. The widest pulse at ff_1p32V_m40C, with the largest CLK slew and one load, is 496.0 ps (559.5 ps at fs_1p32V_m40C), and it sets the hold window of the PGDD-FFs against the end of P (finding R11): a path from CLK to D of a PGDD-FF shorter than that must be repaired in the block.
 
 ## Set-up
 
@@ -245,7 +245,7 @@ These come from the CI run of a clean clone of commit 411ae3e. At all nine corne
 
 The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs the proving bench on it (the `[[fault]]` entry in `signoff/ovela.toml`). In the fault check of that CI run, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
 
-One run of the proving deck takes 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). The time of each bench in CI is under Bench cost in CI below.
+Before ovela_pgddff_1 and its generator joined the bench, one run of the proving deck took 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). With them it takes 152 s to 192 s of ngspice time at each corner in the CI run of a clean clone of commit 449d46a. The time of each bench in CI is under Bench cost in CI below.
 
 ### Pulse bench
 
@@ -387,16 +387,17 @@ At four corners without Liberty, ovela_ddsaff_1 misses captures at the setup and
 
 ### Bench cost in CI
 
-After sign-off, `make signoff` prints the time of each bench at each corner with `scripts/bench_times.tcl`, which adds up ngspice's "Total analysis time" of every run. ngspice prints wall time there, not CPU time, so the figures equal CPU time only where each run had a core of its own, and every run is one ngspice thread. In the CI run of a clean clone of commit 7e0480a:
+After sign-off, `make signoff` prints the time of each bench at each corner with `scripts/bench_times.tcl`, which adds up ngspice's "Total analysis time" of every run. ngspice prints wall time there, not CPU time, so the figures equal CPU time only where each run had a core of its own, and every run is one ngspice thread. In the CI run of a clean clone of commit 449d46a:
 
 | Bench | Runs | Seconds at each corner | Total |
 |---|---|---|---|
-| proving | 9 | 80.9 (ss_0p80V_125C) to 98.7 (ff_1p32V_m40C) | 797.1 s |
-| retention | 4 | 6.9 to 7.7 | 28.7 s |
-| activity | 2 | 450.1 (tt_1p20V_25C), 494.1 (tt_0p80V_25C) | 944.3 s |
-| capture | 9 nominal, 30 samples at tt_1p20V_25C | 26.0 to 30.8 nominal, 779.2 for the samples | 1028.4 s |
+| proving | 9 | 151.9 (ss_0p80V_125C) to 191.6 (ff_1p32V_m40C) | 1539.2 s |
+| pulse | 9 | 106.0 (fs_1p32V_m40C) to 133.4 (sf_0p80V_m40C) | 1057.1 s |
+| retention | 4 | 11.8 to 14.0 | 50.8 s |
+| activity | 2 | 510.8 (tt_1p20V_25C), 538.3 (tt_0p80V_25C) | 1049.2 s |
+| capture | 9 nominal, 30 samples at tt_1p20V_25C | 27.3 to 34.7 nominal, 796.5 for the samples | 1081.5 s |
 
-The four benches took 2798.5 s. The whole sign-off stage, with the planted fault's proving runs and the other checks, took 828 s of wall time and 4147 s of CPU time, and the activity bench at tt_0p80V_25C is the longest bench run in it. The same CI run took 1582 s in all: the characterisation (633 s) and the counter flows (641 s) side by side, the project's tests 107 s and sign-off 828 s.
+The five benches took 4777.8 s. The whole sign-off stage, with the planted faults (the proving runs of the faulted DD-SAFF and the LVS of the faulted generator) and the other checks, took 1416 s of wall time and 6964 s of CPU time, and the activity bench at tt_0p80V_25C is the longest bench run in it. The same CI run took 2476 s in all: the characterisation (771 s) and the counter flows (718 s) side by side, the project's tests 277 s and sign-off 1416 s. In the CI run of commit 7e0480a, before the pulse-clocked pair, the four benches took 2798.5 s and the whole run 1582 s.
 
 ## Sign-off
 
