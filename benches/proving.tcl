@@ -1,11 +1,10 @@
 # Proving bench counts
 
-# schedule of benches/proving.sp
+# schedule of the proving decks, one flip-flop each
 set edges_expected 153
 set held_expected 128
 set changes_least 18
-set cells {saff ddsaff pgddff}
-set columns {saff {xsaff.s xsaff.r q_saff} ddsaff {xdd.s xdd.r q_dd} pgddff {xpg.s xpg.r q_pg}}
+set columns {xff.s xff.r q}
 
 proc fail {message} {
     puts stderr "proving: $message"
@@ -40,7 +39,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set half [expr {$vdd / 2.0}]
 
     lassign [load $file] names rows
-    foreach name [concat clk d {*}[dict values $columns]] {
+    foreach name [concat clk d $columns] {
         if {[lsearch -exact $names $name] < 0} { fail "$file has no column $name" }
     }
     set clock [lsearch -exact $names clk]
@@ -78,20 +77,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     # Count crossings on S and R while D is held, and wrong Q after every edge
-    foreach cell $cells {
-        lassign [dict get $columns $cell] s r q
-        lassign [crossings $rows [lsearch -exact $names $s] $half $windows] s_count s_lowest
-        lassign [crossings $rows [lsearch -exact $names $r] $half $windows] r_count r_lowest
-        set errors 0
-        set column [lsearch -exact $names $q]
-        foreach edge $edges value $values {
-            set level [sample $rows $column [expr {$edge + 0.95 * $period}]]
-            if {abs($level - $value * $vdd) > 0.1 * $vdd} { incr errors }
-        }
-        puts "${cell}_held_crossings = [expr {$s_count + $r_count}]"
-        puts "${cell}_held_lowest_v = [format %.4f [expr {min($s_lowest, $r_lowest)}]]"
-        puts "${cell}_capture_errors = $errors"
+    lassign $columns s r q
+    lassign [crossings $rows [lsearch -exact $names $s] $half $windows] s_count s_lowest
+    lassign [crossings $rows [lsearch -exact $names $r] $half $windows] r_count r_lowest
+    set errors 0
+    set column [lsearch -exact $names $q]
+    foreach edge $edges value $values {
+        set level [sample $rows $column [expr {$edge + 0.95 * $period}]]
+        if {abs($level - $value * $vdd) > 0.1 * $vdd} { incr errors }
     }
+    puts "held_crossings = [expr {$s_count + $r_count}]"
+    puts "held_lowest_v = [format %.4f [expr {min($s_lowest, $r_lowest)}]]"
+    puts "capture_errors = $errors"
     puts "held_cycles = [llength $windows]"
     puts "data_changes = $changes"
 }

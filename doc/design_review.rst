@@ -59,8 +59,8 @@ review gives it.
        the capturing hold was the larger at every point of all four corners.
        The dd counter build passes the gate-level count check of
        ``tests/counter.tcl`` through the carry into every high bit, which
-       checks its logic only. At transistor level the proving bench
-       (``benches/proving.sp``) counts 0 crossings of S and R while D is held
+       checks its logic only. At transistor level the proving deck
+       ``benches/proving_ddsaff.sp`` counts 0 crossings of S and R while D is held
        and 0 wrong captures while D toggles, at all nine corners. The late
        evaluation inside the counter is open under
        ``parts:measure:counter_power``.

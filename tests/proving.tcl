@@ -40,12 +40,13 @@ proc write {file text} {
     close $channel
 }
 
-# Stand-in waveform of the deck's schedule at 1.2 V. Changes is a dict of
-# {column edge} -> level held over that edge's held window (S or R) or at its
-# sampling time (Q).
-proc waveform {changes} {
+# Stand-in waveform of the decks' schedule at 1.2 V. A saff cell pulls S or R
+# down after every edge, a dd cell leaves both precharged. Changes is a dict
+# of {column edge} -> level held over that edge's held window (s or r) or at
+# its sampling time (q).
+proc waveform {kind changes} {
     set vdd 1.2
-    set lines [list "time v(clk) v(d) v(xsaff.s) v(xsaff.r) v(q_saff) v(xdd.s) v(xdd.r) v(q_dd) v(xpg.s) v(xpg.r) v(q_pg)"]
+    set lines [list "time v(clk) v(d) v(xff.s) v(xff.r) v(q)"]
     for {set step 0} {$step < 12280} {incr step} {
         set t [expr {$step * 0.25}]
 
@@ -67,28 +68,22 @@ proc waveform {changes} {
         set since [expr {$t - 10.0 - ($edge - 1) * 20.0}]
         set captured [data_at $edge]
         set q [expr {$edge > 0 && $since >= 1.0 ? $captured : ($edge > 1 ? [data_at [expr {$edge - 1}]] : 0)}]
+        set q [expr {$q * $vdd}]
 
-        # SAFF: S falls for a 1 and R for a 0 until the clock falls
+        # a saff cell: S falls for a 1 and R for a 0 until the clock falls
         set s $vdd
         set r $vdd
-        if {$edge > 0 && $since >= 0.5 && $since < 10.5} {
+        if {$kind eq "saff" && $edge > 0 && $since >= 0.5 && $since < 10.5} {
             if {$captured} { set s 0.0 } else { set r 0.0 }
         }
-        set ds $vdd
-        set dr $vdd
-        set qs [expr {$q * $vdd}]
-        set qd [expr {$q * $vdd}]
-        set ps $vdd
-        set pr $vdd
-        set qp [expr {$q * $vdd}]
         foreach {key level} $changes {
             lassign $key column at
             set centre [expr {10.0 + ($at - 1) * 20.0}]
-            if {$column in {ds dr ps pr} && $t > $centre && $t < $centre + 5.0} { set $column $level }
-            if {$column in {qs qd qp} && abs($t - ($centre + 19.0)) < 0.6} { set $column $level }
+            if {$column in {s r} && $t > $centre && $t < $centre + 5.0} { set $column $level }
+            if {$column eq "q" && abs($t - ($centre + 19.0)) < 0.6} { set q $level }
         }
-        lappend lines [format "%.4e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f" \
-            [expr {$t * 1e-9}] $clk [expr {$d * $vdd}] $s $r $qs $ds $dr $qd $ps $pr $qp]
+        lappend lines [format "%.4e %.6f %.6f %.6f %.6f %.6f" \
+            [expr {$t * 1e-9}] $clk [expr {$d * $vdd}] $s $r $q]
     }
     return [join $lines \n]\n
 }
@@ -119,66 +114,64 @@ proc expect {found name wanted} {
 }
 
 set clean [file join $scratch clean.dat]
-write $clean [waveform {}]
+write $clean [waveform dd {}]
 
-case clean_counts {
+case clean_dd_counts {
     lassign [figures $::clean] status found output
     if {$status} { miss "stopped: $output" }
-    expect $found ddsaff_held_crossings 0
-    expect $found saff_held_crossings 256
-    expect $found saff_capture_errors 0
-    expect $found ddsaff_capture_errors 0
+    expect $found held_crossings 0
+    expect $found capture_errors 0
+    expect $found held_lowest_v 1.2
     expect $found held_cycles 128
-    expect $found ddsaff_held_lowest_v 1.2
-    expect $found saff_held_lowest_v 0
-    expect $found pgddff_held_crossings 0
-    expect $found pgddff_capture_errors 0
-    expect $found pgddff_held_lowest_v 1.2
 }
 
 # Run the script on a stand-in waveform with changes and compare its figures
-proc counted {name changes wanted} {
+proc counted {name kind changes wanted} {
     set file [file join $::scratch $name.dat]
-    write $file [waveform $changes]
+    write $file [waveform $kind $changes]
     lassign [figures $file] status found output
     if {$status} { miss "stopped: $output" }
     foreach {figure value} $wanted { expect $found $figure $value }
 }
 
-# A dip of S just past VDD/2 in one held cycle crosses twice, one just short never
-case dip_just_past_half {
-    counted past [list {ds 30} 0.599] {ddsaff_held_crossings 2 saff_held_crossings 256}
+# One of S and R falls in each held cycle of a SAFF and recovers
+case clean_saff_counts {
+    counted saff saff {} {held_crossings 256 capture_errors 0 held_lowest_v 0 held_cycles 128}
 }
 
-case pgddff_dip_just_past_half {
-    counted pg_past [list {pr 45} 0.599] {pgddff_held_crossings 2 ddsaff_held_crossings 0}
+# A dip of S just past VDD/2 in one held cycle crosses twice, one just short never
+case dip_just_past_half {
+    counted past dd [list {s 30} 0.599] {held_crossings 2}
+}
+
+case dip_of_r_just_past_half {
+    counted r_past dd [list {r 45} 0.599] {held_crossings 2}
 }
 
 case dip_just_short_of_half {
-    counted short [list {dr 100} 0.601] {ddsaff_held_crossings 0 ddsaff_held_lowest_v 0.601}
+    counted short dd [list {r 100} 0.601] {held_crossings 0 held_lowest_v 0.601}
 }
 
 # The lowest level is the lower of S and R, in both orders
 case lowest_s_below_r {
-    counted lowest_s [list {ds 20} 0.8 {dr 90} 0.9] {ddsaff_held_lowest_v 0.8}
+    counted lowest_s dd [list {s 20} 0.8 {r 90} 0.9] {held_lowest_v 0.8}
 }
 
 case lowest_r_below_s {
-    counted lowest_r [list {ds 20} 0.9 {dr 90} 0.8] {ddsaff_held_lowest_v 0.8}
+    counted lowest_r dd [list {s 20} 0.9 {r 90} 0.8] {held_lowest_v 0.8}
 }
 
 # Q more than 10% of VDD from its rail after an edge is a wrong capture
 case q_wrong_after_edge {
-    counted wrong [list {qd 140} [expr {(1 - [data_at 140]) * 1.2}] {qs 50} 1.07] \
-        {ddsaff_capture_errors 1 saff_capture_errors 1}
+    counted wrong dd [list {q 140} [expr {(1 - [data_at 140]) * 1.2}]] {capture_errors 1}
 }
 
-case pgddff_q_wrong_after_edge {
-    counted pg_wrong [list {qp 150} [expr {(1 - [data_at 150]) * 1.2}]] {pgddff_capture_errors 1 ddsaff_capture_errors 0}
+case q_just_past_rail {
+    counted saff_wrong saff [list {q 50} 1.07 {q 80} 0.13] {capture_errors 2 held_crossings 256}
 }
 
 case q_just_inside_rail {
-    counted inside [list {qs 50} 1.09 {qd 80} 0.11] {saff_capture_errors 0 ddsaff_capture_errors 0}
+    counted inside saff [list {q 50} 1.09 {q 80} 0.11] {capture_errors 0}
 }
 
 # Inputs that must stop the script
@@ -193,31 +186,32 @@ case missing_file {
 }
 
 case truncated_mid_line {
-    set text [waveform {}]
+    set text [waveform dd {}]
     set file [file join $::scratch cut.dat]
-    write $file [string range $text 0 [expr {[string length $text] / 2 + 17}]]
-    refused $file "*values for 12 columns*"
+    set cut [string first \n $text [expr {[string length $text] / 2}]]
+    write $file [string range $text 0 [expr {$cut + 20}]]
+    refused $file "*values for 6 columns*"
 }
 
 case truncated_at_line {
-    set lines [split [string trimright [waveform {}] \n] \n]
+    set lines [split [string trimright [waveform dd {}] \n] \n]
     set file [file join $::scratch early.dat]
     write $file [join [lrange $lines 0 10000] \n]\n
     refused $file "*clock edges, the deck gives 153*"
 }
 
 case garbled_number {
-    set text [waveform {}]
+    set text [waveform dd {}]
     set file [file join $::scratch garbled.dat]
     write $file [regsub {\n(\S+) } $text "\nnan "]
     refused $file "*is not a number*"
 }
 
 case missing_column {
-    set text [waveform {}]
+    set text [waveform dd {}]
     set file [file join $::scratch column.dat]
-    write $file [regsub {v\(xdd\.r\)} $text {v(xdd.x)}]
-    refused $file "*no column xdd.r*"
+    write $file [regsub {v\(xff\.r\)} $text {v(xff.x)}]
+    refused $file "*no column xff.r*"
 }
 
 case missing_supply {

@@ -224,7 +224,7 @@ The benches are plain ngspice decks under `benches/`. `signoff run` runs each of
 
 | Bench | What it holds | Corners |
 |---|---|---|
-| proving | ovela_saff_1, ovela_ddsaff_1 and ovela_pgddff_1 side by side, each clocked through its own sg13g2_buf_2 (the PGDD-FF behind its own ovela_pgen_1), with D held for 64 cycles at each value and then toggled every cycle | all nine |
+| proving_saff, proving_ddsaff, proving_pgddff | one flip-flop each (ovela_saff_1, ovela_ddsaff_1, and ovela_pgddff_1 behind its own ovela_pgen_1), clocked through a sg13g2_buf_2, with D held for 64 cycles at each value and then toggled every cycle | all nine |
 | pulse | ovela_pgen_1 driving one ovela_pgddff_1, and eight at the end of 45 fF of wire, at the sharpest and the largest CLK slew | all nine |
 | retention | every stored state of ovela_saff_1, ovela_ddsaff_1, ovela_pgddff_1 (behind ovela_pgen_1) and sg13g2_dfrbp_1 with the clock stopped low and high for 20 us | tt_1p20V_25C, ss_1p08V_125C, sf_1p08V_125C, ss_0p80V_125C |
 | activity | ovela_saff_1, ovela_ddsaff_1 and sg13g2_dfrbp_1 at 100 MHz with data activity 1, 1/2, 1/4, 1/8, 1/10 and 0, each clock and data input driven by its own sg13g2_buf_2 | tt_1p20V_25C, tt_0p80V_25C |
@@ -232,7 +232,9 @@ The benches are plain ngspice decks under `benches/`. `signoff run` runs each of
 
 ### Proving bench
 
-The clock period is 20 ns at every corner. D is captured as 1 at the third edge and held over the next 64 edges, captured as 0 and held over 64 more, and then takes a new value at each of the last 21 edges. While D is held, a data-dependent cell must leave S and R precharged. The post script `benches/proving.tcl` reads the waveform that the deck writes, finds the clock edges, and counts the crossings of VDD/2 on S and R in each held cycle (from a quarter period before the edge to three quarters after it). It also prints the lowest level that S and R reach in those cycles, and counts a wrong capture wherever Q lies more than 10% of VDD from the value of D at the edge, read 1 ns before the next edge. A count that finds nothing prints 0. The script stops with an error when the file is missing, truncated or garbled, or when it does not find the 153 edges and 128 held cycles of the deck.
+There is one proving deck for each flip-flop: `benches/proving_saff.sp`, `benches/proving_ddsaff.sp` and `benches/proving_pgddff.sp`. Each clocks its cell through a sg13g2_buf_2, and the PGDD-FF takes P from its own ovela_pgen_1 on that buffered clock. The three decks share the schedule and the post script, and each prints its figures under its own bench name (`proving_ddsaff.held_crossings`, for example), so a planted fault in one cell re-runs only that cell's deck.
+
+The clock period is 20 ns at every corner. D is captured as 1 at the third edge and held over the next 64 edges, captured as 0 and held over 64 more, and then takes a new value at each of the last 21 edges. While D is held, a data-dependent cell must leave S and R precharged. The post script `benches/proving.tcl` reads the waveform that the deck writes, finds the clock edges, and counts the crossings of VDD/2 on S and R in each held cycle (from a quarter period before the edge to three quarters after it). It also prints the lowest level that S and R reach in those cycles, and counts a wrong capture wherever Q lies more than 10% of VDD from the value of D at the edge, read 1 ns before the next edge. A count that finds nothing prints 0. The script stops with an error when the file is missing, truncated or garbled, or when it does not find the 153 edges and 128 held cycles of the decks. The decks integrate with Gear's method: with the trapezoidal rule, the SAFF's deck stopped with "timestep too small" on the clock buffer's inner node at fs_1p32V_m40C (a `signoff sim` of the three decks outside CI, before the change).
 
 | Figure | tt_1p20V_25C | tt_0p80V_25C |
 |---|---|---|
@@ -243,7 +245,7 @@ The clock period is 20 ns at every corner. D is captured as 1 at the third edge 
 
 These come from the CI run of a clean clone of commit 411ae3e. At all nine corners the DD-SAFF counted 0 crossings, the SAFF 256 and both cells 0 wrong captures. ovela_pgddff_1, clocked by its own ovela_pgen_1 from the same buffered clock, was added to the bench later. In a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96 it counted 0 crossings and 0 wrong captures at all nine corners, and its S and R stayed above 1.159 V at tt_1p20V_25C and above 0.754 V at tt_0p80V_25C while D was held. The SAFF's 256 is the expected two crossings for each of the 128 held cycles, because one of S and R falls at every rising edge and recovers when the clock falls. As a second count, `tests/proving.tcl` runs the extracted ovela_saff_1 over five held cycles at tt_1p20V_25C with one ngspice `meas` for each crossing of S and R. The measures find 10 crossings, and the script counts 10 in the waveform of the same run.
 
-The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs the proving bench on it (the `[[fault]]` entry in `signoff/ovela.toml`). In the fault check of that CI run, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
+The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs proving_ddsaff on it (the `[[fault]]` entry in `signoff/ovela.toml`). In the fault check of that CI run, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
 
 Before ovela_pgddff_1 and its generator joined the bench, one run of the proving deck took 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). With them it takes 152 s to 192 s of ngspice time at each corner in the CI run of a clean clone of commit 449d46a. The time of each bench in CI is under Bench cost in CI below.
 
