@@ -264,8 +264,10 @@ review gives it.
        the cold 0.8 V corners. It gives a wider pulse than the review's
        0.35 ns at 1.2 V: in a ``signoff run signoff/ovela.toml`` outside CI on the cells and benches of commit 75b0f96 the widest pulse was 763.6 ps at
        tt_1p20V_25C and 496.0 ps at ff_1p32V_m40C (559.5 ps at
-       fs_1p32V_m40C), the hold window of the PGDD-FFs against the end of
-       P. The hold repair of the pgdd build and its report are open under
+       fs_1p32V_m40C). D of a PGDD-FF must stay still from the CLK edge
+       until P has fallen, the delay of P plus its width, so a shorter path
+       from CLK to D must be repaired in the block. The hold repair of the
+       pgdd build and its report are open under
        ``parts:block:counter_pgdd`` and ``parts:measure:counter_power``.
    * - R12
      - The PGDD-FF's saving depends on leaving the clock charge out
@@ -416,3 +418,19 @@ and are not committed.
        0.8 V one state read 953 pW against 110 pW at its operating point.
      - Leakage is the supply current at an operating point of each state,
        started from the nodes a transient left in it.
+
+Findings on the drawn cells
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Finding
+     - What was seen
+     - Fix
+   * - Two README rules were too narrow
+     - A fast supply ramp leaves the data-dependent latch balanced, losing
+       first edges at cold 0.8 V. A PGDD-FF's D must hold until P falls,
+       its delay plus its width.
+     - Both rules corrected in the README.

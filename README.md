@@ -71,7 +71,7 @@ The cell was resized for its clock load by the study in `doc/ddsaff_sizing.md`, 
 
 Hold is characterised twice at every slew pair: for a capturing edge, and for an edge where D equals Q and moves just after it, which must leave Q and Q_N within 10% of their rails through the whole high phase. The stated hold is the larger. In the characterisation that wrote `lib/`, the capturing case set all nine points of both hold tables at all four corners (the characteriser prints the count for each corner). Setup is characterised for capturing edges only. The other case, D moving to equal Q just before the edge, needs far less: in ngspice sweeps of the extracted cell at tt_1p20V_25C with the sharpest clock (run on the layout of the commit that adds the cell and not repeated for the redrawn one; the sweep is not kept), a rising D could arrive up to 0.07 ns after the clock edge and a falling one 0.03 ns before it, and with a D slew of 2.5074 ns 0.15 ns and 0.25 ns before it, against capturing setups of 0.30 ns to 1.13 ns in the same table.
 
-The cell's first clock edge after power-up captures only once its latch has fallen to one state: from a DC operating point that leaves the latch balanced, both gated legs are off at the first edge. `signoff/ovela.toml` therefore starts the cell holding 0 (`start`), and the characteriser starts every transient of this cell from the same state.
+The cell captures only once its NAND latch holds one state, because the gated legs read the latch's own nodes: while QI and QBI sit near the balance point, N1 and N2 stay low and neither leg evaluates. A DC operating point can leave the latch balanced, and so can a supply that ramps up from 0 V within nanoseconds while the clock runs, because the ramp pulls QI and QBI up together. At the cold 0.8 V corners the first clock edges after such a ramp can then be lost. Hold the block's synchronous clear for several clock cycles after power-up, so that the first count does not depend on those edges. `signoff/ovela.toml` starts the cell holding 0 (`start`), the benches start it there with `.ic`, and the characteriser starts every transient of this cell from the same state, so none of the project's runs powers the cell up.
 
 ### ovela_pgen_1
 
@@ -95,7 +95,7 @@ The cell holds 12 transistors in the schematic and 16 in the layout, where the o
 | Q_N | output | complement of Q, buffered |
 | VDD, VSS | supply | rails on Metal1 |
 
-The cell is the sense amplifier, latch and buffers of ovela_ddsaff_1 with P in place of CLK on the two precharge PMOS and on the tail. MN1's gate is N1 = NOR(DB, QI) and MN2's gate is N2 = NOR(D, QBI), both static gates with no clocked device. S and R are precharged whenever P is low, so the pulse itself is the window: the cell has no keepers and no half latches, and nothing in it floats outside the pulse. While D equals Q both legs are off, and a pulse leaves S and R precharged. The price is that D must be still while P is high. P drives only three devices (two 0.30 um precharge PMOS and a 1.6 um tail in two fingers), because one ovela_pgen_1 drives eight P pins.
+The cell is the sense amplifier, latch and buffers of ovela_ddsaff_1 with P in place of CLK on the two precharge PMOS and on the tail. MN1's gate is N1 = NOR(DB, QI) and MN2's gate is N2 = NOR(D, QBI), both static gates with no clocked device. S and R are precharged whenever P is low, so the pulse itself is the window: the cell has no keepers and no half latches, and nothing in it floats outside the pulse. While D equals Q both legs are off, and a pulse leaves S and R precharged. The price is that D must be still while P is high. The latch and the gating are those of ovela_ddsaff_1, so after a fast power-up at the cold 0.8 V corners the first captures can be lost in the same way, and the synchronous clear must be held for several clock cycles. P drives only three devices (two 0.30 um precharge PMOS and a 1.6 um tail in two fingers), because one ovela_pgen_1 drives eight P pins.
 
 The cell holds 31 transistors in the schematic and 32 in the layout. It is 23 sites (41.73 um2), against the 29 that the specification allows and the 26 that the plan aimed at. From left to right it holds the input inverter with the gating of N1, the sense amplifier, the gating of N2, the latch and the buffers. The sense amplifier is mirrored about its middle. Each precharge PMOS sits over the leg beside a tail finger, so P needs a short poly bar on each side and one 2.6 um Metal2 link between them, which is the pin. S, R, D and QI run on Metal3, QBI on Metal2 and the tail node Z on Metal2. S, R, N1 and N2 are labelled in the layout.
 
@@ -116,7 +116,7 @@ The generator and the flip-flop were sized together at the schematic level, with
 | the same chain, output 2.4 um / 3.6 um, NAND 1.2 um / 0.9 um | every capture succeeded, with 96 ps from the latch's flip to the end of P at ss_0p80V_m40C |
 | the same chain with the second stage's PMOS at 0.30 um and the third stage's NMOS at 0.15 um, output 2.4 um / 3.6 um, NAND 0.89 um / 0.90 um | every capture succeeded, 209 ps at ss_0p80V_m40C |
 
-The last candidate was drawn, with its output PMOS at 3.36 um for the pSD reason above. On the extracted cells, `signoff sim` of the pulse bench at ss_0p80V_m40C (outside CI) then found the first capture after power-up lost with eight loads and the sharp clock. A rerun of that run's deck with probes on the even flip-flop's inner nodes (outside CI, not kept) showed why: the tail node Z had charged to 0.62 V through the enabled leg while P was low, the evaluation took longer, and QI reached only 0.56 V before P fell. The second stage's PMOS was therefore cut from 0.30 um to 0.20 um, which widens the pulse at every corner. The table under Pulse bench gives the margins of the drawn pair at every corner. The widest pulse at ff_1p32V_m40C, with the largest CLK slew and one load, is 496.0 ps (559.5 ps at fs_1p32V_m40C), and it sets the hold window of the PGDD-FFs against the end of P (finding R11): a path from CLK to D of a PGDD-FF shorter than that must be repaired in the block.
+The last candidate was drawn, with its output PMOS at 3.36 um for the pSD reason above. On the extracted cells, `signoff sim` of the pulse bench at ss_0p80V_m40C (outside CI) then found the first capture after power-up lost with eight loads and the sharp clock. A rerun of that run's deck with probes on the even flip-flop's inner nodes (outside CI, not kept) showed why: the tail node Z had charged to 0.62 V through the enabled leg while P was low, the evaluation took longer, and QI reached only 0.56 V before P fell. The second stage's PMOS was therefore cut from 0.30 um to 0.20 um, which widens the pulse at every corner. The table under Pulse bench gives the margins of the drawn pair at every corner. The widest pulse at ff_1p32V_m40C, with the largest CLK slew and one load, is 496.0 ps, and 559.5 ps at fs_1p32V_m40C (finding R11). D of an ovela_pgddff_1 must stay still from the CLK edge of its ovela_pgen_1 until P has fallen, which is the delay of P plus its width (the table under Pulse bench gives both at every corner), so a path from CLK to D shorter than that must be repaired in the block.
 
 ## Set-up
 
