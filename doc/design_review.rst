@@ -315,8 +315,21 @@ review gives it.
        capacitance and VDD squared (the clock twice a cycle, P once) and the
        clock buffers to the flip-flop energies.
      - Counter power agreement within 15%.
-     - Not built yet. Open under ``parts:measure:counter_power`` and
-       ``parts:block:counter_saff``.
+     - Not built yet. Open under ``parts:measure:counter_power``.
+   * - R16
+     - One bench deck a cell leaves locked rows without their bench
+     - With every bench split into one deck a cell, the locked rows that
+       name retention, activity, pulse and capture figures lose their
+       bench, and sign-off fails a row whose bench is missing.
+     - serious
+     - Only the proving bench is split, into proving_saff, proving_ddsaff
+       and proving_pgddff, the names that the locked proving rows give.
+       Every other bench keeps its locked name.
+     - Sign-off's spec check on every row, and the re-run of the N1 fault.
+     - Built. In the CI run of a clean clone of commit e5c214b each locked
+       proving row was judged from its own deck at all nine corners, and
+       the N1 fault re-ran proving_ddsaff alone, which counted 128
+       crossings at every corner.
 
 Cases from the second review
 ============================

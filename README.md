@@ -238,16 +238,15 @@ The clock period is 20 ns at every corner. D is captured as 1 at the third edge 
 
 | Figure | tt_1p20V_25C | tt_0p80V_25C |
 |---|---|---|
-| ovela_saff_1 crossings while D is held | 256 | 256 |
-| ovela_ddsaff_1 crossings while D is held | 0 | 0 |
-| lowest S or R of ovela_ddsaff_1 while D is held | 1.131 V | 0.730 V |
-| wrong captures, ovela_saff_1 and ovela_ddsaff_1 | 0 and 0 | 0 and 0 |
+| crossings while D is held, ovela_saff_1 / ovela_ddsaff_1 / ovela_pgddff_1 | 256 / 0 / 0 | 256 / 0 / 0 |
+| lowest S or R while D is held, ovela_ddsaff_1 / ovela_pgddff_1 | 1.130 V / 1.162 V | 0.730 V / 0.754 V |
+| wrong captures, each of the three cells | 0 | 0 |
 
-These come from the CI run of a clean clone of commit 411ae3e. At all nine corners the DD-SAFF counted 0 crossings, the SAFF 256 and both cells 0 wrong captures. ovela_pgddff_1, clocked by its own ovela_pgen_1 from the same buffered clock, was added to the bench later. In a `signoff run signoff/ovela.toml` outside CI on the cells and benches of commit 75b0f96 it counted 0 crossings and 0 wrong captures at all nine corners, and its S and R stayed above 1.159 V at tt_1p20V_25C and above 0.754 V at tt_0p80V_25C while D was held. The SAFF's 256 is the expected two crossings for each of the 128 held cycles, because one of S and R falls at every rising edge and recovers when the clock falls. As a second count, `tests/proving.tcl` runs the extracted ovela_saff_1 over five held cycles at tt_1p20V_25C with one ngspice `meas` for each crossing of S and R. The measures find 10 crossings, and the script counts 10 in the waveform of the same run.
+These come from the CI run of a clean clone of commit e5c214b. At all nine corners the SAFF counted 256 crossings, the DD-SAFF and the PGDD-FF none, and every cell 0 wrong captures. These are the counts of the earlier deck that held the three cells side by side (the CI run of 411ae3e for the SAFF and the DD-SAFF, a `signoff run` outside CI on commit 75b0f96 for the PGDD-FF), and the lowest levels lie within 3 mV of that deck's at both corners. The SAFF's 256 is the expected two crossings for each of the 128 held cycles, because one of S and R falls at every rising edge and recovers when the clock falls. As a second count, `tests/proving.tcl` runs the extracted ovela_saff_1 over five held cycles at tt_1p20V_25C with one ngspice `meas` for each crossing of S and R. The measures find 10 crossings, and the script counts 10 in the waveform of the same run.
 
-The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs proving_ddsaff on it (the `[[fault]]` entry in `signoff/ovela.toml`). In the fault check of that CI run, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
+The bench must also catch a broken cell. `tests/faults/n1_from_d_alone.patch` is a deliberate test bug that takes the second input of N1's NOR from DB instead of QI, in the CDL and in the cell script (a poly bar joins the two gates, and the QI contact at that gate goes). N1 then follows D alone while the clock is low, as the paper's AND gate would without QB. Sign-off applies the patch to a copy of the project, redraws the cell there and runs proving_ddsaff on it (the `[[fault]]` entry in `signoff/ovela.toml`). In the fault check of the CI run of e5c214b, the faulted cell counted 128 crossings at every corner, one fall and one recovery of S in each of the 64 cycles with D held at 1, so the row fails. With D held at 0 the fault leaves N1 low, as in the correct cell. The same bench on the unpatched cell counts none.
 
-Before ovela_pgddff_1 and its generator joined the bench, one run of the proving deck took 61 s to 74 s of CPU time at each corner, 622 s for all nine (the decks that `signoff sim` wrote, run again one at a time under `/usr/bin/time` on this machine). With them it takes 152 s to 192 s of ngspice time at each corner in the CI run of a clean clone of commit 449d46a. The time of each bench in CI is under Bench cost in CI below.
+In the CI run of e5c214b the three decks took 169.5 s (proving_saff), 229.0 s (proving_ddsaff) and 274.5 s (proving_pgddff) of ngspice time over the nine corners, 673.0 s in all. The deck that held all three took 1539.2 s in the CI run of 449d46a, but the machine was slower then (see Bench cost in CI below). The fault check, which now runs proving_ddsaff alone on the faulted cell, took 118 s of wall time.
 
 ### Pulse bench
 
@@ -389,17 +388,22 @@ At four corners without Liberty, ovela_ddsaff_1 misses captures at the setup and
 
 ### Bench cost in CI
 
-After sign-off, `make signoff` prints the time of each bench at each corner with `scripts/bench_times.tcl`, which adds up ngspice's "Total analysis time" of every run. ngspice prints wall time there, not CPU time, so the figures equal CPU time only where each run had a core of its own, and every run is one ngspice thread. In the CI run of a clean clone of commit 449d46a:
+After sign-off, `make signoff` prints the time of each bench at each corner with `scripts/bench_times.tcl`, which adds up ngspice's "Total analysis time" of every run. ngspice prints wall time there, not CPU time, so the figures equal CPU time only where each run had a core of its own, and every run is one ngspice thread. The table gives the CI runs of clean clones of commit 449d46a, with one proving deck for all three flip-flops, and of commit e5c214b, with one deck each.
 
-| Bench | Runs | Seconds at each corner | Total |
-|---|---|---|---|
-| proving | 9 | 151.9 (ss_0p80V_125C) to 191.6 (ff_1p32V_m40C) | 1539.2 s |
-| pulse | 9 | 106.0 (fs_1p32V_m40C) to 133.4 (sf_0p80V_m40C) | 1057.1 s |
-| retention | 4 | 11.8 to 14.0 | 50.8 s |
-| activity | 2 | 510.8 (tt_1p20V_25C), 538.3 (tt_0p80V_25C) | 1049.2 s |
-| capture | 9 nominal, 30 samples at tt_1p20V_25C | 27.3 to 34.7 nominal, 796.5 for the samples | 1081.5 s |
+| Bench | Runs | Seconds at each corner, 449d46a | Total, 449d46a | Seconds at each corner, e5c214b | Total, e5c214b |
+|---|---|---|---|---|---|
+| proving (all three flip-flops) | 9 | 151.9 (ss_0p80V_125C) to 191.6 (ff_1p32V_m40C) | 1539.2 s | | |
+| proving_saff | 9 | | | 16.6 to 21.3 | 169.5 s |
+| proving_ddsaff | 9 | | | 21.5 to 31.8 | 229.0 s |
+| proving_pgddff | 9 | | | 25.9 to 33.7 | 274.5 s |
+| pulse | 9 | 106.0 (fs_1p32V_m40C) to 133.4 (sf_0p80V_m40C) | 1057.1 s | 55.8 (ss_0p80V_125C) to 70.6 (ss_0p80V_m40C) | 575.6 s |
+| retention | 4 | 11.8 to 14.0 | 50.8 s | 5.4 to 7.8 | 27.1 s |
+| activity | 2 | 510.8 (tt_1p20V_25C), 538.3 (tt_0p80V_25C) | 1049.2 s | 261.2 (tt_1p20V_25C), 358.9 (tt_0p80V_25C) | 620.1 s |
+| capture | 9 nominal, 30 samples at tt_1p20V_25C | 27.3 to 34.7 nominal, 796.5 for the samples | 1081.5 s | 12.3 to 18.2 nominal, 423.0 for the samples | 553.3 s |
 
-The five benches took 4777.8 s. The whole sign-off stage, with the planted faults (the proving runs of the faulted DD-SAFF and the LVS of the faulted generator) and the other checks, took 1416 s of wall time and 6964 s of CPU time, and the activity bench at tt_0p80V_25C is the longest bench run in it. The same CI run took 2476 s in all: the characterisation (771 s) and the counter flows (718 s) side by side, the project's tests 277 s and sign-off 1416 s. In the CI run of commit 7e0480a, before the pulse-clocked pair, the four benches took 2798.5 s and the whole run 1582 s.
+The benches took 4777.8 s in the run of 449d46a and 2449.2 s in the run of e5c214b. The pulse, retention, activity and capture decks are the same in both runs and took 51% to 59% of their earlier time, so most of the difference is the speed of the machine, which moves that much from run to run. The proving decks took 44% of the earlier deck's time.
+
+In the run of 449d46a the whole sign-off stage, with the planted faults (the proving runs of the faulted DD-SAFF and the LVS of the faulted generator) and the other checks, took 1416 s of wall time and 6964 s of CPU time, and the whole run 2476 s: the characterisation (771 s) and the counter flows (718 s) side by side, the project's tests 277 s and sign-off 1416 s. In the run of e5c214b sign-off took 684 s of wall time and 3212 s of CPU time, with 118 s for the faults, and the whole run 1365 s of wall time and 5691 s of CPU time: the characterisation (531 s, 1496 s of CPU) and the counter flows (393 s, 676 s of CPU) side by side, the project's tests 143 s (297 s of CPU) and sign-off 684 s. In the CI run of commit 7e0480a, before the pulse-clocked pair, the four benches took 2798.5 s and the whole run 1582 s.
 
 ## Sign-off
 
